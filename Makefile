@@ -1,0 +1,70 @@
+# 24 GHz image-reject mixer on IHP SG13G2
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+PDK := ihp-sg13g2
+export PDK
+CORNER ?= tt
+PYTHON ?= python3
+
+KIT_XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+OSDI := $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/osdi
+MODELS := $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/models
+
+LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+UPPER := $(wildcard spice/*.spice)
+
+SIM_BENCHES := conversion trim
+
+.PHONY: all build netlist sim test block clean
+.DELETE_ON_ERROR:
+
+all: build
+
+build: netlist
+
+netlist: $(NETLISTS)
+
+# xschem needs a ~/.xschem folder, and runs started in one second can cut a netlist short
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(KIT_XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(@D)) $<
+	@test -s $@
+
+build/spiceinit:
+	@mkdir -p $(@D)
+	printf '%s\n' 'set num_threads=1' 'set ng_nomodcheck' 'set norefvalue' 'set numdgt=10' \
+	  "osdi $(OSDI)/psp103.osdi" "osdi $(OSDI)/psp103_nqs.osdi" \
+	  "osdi $(OSDI)/r3_cmc.osdi" "osdi $(OSDI)/mosvar.osdi" \
+	  "setcs sourcepath = ( \$$sourcepath $(MODELS) $(CURDIR) )" > $@
+
+# One deck at one corner in its own folder: title, corner, leaf netlists, then the deck's body.
+# BENCH=benches/blocks/x.sp CORNER=tt; the figures land in build/run/CORNER/NAME/run.log
+RUN_DIR = build/run/$(CORNER)/$(basename $(notdir $(BENCH)))
+block: $(NETLISTS) build/spiceinit
+	@test -n "$(BENCH)" || { echo "usage: make block BENCH=deck CORNER=tt|slow|fast"; exit 2; }
+	@rm -rf $(RUN_DIR) && mkdir -p $(RUN_DIR)
+	{ head -n 1 $(BENCH); cat benches/corners/$(CORNER).spice $(NETLISTS); tail -n +2 $(BENCH); } > $(RUN_DIR)/run.sp
+	cp build/spiceinit $(RUN_DIR)/.spiceinit
+	cd $(RUN_DIR) && SIGNOFF_DIR=$(CURDIR)/$(RUN_DIR) ngspice -b run.sp > run.log 2>&1; \
+	  status=$$?; grep -E '^[A-Za-z_0-9]+ *= ' run.log | grep -v '^ *\(temp\|tnom\)' ; exit $$status
+
+# Whole mixer at one corner: conversion (gain, power, Vce) and trim (untrimmed rejection)
+sim: $(NETLISTS) build/spiceinit
+	@for bench in $(SIM_BENCHES); do \
+	  dir=build/sim/$(CORNER)/$$bench; rm -rf $$dir; mkdir -p $$dir; \
+	  { head -n 1 benches/$$bench.sp; cat benches/corners/$(CORNER).spice $(NETLISTS); \
+	    tail -n +2 benches/$$bench.sp; } > $$dir/run.sp; \
+	  cp build/spiceinit $$dir/.spiceinit; \
+	  echo "$$bench at $(CORNER): ngspice in $$dir"; \
+	  ( cd $$dir && ngspice -b run.sp > run.log 2>&1 ) || { tail -20 $$dir/run.log; exit 1; }; \
+	  SIGNOFF_DIR=$$dir $(PYTHON) -m mixer_measure.post $$bench | tee $$dir/figures.txt || exit 1; \
+	done
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,9 @@
+* slow: ss, wcs passives and HBT, 2.375 V, -40 C
+.lib cornerMOSlv.lib mos_ss
+.lib cornerMOShv.lib mos_ss
+.lib cornerRES.lib res_wcs
+.lib cornerCAP.lib cap_wcs
+.lib cornerHBT.lib hbt_wcs
+.lib cornerDIO.lib dio_ss
+.temp -40
+.param vdd=2.375

@@ -1,0 +1,9 @@
+* typical: tt, 2.5 V, 27 C
+.lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.lib cornerHBT.lib hbt_typ
+.lib cornerDIO.lib dio_tt
+.temp 27
+.param vdd=2.5
