@@ -1,0 +1,149 @@
+"""Figures of the conversion, compression and trim benches from their wrdata files."""
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+from . import figures
+from .waveform import MeasurementError, phasor, read_wrdata, tone_window
+
+F_RF = 24.1e9
+F_IMAGE = 23.9e9
+F_IF = 100e6
+
+DEVICE_NAME = re.compile(r"[A-Za-z0-9_]+")
+
+
+def print_figure(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def gain_db(waveform, f_rf, options):
+    window = tone_window(waveform.time, options.f_if, options.periods, options.t_stop)
+    rf = phasor(waveform.time, waveform["rf"], f_rf, *window)
+    output = phasor(waveform.time, waveform["if"], options.f_if, *window)
+    return figures.conversion_gain_db(rf, output)
+
+
+def conversion(folder, options):
+    waveform = read_wrdata(folder / "conversion.dat", ("rf", "if", "vdd", "idd"))
+    window = tone_window(waveform.time, options.f_if, options.periods, options.t_stop)
+
+    vce = {}
+    for name in waveform.names:
+        if not name.startswith("vce_"):
+            continue
+        device = name[len("vce_"):]
+        if not DEVICE_NAME.fullmatch(device):
+            raise MeasurementError(
+                f"conversion.dat: column '{name}' does not make a figure name")
+        vce[device] = waveform[name]
+    if not vce:
+        raise MeasurementError("conversion.dat: no vce_<device> columns")
+
+    gain = gain_db(waveform, options.f_rf, options)
+    power = figures.average_power_mw(
+        waveform.time, waveform["vdd"], waveform["idd"], *window)
+
+    # a negative mean would pass any power limit, and can only come from a reversed idd
+    if power <= 0:
+        raise MeasurementError(
+            f"conversion.dat: supply power {power:.6g} mW is not positive "
+            "(idd must be the current drawn from the supply)")
+    # Vce over the whole transient, start-up included
+    whole = (float(waveform.time[0]), window[1])
+    worst, worst_value = figures.worst_vce(waveform.time, vce, *whole)
+    peaks = figures.peak_values(waveform.time, vce, *whole)
+
+    print_figure("gain_db", gain)
+    print_figure("power_mw", power)
+    print_figure("vce_max_v", worst_value)
+    print(f"* worst vce: {worst}")
+    for device in sorted(peaks):
+        print_figure(f"vce_{device}_v", peaks[device])
+
+
+def compression(folder, options):
+    small = read_wrdata(folder / "small.dat", ("rf", "if"))
+    large = read_wrdata(folder / "large.dat", ("rf", "if"))
+    gain_small = gain_db(small, options.f_rf, options)
+    gain_large = gain_db(large, options.f_rf, options)
+
+    print_figure("gain_small_db", gain_small)
+    print_figure("gain_large_db", gain_large)
+    print_figure("compression_db", figures.compression_db(gain_small, gain_large))
+
+
+def trim(folder, options):
+    wanted = read_wrdata(folder / "wanted.dat", ("rf", "if"))
+    image = read_wrdata(folder / "image.dat", ("rf", "if"))
+    gain_wanted = gain_db(wanted, options.f_rf, options)
+    gain_image = gain_db(image, options.f_image, options)
+
+    print_figure("gain_wanted_db", gain_wanted)
+    print_figure("gain_image_db", gain_image)
+    print_figure(options.figure, figures.image_rejection_db(gain_wanted, gain_image))
+
+
+def noise(folder, options):
+    gain = read_wrdata(folder / "gain.dat", ("rfs", "if"))
+    front = read_wrdata(folder / "front.dat", ("total", "source"), "frequency", 1)
+    back = read_wrdata(folder / "back.dat", ("total",), "frequency", 1)
+
+    window = tone_window(gain.time, options.f_if, options.periods, options.t_stop)
+    source = phasor(gain.time, gain["rfs"], options.f_rf, *window)
+    output = phasor(gain.time, gain["if"], options.f_if, *window)
+    voltage_gain = abs(output / source) if source else 0.0
+
+    nf = figures.noise_figure_dsb_db(
+        front["total"][0], front["source"][0], back["total"][0], voltage_gain,
+        options.source_ohm, options.temp)
+
+    print_figure("gain_source_db", figures.magnitude_db(voltage_gain))
+    print_figure("front_factor", front["total"][0] / front["source"][0])
+    print_figure("nf_dsb_db", nf)
+    print("* nf_dsb_db is an estimate from .noise, not a periodic noise analysis")
+
+
+BENCHES = {"conversion": conversion, "compression": compression, "trim": trim, "noise": noise}
+
+
+def parse_arguments(argv):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m mixer_measure.post",
+        description="Print a bench's figures as 'name = number' lines from its wrdata files.")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", type=Path,
+                        help="run folder (default $SIGNOFF_DIR, else the current folder)")
+    parser.add_argument("--f-rf", type=float, default=F_RF, help="wanted RF tone in Hz")
+    parser.add_argument("--f-image", type=float, default=F_IMAGE, help="image RF tone in Hz")
+    parser.add_argument("--f-if", type=float, default=F_IF, help="IF tone in Hz")
+    parser.add_argument("--periods", type=int, default=1,
+                        help="IF periods in the window, which ends at --t-stop")
+    parser.add_argument("--t-stop", type=float,
+                        help="end of the transient in s; a file that stops short fails "
+                             "(default the last time point)")
+    parser.add_argument("--source-ohm", type=float, default=100.0,
+                        help="differential source resistance of the noise bench")
+    parser.add_argument("--temp", type=float, default=float(os.environ.get("SIGNOFF_TEMP", 27)),
+                        help="simulation temperature in C (default $SIGNOFF_TEMP, else 27)")
+    parser.add_argument("--figure", choices=("irr_untrimmed_db", "irr_db"),
+                        default="irr_untrimmed_db", help="name of the trim bench's rejection")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    options = parse_arguments(argv)
+    folder = options.dir or Path(os.environ.get("SIGNOFF_DIR") or ".")
+    try:
+        BENCHES[options.bench](folder, options)
+    except MeasurementError as error:
+        print(f"mixer_measure.post {options.bench}: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
