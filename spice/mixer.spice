@@ -1,4 +1,5 @@
 * 24 GHz image-reject mixer, top level
+.include spice/inductor.spice
 .include spice/mixer_path.spice
 
 .subckt mixer vdd gnd rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n iref
