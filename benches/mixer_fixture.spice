@@ -17,7 +17,7 @@ Iref vdd iref 100u
 Rref vdd iref 10Meg
 
 * RF, differential, 50 ohm a side
-Vrf_p rfs_p 0 sin(0 {vrf/2} {frf} 0 0 0)
+Vrf_p rfs_p 0 dc 0 ac 1 sin(0 {vrf/2} {frf} 0 0 0)
 Vrf_n rfs_n 0 sin(0 {vrf/2} {frf} 0 0 180)
 Rrf_p rfs_p rf_p {rs}
 Rrf_n rfs_n rf_n {rs}

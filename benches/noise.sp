@@ -12,16 +12,8 @@ noise: double-sideband noise figure of the whole mixer, an estimate from .noise
 set wr_singlescale
 set wr_vecnames
 set sqrnoise
-save v(rfs_p) v(rfs_n) v(if_p) v(if_n)
 
-* conversion gain from the source's open-circuit voltage
-tran 1p 25n 0 1p
-let rfs = v(rfs_p) - v(rfs_n)
-let if = v(if_p) - v(if_n)
-wrdata gain.dat rfs if
-destroy all
-
-* front end at the RF: source share of the tank noise
+* front end at the RF: the source's share of the I cell's tank noise
 noise v(xdut.xi.tank_p, xdut.xi.tank_n) Vrf_p lin 1 24.1e9 24.1e9 1
 let total = onoise_spectrum
 let source = onoise_rrf_p + onoise_rrf_n
@@ -32,5 +24,14 @@ destroy all
 noise v(if_p, if_n) Vrf_p lin 1 100e6 100e6 1
 let total = onoise_spectrum
 wrdata back.dat total
+destroy all
+
+* conversion gain from the source's open-circuit voltage; the saves come last, since they
+* would also limit what .noise keeps
+save v(rfs_p) v(rfs_n) v(if_p) v(if_n)
+tran 1p 25n 0 1p
+let rfs = v(rfs_p) - v(rfs_n)
+let if = v(if_p) - v(if_n)
+wrdata gain.dat rfs if
 .endc
 .end
