@@ -13,7 +13,7 @@ save v(xdut.xq.tank_p) v(xdut.xq.tank_n) v(xdut.xq.xcore.emit_p) v(xdut.xq.xcore
 save v(xdut.if_i_p) v(xdut.if_i_n) v(xdut.if_q_p) v(xdut.if_q_n)
 save v(xdut.xbias.ref_e) v(xdut.vb_bleed) v(xdut.xbias.mirror_e) v(xdut.vb_gm) v(xdut.xbias.gm_e)
 save v(xdut.vb_buf) v(xdut.xbias.buf_e) v(xdut.xbias.lo_c) v(xdut.xbias.lo_e)
-BUFFER_SAVES
+save v(xdut.xbuf.col_p) v(xdut.xbuf.col_n) v(xdut.xbuf.tail_p) v(xdut.xbuf.tail_n)
 
 tran 1p 25n 0 1p
 rusage totiter traniter tranpoints trantime
@@ -43,10 +43,15 @@ let vce_bias_gm = v(xdut.vb_gm) - v(xdut.xbias.gm_e)
 let vce_bias_buf = v(xdut.vb_buf) - v(xdut.xbias.buf_e)
 let vce_bias_lo = v(xdut.xbias.lo_c) - v(xdut.xbias.lo_e)
 
-BUFFER_LETS
+* buffer followers and tails
+let vce_buf_follower_p = v(xdut.xbuf.col_p) - v(if_p)
+let vce_buf_follower_n = v(xdut.xbuf.col_n) - v(if_n)
+let vce_buf_tail_p = v(if_p) - v(xdut.xbuf.tail_p)
+let vce_buf_tail_n = v(if_n) - v(xdut.xbuf.tail_n)
 
 wrdata conversion.dat rf if vdd idd vce_xi_gm_p vce_xi_gm_n vce_xi_quad3 vce_xi_quad4
 + vce_xi_quad5 vce_xi_quad6 vce_xq_gm_p vce_xq_gm_n vce_xq_quad3 vce_xq_quad4 vce_xq_quad5
-+ vce_xq_quad6 vce_bias_ref vce_bias_feed vce_bias_gm vce_bias_buf vce_bias_lo BUFFER_COLUMNS
++ vce_xq_quad6 vce_bias_ref vce_bias_feed vce_bias_gm vce_bias_buf vce_bias_lo
++ vce_buf_follower_p vce_buf_follower_n vce_buf_tail_p vce_buf_tail_n
 .endc
 .end
