@@ -5,7 +5,8 @@ export PDK_ROOT
 PDK := ihp-sg13g2
 export PDK
 CORNER ?= tt
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
 
 KIT_XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 OSDI := $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/osdi
@@ -17,12 +18,20 @@ UPPER := $(wildcard spice/*.spice)
 
 SIM_BENCHES := conversion trim
 
-.PHONY: all build netlist sim test block clean
+.PHONY: all build netlist venv sim test block clean
 .DELETE_ON_ERROR:
 
 all: build
 
-build: netlist
+build: netlist venv
+
+# Python for the measurement code and its tests
+venv: $(VENV)/ready
+
+$(VENV)/ready:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q numpy pytest
+	touch $@
 
 netlist: $(NETLISTS)
 
@@ -52,7 +61,7 @@ block: $(NETLISTS) build/spiceinit
 	  status=$$?; grep -E '^[A-Za-z_0-9]+ *= ' run.log | grep -v '^ *\(temp\|tnom\)' ; exit $$status
 
 # Whole mixer at one corner: conversion (gain, power, Vce) and trim (untrimmed rejection)
-sim: $(NETLISTS) build/spiceinit
+sim: $(NETLISTS) build/spiceinit $(VENV)/ready
 	@for bench in $(SIM_BENCHES); do \
 	  dir=build/sim/$(CORNER)/$$bench; rm -rf $$dir; mkdir -p $$dir; \
 	  { head -n 1 benches/$$bench.sp; cat benches/corners/$(CORNER).spice $(NETLISTS); \
@@ -63,7 +72,7 @@ sim: $(NETLISTS) build/spiceinit
 	  SIGNOFF_DIR=$$dir $(PYTHON) -m mixer_measure.post $$bench | tee $$dir/figures.txt || exit 1; \
 	done
 
-test:
+test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
 clean:

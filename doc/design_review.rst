@@ -42,7 +42,8 @@ not built yet and the case is listed in ``signoff/pending``.
      - threatens ``irr_corners``
      - Gain steps close to uniform in dB, at most 0.3 dB, 0 dB at mid-scale; the model aims at
        0.05 dB and 0.3 degrees.
-     - Now: the IF chain bench prints every gain step. Later: the model bench at every corner.
+     - Now: the IF chain bench prints every gain step; the first cut's steps reach 0.58 to 0.94 dB
+       at the low-weight end, which is listed. Later: the model bench at every corner.
    * - 5
      - An unterminated input lets -20 dBm drive 0.42 to 0.46 mA of RF current into a quad that
        carries 0.375 mA, so the quad cuts off on each RF trough.
@@ -96,5 +97,6 @@ not built yet and the case is listed in ``signoff/pending``.
      - threatens image rows
      - Mid-scale is centred on an error-free LO, and the ranges are widened to at least
        +-9 degrees and +-4 dB.
-     - Now: the IF chain bench prints both ranges. Later: the trim bench with both signs of the LO
-       error (needs the search); listed in ``signoff/pending``.
+     - Now: the IF chain bench prints both ranges. The phase code covers -8.3 to +14.7 degrees or
+       more at every corner; the gain code reaches only +2.1 to +3.5 dB above mid-scale, which is
+       listed. Later: the trim bench with both signs of the LO error (needs the search).

@@ -22,7 +22,27 @@ buffer. Two 5-bit pin codes trim the Q arm's phase and weight.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `signoff run signoff/mixer.toml` on the schematic netlists (kit
+devices with estimated wire loads; no block is drawn or extracted yet). The bench that printed it is
+named in the second column. Corners are tt (2.5 V, 27 C), slow (ss, wcs passives and HBT, 2.375 V,
+-40 C) and fast (ff, bcs, 2.625 V, 85 C); codes are at mid-scale (16).
+
+| Figure | Bench | Limit | tt | slow | fast |
+|---|---|---|---|---|---|
+| Conversion gain, RF pins to IF pins (dB) | conversion | at least 10 at tt, 8 at every corner | 11.16 | 11.02 | 11.10 |
+| Power (mW) | conversion | at most 40 at tt | 22.5 | | |
+| Largest npn13G2 Vce over the transient (V) | conversion | below 1.6 (project row) | 1.23 | 1.31 | 1.41 |
+| Compression at -20 dBm RF (dB) | compression | at most 1 | 0.040 | 0.052 | 0.028 |
+| Untrimmed image rejection (dB) | trim | 35, stretch | 26.4 | 22.5 | 25.0 |
+| Image rejection after trim (dB) | trim | at least 35; 30 over mismatch | not built | not built | not built |
+| Double-sideband noise figure, an estimate from .noise (dB) | noise | 12, stretch | 18.0 | 17.8 | 18.3 |
+| Model against transistors | model | 1 dB, 0.1 dB, 1 degree | not built | not built | not built |
+
+The untrimmed rejection includes the LO generator's fixed 3 degree and 0.5 dB error, which alone
+limits an otherwise perfect mixer to 28.2 dB. At tt the wanted 24.1 GHz tone gives 11.16 dB and the
+23.9 GHz image -15.2 dB (trim bench), so the summer selects the wanted sideband. The trim search, the
+real-number model, the drawn core and the datasheet are not built yet; `signoff/pending` lists them
+with every figure still short of its limit.
 
 ## Set-up
 
