@@ -97,6 +97,6 @@ not built yet and the case is listed in ``signoff/pending``.
      - threatens image rows
      - Mid-scale is centred on an error-free LO, and the ranges are widened to at least
        +-9 degrees and +-4 dB.
-     - Now: the IF chain bench prints both ranges. The phase code covers -8.3 to +14.7 degrees or
-       more at every corner; the gain code reaches only +2.1 to +3.5 dB above mid-scale, which is
-       listed. Later: the trim bench with both signs of the LO error (needs the search).
+     - Now: the IF chain bench prints both ranges. The phase code reaches at least 9 degrees on
+       each side of mid-scale at every corner; the gain code reaches only 2.7 to 2.9 dB above
+       mid-scale, which is listed. Later: the trim bench with both signs of the LO error (needs the search).

@@ -108,11 +108,11 @@ for the Q arm's contribution over the I arm's against exact quadrature:
 | Gain step, smallest to largest | 0.10 to 0.73 dB | 0.10 to 0.58 dB | 0.09 to 0.94 dB (code 23 missing) |
 | Loss from the sources to the output, wanted tone | 6.0 dB | 6.4 dB | 5.8 dB |
 
-Both codes are monotonic at every corner. The phase range covers the +-9 degrees that the LO's
-unsigned error and the arms' spread need. The gain code does not yet meet its plan: the loading
-of the CR arm by the Q summing conductance compresses the upper end, so it reaches only +2.1 to
-+3.5 dB above mid-scale, and its steps grow to 0.7 to 0.9 dB at the low-weight end against the
-0.3 dB aim. Both are listed in `signoff/pending`. Gain code 23 of the fast sweep gave no result
+Both codes are monotonic at every corner. The phase code reaches at least 9 degrees on each side
+of its own mid-scale at every corner, which covers the LO's unsigned 3 degree error and the arms'
+spread. The gain code does not yet meet its plan: the loading of the CR arm by the Q summing
+conductance compresses the upper end, so it reaches only 2.7 to 2.9 dB above its own mid-scale,
+and its steps grow to 0.6 to 0.9 dB at the low-weight end against the 0.3 dB aim. Both are listed in `signoff/pending`. Gain code 23 of the fast sweep gave no result
 (the run log shows no error), which is also still to be explained.
 
 ## Whole mixer
@@ -126,7 +126,8 @@ few facts from the same run that the table does not show:
 - One whole-mixer transient of 25 ns at a 1 ps maximum step takes 61.8 s of analysis time at tt,
   with 28,911 time points (conversion bench, ngspice's own count, run alongside the other benches
   of the sign-off run on 8 cores). In that run the spec check took 472 s and the planted fault
-  74 s of wall time.
+  74 s of wall time. The whole `.ci/run` on a clean clone (tool install, build, tests and the
+  sign-off run) took 497 s, inside the 30 minute aim.
 - The double-sideband noise figure is an estimate. It adds the front end's noise factor at the tank
   near 24.1 GHz, scaled by pi^2/8 for the harmonic folding of a square-wave switch, to the IF side's
   output noise at 100 MHz referred to both sidebands through the measured conversion gain. Both
