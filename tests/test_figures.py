@@ -6,6 +6,7 @@ import pytest
 
 from mixer_measure import figures
 from mixer_measure.waveform import MeasurementError, phasor, tone_window
+from synthetic import simulator_grid, tone
 
 F_RF = 24.1e9
 F_IMAGE = 23.9e9
@@ -15,17 +16,6 @@ F_IF = 100e6
 # LO quadrature error of the bench (Q lags by 93 degrees and is 0.5 dB small)
 LO_PHASE_ERROR = math.radians(3.0)
 LO_GAIN = 10 ** (-0.5 / 20)
-
-
-def simulator_grid(t_stop, seed=3):
-    steps = np.random.default_rng(seed).uniform(0.2e-12, 1e-12, int(t_stop / 0.2e-12))
-    time = np.concatenate(([0.0], np.cumsum(steps)))
-    time = time[time < t_stop]
-    return np.append(time, t_stop)
-
-
-def tone(time, amplitude, frequency, phase=0.0):
-    return amplitude * np.cos(2 * math.pi * frequency * time + phase)
 
 
 def hartley_if(f_rf, crossed=True):
@@ -57,7 +47,7 @@ def mixer_waveforms(time, f_rf, rf_amplitude, if_phasor):
 
 
 def test_known_gain():
-    time = simulator_grid(12e-9)
+    time = simulator_grid(12e-9, seed=3)
     rf, output = mixer_waveforms(time, F_RF, 10e-3, 31.6e-3)
     gain = measured_gain_db(time, rf, output, F_RF)
     assert gain == pytest.approx(10.0, abs=0.01)
@@ -65,14 +55,14 @@ def test_known_gain():
 
 
 def test_gain_tracks_amplitude():
-    time = simulator_grid(12e-9)
+    time = simulator_grid(12e-9, seed=3)
     rf, output = mixer_waveforms(time, F_RF, 7.95e-3, 2 * 31.6e-3)
     gain = measured_gain_db(time, rf, output, F_RF)
     assert gain == pytest.approx(20 * math.log10(2 * 31.6 / 7.95), abs=1e-3)
 
 
 def irr_from_waveforms(crossed):
-    time = simulator_grid(12e-9)
+    time = simulator_grid(12e-9, seed=3)
     wanted = mixer_waveforms(time, F_RF, 7.95e-3, 4 * 7.95e-3 * hartley_if(F_RF, crossed))
     image = mixer_waveforms(time, F_IMAGE, 7.95e-3, 4 * 7.95e-3 * hartley_if(F_IMAGE, crossed))
     return figures.image_rejection_db(measured_gain_db(time, *wanted, F_RF),
@@ -99,7 +89,7 @@ def test_compression():
 
 
 def test_average_power():
-    time = simulator_grid(12e-9)
+    time = simulator_grid(12e-9, seed=3)
     vdd = 2.5 + tone(time, 0.01, F_IF)
     idd = 8.6e-3 + tone(time, 1e-3, F_IF) + tone(time, 2e-3, F_LO)
     power = figures.average_power_mw(time, vdd, idd, *tone_window(time, F_IF))
@@ -117,7 +107,7 @@ def vce_set(time):
 
 @pytest.mark.parametrize("reverse", [False, True])
 def test_worst_vce_either_order(reverse):
-    time = simulator_grid(12e-9)
+    time = simulator_grid(12e-9, seed=3)
     devices = vce_set(time)
     if reverse:
         devices = dict(reversed(list(devices.items())))
@@ -128,7 +118,7 @@ def test_worst_vce_either_order(reverse):
 
 @pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
 def test_worst_vce_of_two(order):
-    time = simulator_grid(12e-9)
+    time = simulator_grid(12e-9, seed=3)
     levels = {"a": 1.30, "b": 1.31}
     devices = {name: np.full_like(time, levels[name]) for name in order}
     assert figures.worst_vce(time, devices, 2e-9, 12e-9) == ("b", pytest.approx(1.31))
@@ -177,7 +167,7 @@ def test_probe_currents_alone_hide_imbalance():
 
 
 def test_imbalance_from_arm_waveforms():
-    time = simulator_grid(12e-9)
+    time = simulator_grid(12e-9, seed=3)
     window = tone_window(time, F_IF)
     arm_i = tone(time, 40e-6, F_IF, 0.3) + tone(time, 5e-6, F_LO)
     arm_q = tone(time, 40e-6 * 10 ** (-0.3 / 20), F_IF, 0.3 + math.pi - math.radians(1.5))

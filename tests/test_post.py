@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from mixer_measure import post
+from synthetic import simulator_grid, tone, write_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -17,26 +18,6 @@ F_IMAGE = 23.9e9
 F_LO = 24.0e9
 F_IF = 100e6
 T_STOP = 12e-9
-
-
-def simulator_grid(t_stop=T_STOP, seed=5, shortest=0.3e-12):
-    steps = np.random.default_rng(seed).uniform(shortest, 1e-12, int(t_stop / shortest))
-    time = np.concatenate(([0.0], np.cumsum(steps)))
-    time = time[time < t_stop]
-    return np.append(time, t_stop)
-
-
-def write_wrdata(path, columns):
-    names = list(columns)
-    data = np.column_stack([columns[name] for name in names])
-    header = " " + "".join(f"{name:<18}" for name in names)
-    row = "  ".join(["% .10e"] * len(names)) + " \n"
-    path.write_text(header + "\n" + (row * len(data)) % tuple(data.ravel()))
-    return path
-
-
-def tone(time, amplitude, frequency, phase=0.0):
-    return amplitude * np.cos(2 * math.pi * frequency * time + phase)
 
 
 def mixer_columns(time, f_rf, rf_amplitude, if_amplitude, if_phase=0.0):
@@ -60,7 +41,7 @@ def figures_of(text):
 
 
 def write_conversion(folder, time=None, drop=None):
-    time = simulator_grid() if time is None else time
+    time = simulator_grid(T_STOP, seed=5, shortest=0.3e-12) if time is None else time
     columns = mixer_columns(time, F_RF, 7.95e-3, 7.95e-3 * 10 ** (12.5 / 20), 1.0)
     columns.update({
         "vdd": 2.5 + tone(time, 2e-3, F_IF),
@@ -90,7 +71,7 @@ def test_conversion(tmp_path, capsys):
 
 
 def test_compression(tmp_path, capsys):
-    time = simulator_grid()
+    time = simulator_grid(T_STOP, seed=5, shortest=0.3e-12)
     write_wrdata(tmp_path / "small.dat", mixer_columns(time, F_RF, 7.95e-3, 31.6e-3))
     write_wrdata(tmp_path / "large.dat", mixer_columns(time, F_RF, 44.7e-3, 0.9 * 31.6e-3 * 44.7 / 7.95))
     status, out, err = run(tmp_path, "compression", capsys=capsys)
@@ -102,7 +83,7 @@ def test_compression(tmp_path, capsys):
 
 def write_trim(folder, crossed=True):
     # image at 40 dB below the wanted tone; without the Q crossing the two swap
-    time = simulator_grid()
+    time = simulator_grid(T_STOP, seed=5, shortest=0.3e-12)
     high, low = 40e-3, 0.4e-3
     wanted, image = (high, low) if crossed else (low, high)
     write_wrdata(folder / "wanted.dat", mixer_columns(time, F_RF, 7.95e-3, wanted, 0.3))
@@ -132,7 +113,7 @@ def test_trim_swapped_sign(tmp_path, capsys):
 
 def test_longer_window(tmp_path, capsys):
     # two periods from time zero, ending ahead of the last time point
-    write_conversion(tmp_path, time=simulator_grid(20.5e-9, shortest=0.7e-12))
+    write_conversion(tmp_path, time=simulator_grid(20.5e-9, seed=5, shortest=0.7e-12))
     status, out, err = run(tmp_path, "conversion", "--periods", "2", "--t-stop", "20e-9",
                            capsys=capsys)
     assert status == 0, err
@@ -162,7 +143,7 @@ def test_missing_column_fails(tmp_path, capsys, drop, message):
 
 
 def test_missing_vce_fails(tmp_path, capsys):
-    time = simulator_grid()
+    time = simulator_grid(T_STOP, seed=5, shortest=0.3e-12)
     columns = mixer_columns(time, F_RF, 7.95e-3, 30e-3)
     columns.update({"vdd": np.full_like(time, 2.5), "idd": np.full_like(time, 8e-3)})
     write_wrdata(tmp_path / "conversion.dat", columns)
@@ -171,7 +152,7 @@ def test_missing_vce_fails(tmp_path, capsys):
 
 
 def test_reversed_supply_current_fails(tmp_path, capsys):
-    time = simulator_grid()
+    time = simulator_grid(T_STOP, seed=5, shortest=0.3e-12)
     columns = mixer_columns(time, F_RF, 7.95e-3, 30e-3)
     columns.update({"vdd": np.full_like(time, 2.5), "idd": np.full_like(time, -8e-3),
                     "vce_q1": np.full_like(time, 1.2)})
@@ -181,7 +162,7 @@ def test_reversed_supply_current_fails(tmp_path, capsys):
 
 
 def test_missing_file_fails(tmp_path, capsys):
-    time = simulator_grid()
+    time = simulator_grid(T_STOP, seed=5, shortest=0.3e-12)
     write_wrdata(tmp_path / "wanted.dat", mixer_columns(time, F_RF, 7.95e-3, 40e-3))
     status, out, err = run(tmp_path, "trim", capsys=capsys)
     assert status == 1 and "image.dat: file not found" in err and out == ""

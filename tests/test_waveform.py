@@ -5,33 +5,13 @@ import numpy as np
 import pytest
 
 from mixer_measure.waveform import MeasurementError, phasor, read_wrdata, tone_window
+from synthetic import simulator_grid, tone, write_wrdata
 
 CASES = Path(__file__).parent / "cases"
 
 F_RF = 24.1e9
 F_LO = 24.0e9
 F_IF = 100e6
-
-
-def simulator_grid(t_stop, seed=1):
-    # uneven steps of 0.2 to 1 ps, as the simulator's own time points with a 1 ps limit
-    steps = np.random.default_rng(seed).uniform(0.2e-12, 1e-12, int(t_stop / 0.2e-12))
-    time = np.concatenate(([0.0], np.cumsum(steps)))
-    time = time[time < t_stop]
-    return np.append(time, t_stop)
-
-
-def write_wrdata(path, columns):
-    names = list(columns)
-    data = np.column_stack([columns[name] for name in names])
-    header = " " + "".join(f"{name:<18}" for name in names)
-    row = "  ".join(["% .10e"] * len(names)) + " \n"
-    path.write_text(header + "\n" + (row * len(data)) % tuple(data.ravel()))
-    return path
-
-
-def tone(time, amplitude, frequency, phase=0.0):
-    return amplitude * np.cos(2 * math.pi * frequency * time + phase)
 
 
 def test_reads_ngspice_layout():

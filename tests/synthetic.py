@@ -1,0 +1,26 @@
+"""Synthetic waveforms on the simulator's kind of time grid, for the measurement tests."""
+
+import math
+
+import numpy as np
+
+
+def simulator_grid(t_stop, seed=1, shortest=0.2e-12):
+    # uneven steps up to 1 ps, as the simulator's own time points with a 1 ps limit
+    steps = np.random.default_rng(seed).uniform(shortest, 1e-12, int(t_stop / shortest))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    time = time[time < t_stop]
+    return np.append(time, t_stop)
+
+
+def write_wrdata(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    header = " " + "".join(f"{name:<18}" for name in names)
+    row = "  ".join(["% .10e"] * len(names)) + " \n"
+    path.write_text(header + "\n" + (row * len(data)) % tuple(data.ravel()))
+    return path
+
+
+def tone(time, amplitude, frequency, phase=0.0):
+    return amplitude * np.cos(2 * math.pi * frequency * time + phase)
