@@ -115,6 +115,39 @@ conductance compresses the upper end, so it reaches only 2.7 to 2.9 dB above its
 and its steps grow to 0.6 to 0.9 dB at the low-weight end against the 0.3 dB aim. Both are listed in `signoff/pending`. Gain code 23 of the fast sweep gave no result
 (the run log shows no error), which is also still to be explained.
 
+### Why the gain code falls short
+
+`trim_devices` measures the parts that any trim array here is built from, at the 2 V IF common
+mode and 100 MHz:
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| hv PMOS on-resistance, w = 1 um, l = 0.4 um, \|Vgs\| = 2 V (kohm) | 7.57 | 7.59 | 7.49 |
+| hv PMOS capacitance, w = 10 um, drain and source tied, on / off (fF) | 30.7 / 9.4 | 30.7 / 9.8 | 30.8 / 9.0 |
+| rppd w = 0.5 um, l = 80 um: resistance (kohm) and capacitance seen at one end (fF) | 40.8, 3.84 | 44.4, 3.84 | 37.1, 3.84 |
+| rppd w = 1 um, l = 80 um: resistance (kohm) and capacitance seen at one end (fF) | 20.6, 5.67 | 22.5, 5.67 | 18.8, 5.67 |
+
+An on switch therefore costs about 3 fF per um of width whatever its on-resistance, about 23 ps of
+RC, and a large rppd carries about 0.1 fF per kohm at each end. A numpy phasor model of the
+network (a design aid, not kept in the tree) was then used to search switched-resistor gain laws.
+Adding equal conductance or equal resistance per code cannot give a law symmetric in dB about
+code 16: one side reaches about 6.9 dB while the other stops near 2.6 to 4 dB, which is what the
+first cut shows. The best law found chains binary series segments with binary parallel units on
+all five bits and reaches +-4.05 dB with a largest step of 0.28 to 0.29 dB, but only with ideal
+parts. Its smallest unit must change the path by about 3%, which takes a 0.6 to 0.8 Mohm parallel
+unit or a 0.5 to 0.7 kohm series segment behind a 10 to 20 um switch. With the parasitics above
+the model's loss grows from 6.5 dB to 11 to 16 dB, and raising or lowering the impedance level does
+not help, since the switches' RC is fixed and large resistors only get worse. A gain code on the
+Q summing resistor that meets +-4 dB in 0.3 dB steps without giving up several dB of conversion
+gain was not found. The ways out change the plan (capacitive amplitude trim at the CR arm's output,
+trim at the Q core's load, or coarser steps), so they are left open in `signoff/pending`.
+
+The same model shows two couplings that the search must live with. The Q summing path sees the CR
+arm's complex output impedance, so the gain code moves the Q phase by about 3 degrees each way over
+its range. And equal capacitor steps over +-9 degrees give phase steps in a ratio of about 2 to 1,
+as the first cut shows (0.52 to 1.09 degrees); truly even phase steps would need capacitance
+stepping by ratio.
+
 ## Whole mixer
 
 The figures of the README come from `signoff run signoff/mixer.toml` on the schematic netlists. A
