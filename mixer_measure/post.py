@@ -65,11 +65,13 @@ def conversion(folder, options):
         print_figure(f"vce_{device}_v", peaks[device])
 
 
+def tone_gain_db(path, f_rf, options):
+    return gain_db(read_wrdata(path, ("rf", "if")), f_rf, options)
+
+
 def compression(folder, options):
-    small = read_wrdata(folder / "small.dat", ("rf", "if"))
-    large = read_wrdata(folder / "large.dat", ("rf", "if"))
-    gain_small = gain_db(small, options.f_rf, options)
-    gain_large = gain_db(large, options.f_rf, options)
+    gain_small = tone_gain_db(folder / "small.dat", options.f_rf, options)
+    gain_large = tone_gain_db(folder / "large.dat", options.f_rf, options)
 
     print_figure("gain_small_db", gain_small)
     print_figure("gain_large_db", gain_large)
@@ -77,10 +79,8 @@ def compression(folder, options):
 
 
 def trim(folder, options):
-    wanted = read_wrdata(folder / "wanted.dat", ("rf", "if"))
-    image = read_wrdata(folder / "image.dat", ("rf", "if"))
-    gain_wanted = gain_db(wanted, options.f_rf, options)
-    gain_image = gain_db(image, options.f_image, options)
+    gain_wanted = tone_gain_db(folder / "wanted.dat", options.f_rf, options)
+    gain_image = tone_gain_db(folder / "image.dat", options.f_image, options)
 
     print_figure("gain_wanted_db", gain_wanted)
     print_figure("gain_image_db", gain_image)

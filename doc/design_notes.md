@@ -178,6 +178,8 @@ few facts from the same run that the table does not show:
 | First IF sizing left 6 degrees of phase error and half the phase range | the hand model had no switch parasitics and no buffer load | network retuned in the `if_chain` bench itself |
 | Gain code not monotonic, +1.2 dB at the 15 to 16 step | 1 um switches have about 10 kohm on, comparable to the 10 kohm MSB unit | switches scaled with their units, units shortened by the on-resistance |
 | Wider gain switches (2 to 33 um) cost 1.3 dB of conversion gain | their drain capacitance sits on the high-impedance summing node | kept at 1 to 8 um, with the on-resistance taken out of each unit |
+| The noise bench's .noise runs aborted ("ac input not found") | the RF source had no AC value | `ac 1` on the RF source of the bench fixture |
+| The noise bench then kept no noise data | the transient's `save` list also limits what .noise keeps | the .noise runs come first, the saves last |
 | A 48 GHz common-mode resonance (the plan's fallback) gave +0.1 dB at 14 fF and -0.25 dB at 10 fF | the node is already fast enough (see above) | not used |
 
 ## Open points
