@@ -15,18 +15,47 @@ C {devices/iopin.sym} -400 -120 0 0 {name=p8 lab=tank_p}
 C {devices/iopin.sym} -400 -80 0 0 {name=p9 lab=tank_n}
 C {devices/opin.sym} -400 -40 0 0 {name=p10 lab=if_p}
 C {devices/opin.sym} -400 0 0 0 {name=p11 lab=if_n}
-T {gm: Nx=4 for 1.5 mA, 7 ohm of card emitter resistance} -60 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=4}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=tank_p}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=rf_p}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=emit_p}
-C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=gnd}
-T {gm: matches Q1} 200 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 260 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=4}
-C {devices/lab_pin.sym} 280 -30 0 0 {name=l5 lab=tank_n}
-C {devices/lab_pin.sym} 240 0 0 0 {name=l6 lab=rf_n}
-C {devices/lab_pin.sym} 280 30 0 0 {name=l7 lab=emit_n}
-C {devices/lab_pin.sym} 280 0 0 0 {name=l8 lab=gnd}
+T {gm: four Nx=1 units a side, 1.5 mA in all, drawn as the kit cell} -60 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 -600 0 0 {name=Q1a model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 20 -630 0 0 {name=l100 lab=tank_p}
+C {devices/lab_pin.sym} -20 -600 0 0 {name=l101 lab=rf_p}
+C {devices/lab_pin.sym} 20 -570 0 0 {name=l102 lab=emit_p}
+C {devices/lab_pin.sym} 20 -600 0 0 {name=l103 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 260 -600 0 0 {name=Q1b model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 280 -630 0 0 {name=l104 lab=tank_p}
+C {devices/lab_pin.sym} 240 -600 0 0 {name=l105 lab=rf_p}
+C {devices/lab_pin.sym} 280 -570 0 0 {name=l106 lab=emit_p}
+C {devices/lab_pin.sym} 280 -600 0 0 {name=l107 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 520 -600 0 0 {name=Q1c model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 540 -630 0 0 {name=l108 lab=tank_p}
+C {devices/lab_pin.sym} 500 -600 0 0 {name=l109 lab=rf_p}
+C {devices/lab_pin.sym} 540 -570 0 0 {name=l110 lab=emit_p}
+C {devices/lab_pin.sym} 540 -600 0 0 {name=l111 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 780 -600 0 0 {name=Q1d model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 800 -630 0 0 {name=l112 lab=tank_p}
+C {devices/lab_pin.sym} 760 -600 0 0 {name=l113 lab=rf_p}
+C {devices/lab_pin.sym} 800 -570 0 0 {name=l114 lab=emit_p}
+C {devices/lab_pin.sym} 800 -600 0 0 {name=l115 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1040 -600 0 0 {name=Q2a model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 1060 -630 0 0 {name=l116 lab=tank_n}
+C {devices/lab_pin.sym} 1020 -600 0 0 {name=l117 lab=rf_n}
+C {devices/lab_pin.sym} 1060 -570 0 0 {name=l118 lab=emit_n}
+C {devices/lab_pin.sym} 1060 -600 0 0 {name=l119 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1300 -600 0 0 {name=Q2b model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 1320 -630 0 0 {name=l120 lab=tank_n}
+C {devices/lab_pin.sym} 1280 -600 0 0 {name=l121 lab=rf_n}
+C {devices/lab_pin.sym} 1320 -570 0 0 {name=l122 lab=emit_n}
+C {devices/lab_pin.sym} 1320 -600 0 0 {name=l123 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1560 -600 0 0 {name=Q2c model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 1580 -630 0 0 {name=l124 lab=tank_n}
+C {devices/lab_pin.sym} 1540 -600 0 0 {name=l125 lab=rf_n}
+C {devices/lab_pin.sym} 1580 -570 0 0 {name=l126 lab=emit_n}
+C {devices/lab_pin.sym} 1580 -600 0 0 {name=l127 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1820 -600 0 0 {name=Q2d model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 1840 -630 0 0 {name=l128 lab=tank_n}
+C {devices/lab_pin.sym} 1800 -600 0 0 {name=l129 lab=rf_n}
+C {devices/lab_pin.sym} 1840 -570 0 0 {name=l130 lab=emit_n}
+C {devices/lab_pin.sym} 1840 -600 0 0 {name=l131 lab=gnd}
 T {75 ohm: gm_eff near 10 mS with re and 1/gm} 460 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 520 0 0 0 {name=R1 w=4e-6 l=0.886e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 520 -30 0 0 {name=l9 lab=emit_p}

@@ -5,9 +5,13 @@ operating point of the whole mixer, taken from the conversion transient
 
 .control
 * collector currents, bleeder currents and every node of the headroom stack
-save @q.xdut.xi.xcore.xq1.qnpn13g2[ic] @q.xdut.xi.xcore.xq2.qnpn13g2[ic] @q.xdut.xi.xcore.xq3.qnpn13g2[ic]
+save @q.xdut.xi.xcore.xq1a.qnpn13g2[ic] @q.xdut.xi.xcore.xq1b.qnpn13g2[ic] @q.xdut.xi.xcore.xq1c.qnpn13g2[ic] @q.xdut.xi.xcore.xq1d.qnpn13g2[ic]
+save @q.xdut.xi.xcore.xq2a.qnpn13g2[ic] @q.xdut.xi.xcore.xq2b.qnpn13g2[ic] @q.xdut.xi.xcore.xq2c.qnpn13g2[ic] @q.xdut.xi.xcore.xq2d.qnpn13g2[ic]
+save @q.xdut.xi.xcore.xq3.qnpn13g2[ic]
 save @q.xdut.xi.xcore.xq4.qnpn13g2[ic] @q.xdut.xi.xcore.xq5.qnpn13g2[ic] @q.xdut.xi.xcore.xq6.qnpn13g2[ic]
-save @q.xdut.xq.xcore.xq1.qnpn13g2[ic] @q.xdut.xq.xcore.xq2.qnpn13g2[ic] @q.xdut.xq.xcore.xq3.qnpn13g2[ic]
+save @q.xdut.xq.xcore.xq1a.qnpn13g2[ic] @q.xdut.xq.xcore.xq1b.qnpn13g2[ic] @q.xdut.xq.xcore.xq1c.qnpn13g2[ic] @q.xdut.xq.xcore.xq1d.qnpn13g2[ic]
+save @q.xdut.xq.xcore.xq2a.qnpn13g2[ic] @q.xdut.xq.xcore.xq2b.qnpn13g2[ic] @q.xdut.xq.xcore.xq2c.qnpn13g2[ic] @q.xdut.xq.xcore.xq2d.qnpn13g2[ic]
+save @q.xdut.xq.xcore.xq3.qnpn13g2[ic]
 save @q.xdut.xq.xcore.xq4.qnpn13g2[ic] @q.xdut.xq.xcore.xq5.qnpn13g2[ic] @q.xdut.xq.xcore.xq6.qnpn13g2[ic]
 save @q.xdut.xbias.xq1.qnpn13g2[ic] @q.xdut.xbias.xq2.qnpn13g2[ic] @q.xdut.xbias.xq3.qnpn13g2[ic]
 save @q.xdut.xbias.xq4.qnpn13g2[ic] @q.xdut.xbias.xq5.qnpn13g2[ic] @q.xdut.xbuf.xq1.qnpn13g2[ic]
@@ -27,13 +31,15 @@ tran 1p 25n 0 1p
 
 * means over the last IF period, Vce also at its peak
 let vce_xi_gm_p = v(xdut.xi.tank_p) - v(xdut.xi.xcore.emit_p)
-meas tran ic_xi_gm_p avg @q.xdut.xi.xcore.xq1.qnpn13g2[ic] from=15n to=25n
+let ic_xi_gm_p_all = @q.xdut.xi.xcore.xq1a.qnpn13g2[ic] + @q.xdut.xi.xcore.xq1b.qnpn13g2[ic] + @q.xdut.xi.xcore.xq1c.qnpn13g2[ic] + @q.xdut.xi.xcore.xq1d.qnpn13g2[ic]
+meas tran ic_xi_gm_p avg ic_xi_gm_p_all from=15n to=25n
 meas tran vce_xi_gm_p_v avg vce_xi_gm_p from=15n to=25n
 meas tran vce_peak_xi_gm_p_v max vce_xi_gm_p from=0 to=25n
 let ic_xi_gm_p_ua = ic_xi_gm_p*1e6
 echo "ic_xi_gm_p_ua = $&ic_xi_gm_p_ua"
 let vce_xi_gm_n = v(xdut.xi.tank_n) - v(xdut.xi.xcore.emit_n)
-meas tran ic_xi_gm_n avg @q.xdut.xi.xcore.xq2.qnpn13g2[ic] from=15n to=25n
+let ic_xi_gm_n_all = @q.xdut.xi.xcore.xq2a.qnpn13g2[ic] + @q.xdut.xi.xcore.xq2b.qnpn13g2[ic] + @q.xdut.xi.xcore.xq2c.qnpn13g2[ic] + @q.xdut.xi.xcore.xq2d.qnpn13g2[ic]
+meas tran ic_xi_gm_n avg ic_xi_gm_n_all from=15n to=25n
 meas tran vce_xi_gm_n_v avg vce_xi_gm_n from=15n to=25n
 meas tran vce_peak_xi_gm_n_v max vce_xi_gm_n from=0 to=25n
 let ic_xi_gm_n_ua = ic_xi_gm_n*1e6
@@ -63,13 +69,15 @@ meas tran vce_peak_xi_quad6_v max vce_xi_quad6 from=0 to=25n
 let ic_xi_quad6_ua = ic_xi_quad6*1e6
 echo "ic_xi_quad6_ua = $&ic_xi_quad6_ua"
 let vce_xq_gm_p = v(xdut.xq.tank_p) - v(xdut.xq.xcore.emit_p)
-meas tran ic_xq_gm_p avg @q.xdut.xq.xcore.xq1.qnpn13g2[ic] from=15n to=25n
+let ic_xq_gm_p_all = @q.xdut.xq.xcore.xq1a.qnpn13g2[ic] + @q.xdut.xq.xcore.xq1b.qnpn13g2[ic] + @q.xdut.xq.xcore.xq1c.qnpn13g2[ic] + @q.xdut.xq.xcore.xq1d.qnpn13g2[ic]
+meas tran ic_xq_gm_p avg ic_xq_gm_p_all from=15n to=25n
 meas tran vce_xq_gm_p_v avg vce_xq_gm_p from=15n to=25n
 meas tran vce_peak_xq_gm_p_v max vce_xq_gm_p from=0 to=25n
 let ic_xq_gm_p_ua = ic_xq_gm_p*1e6
 echo "ic_xq_gm_p_ua = $&ic_xq_gm_p_ua"
 let vce_xq_gm_n = v(xdut.xq.tank_n) - v(xdut.xq.xcore.emit_n)
-meas tran ic_xq_gm_n avg @q.xdut.xq.xcore.xq2.qnpn13g2[ic] from=15n to=25n
+let ic_xq_gm_n_all = @q.xdut.xq.xcore.xq2a.qnpn13g2[ic] + @q.xdut.xq.xcore.xq2b.qnpn13g2[ic] + @q.xdut.xq.xcore.xq2c.qnpn13g2[ic] + @q.xdut.xq.xcore.xq2d.qnpn13g2[ic]
+meas tran ic_xq_gm_n avg ic_xq_gm_n_all from=15n to=25n
 meas tran vce_xq_gm_n_v avg vce_xq_gm_n from=15n to=25n
 meas tran vce_peak_xq_gm_n_v max vce_xq_gm_n from=0 to=25n
 let ic_xq_gm_n_ua = ic_xq_gm_n*1e6

@@ -59,10 +59,16 @@ rtail_2 tail_supply tail_2c 1k
 xtail_2 tail_2c vb_buf tail_2e 0 npn13G2 Nx=2
 xrtail_2 tail_2e 0 0 rppd w=2e-6 l=1.5e-6 m=1 b=0
 
-.save v(if_i_n) v(if_i_p) v(if_q_n) v(if_q_p) v(iref) v(lo_i_n) v(lo_i_p) v(rf_p) v(rfin_n) v(rfin_p) v(vb_bleed) v(vb_buf) v(vb_gm) v(vb_lo) v(xbias.buf_e) v(xbias.gm_e) v(xbias.lo_c) v(xbias.lo_e) v(xbias.mirror_e) v(xbias.ref_e) v(xpath_i.tank_n) v(xpath_i.tank_p) v(xpath_i.xcore.bleed_p) v(xpath_i.xcore.emit_n) v(xpath_i.xcore.emit_p) v(xpath_q.tank_n) v(xpath_q.tank_p) v(xpath_q.xcore.emit_n) v(xpath_q.xcore.emit_p) @q.xpath_i.xcore.xq1.qnpn13g2[ic] @q.xpath_i.xcore.xq2.qnpn13g2[ic] @q.xpath_i.xcore.xq3.qnpn13g2[ic] @q.xpath_i.xcore.xq4.qnpn13g2[ic] @q.xpath_i.xcore.xq5.qnpn13g2[ic] @q.xpath_i.xcore.xq6.qnpn13g2[ic] @q.xpath_q.xcore.xq1.qnpn13g2[ic] @q.xpath_q.xcore.xq2.qnpn13g2[ic] @q.xpath_q.xcore.xq3.qnpn13g2[ic] @q.xpath_q.xcore.xq4.qnpn13g2[ic] @q.xpath_q.xcore.xq5.qnpn13g2[ic] @q.xpath_q.xcore.xq6.qnpn13g2[ic] @q.xbias.xq1.qnpn13g2[ic] @q.xbias.xq2.qnpn13g2[ic] @q.xbias.xq3.qnpn13g2[ic] @q.xbias.xq4.qnpn13g2[ic] @q.xbias.xq5.qnpn13g2[ic] i(vsupply) i(vtail)
+.save v(if_i_n) v(if_i_p) v(if_q_n) v(if_q_p) v(iref) v(lo_i_n) v(lo_i_p) v(rf_p) v(rfin_n) v(rfin_p) v(vb_bleed) v(vb_buf) v(vb_gm) v(vb_lo) v(xbias.buf_e) v(xbias.gm_e) v(xbias.lo_c) v(xbias.lo_e) v(xbias.mirror_e) v(xbias.ref_e) v(xpath_i.tank_n) v(xpath_i.tank_p) v(xpath_i.xcore.bleed_p) v(xpath_i.xcore.emit_n) v(xpath_i.xcore.emit_p) v(xpath_q.tank_n) v(xpath_q.tank_p) v(xpath_q.xcore.emit_n) v(xpath_q.xcore.emit_p) gm_i_p gm_i_n @q.xpath_i.xcore.xq3.qnpn13g2[ic] @q.xpath_i.xcore.xq4.qnpn13g2[ic] @q.xpath_i.xcore.xq5.qnpn13g2[ic] @q.xpath_i.xcore.xq6.qnpn13g2[ic] gm_q_p gm_q_n @q.xpath_q.xcore.xq3.qnpn13g2[ic] @q.xpath_q.xcore.xq4.qnpn13g2[ic] @q.xpath_q.xcore.xq5.qnpn13g2[ic] @q.xpath_q.xcore.xq6.qnpn13g2[ic] @q.xbias.xq1.qnpn13g2[ic] @q.xbias.xq2.qnpn13g2[ic] @q.xbias.xq3.qnpn13g2[ic] @q.xbias.xq4.qnpn13g2[ic] @q.xbias.xq5.qnpn13g2[ic] i(vsupply) i(vtail)
 
 .control
 tran 1p 25n 0 1p
+
+* gm pair: four units a side
+let gm_i_p = @q.xpath_i.xcore.xq1a.qnpn13g2[ic] + @q.xpath_i.xcore.xq1b.qnpn13g2[ic] + @q.xpath_i.xcore.xq1c.qnpn13g2[ic] + @q.xpath_i.xcore.xq1d.qnpn13g2[ic]
+let gm_i_n = @q.xpath_i.xcore.xq2a.qnpn13g2[ic] + @q.xpath_i.xcore.xq2b.qnpn13g2[ic] + @q.xpath_i.xcore.xq2c.qnpn13g2[ic] + @q.xpath_i.xcore.xq2d.qnpn13g2[ic]
+let gm_q_p = @q.xpath_q.xcore.xq1a.qnpn13g2[ic] + @q.xpath_q.xcore.xq1b.qnpn13g2[ic] + @q.xpath_q.xcore.xq1c.qnpn13g2[ic] + @q.xpath_q.xcore.xq1d.qnpn13g2[ic]
+let gm_q_n = @q.xpath_q.xcore.xq2a.qnpn13g2[ic] + @q.xpath_q.xcore.xq2b.qnpn13g2[ic] + @q.xpath_q.xcore.xq2c.qnpn13g2[ic] + @q.xpath_q.xcore.xq2d.qnpn13g2[ic]
 rusage time
 
 * uniform 1 ps grid, last 10 ns (one IF period) for the DFT
@@ -109,11 +115,11 @@ let tail_ma = -0.5e3*mean(i(vtail)[first,last])
 print rf_pin_mv if_i_mv if_q_mv gain_db gain_q_db lo_base_mv sign_error_deg iq_phase_deg supply_ma tail_ma
 
 * operating point over the last 10 ns, and the largest Vce over the whole run
-let ic_i_q1_ua = 1e6*mean(@q.xpath_i.xcore.xq1.qnpn13g2[ic][first,last])
+let ic_i_q1_ua = 1e6*mean(gm_i_p[first,last])
 let vce_i_q1 = mean(v(xpath_i.tank_p)[first,last] - v(xpath_i.xcore.emit_p)[first,last])
 let vce_max_i_q1 = vecmax(v(xpath_i.tank_p) - v(xpath_i.xcore.emit_p))
 print ic_i_q1_ua vce_i_q1 vce_max_i_q1
-let ic_i_q2_ua = 1e6*mean(@q.xpath_i.xcore.xq2.qnpn13g2[ic][first,last])
+let ic_i_q2_ua = 1e6*mean(gm_i_n[first,last])
 let vce_i_q2 = mean(v(xpath_i.tank_n)[first,last] - v(xpath_i.xcore.emit_n)[first,last])
 let vce_max_i_q2 = vecmax(v(xpath_i.tank_n) - v(xpath_i.xcore.emit_n))
 print ic_i_q2_ua vce_i_q2 vce_max_i_q2
@@ -133,11 +139,11 @@ let ic_i_q6_ua = 1e6*mean(@q.xpath_i.xcore.xq6.qnpn13g2[ic][first,last])
 let vce_i_q6 = mean(v(if_i_n)[first,last] - v(xpath_i.tank_n)[first,last])
 let vce_max_i_q6 = vecmax(v(if_i_n) - v(xpath_i.tank_n))
 print ic_i_q6_ua vce_i_q6 vce_max_i_q6
-let ic_q_q1_ua = 1e6*mean(@q.xpath_q.xcore.xq1.qnpn13g2[ic][first,last])
+let ic_q_q1_ua = 1e6*mean(gm_q_p[first,last])
 let vce_q_q1 = mean(v(xpath_q.tank_p)[first,last] - v(xpath_q.xcore.emit_p)[first,last])
 let vce_max_q_q1 = vecmax(v(xpath_q.tank_p) - v(xpath_q.xcore.emit_p))
 print ic_q_q1_ua vce_q_q1 vce_max_q_q1
-let ic_q_q2_ua = 1e6*mean(@q.xpath_q.xcore.xq2.qnpn13g2[ic][first,last])
+let ic_q_q2_ua = 1e6*mean(gm_q_n[first,last])
 let vce_q_q2 = mean(v(xpath_q.tank_n)[first,last] - v(xpath_q.xcore.emit_n)[first,last])
 let vce_max_q_q2 = vecmax(v(xpath_q.tank_n) - v(xpath_q.xcore.emit_n))
 print ic_q_q2_ua vce_q_q2 vce_max_q_q2
@@ -179,7 +185,7 @@ let vce_max_bias_q5 = vecmax(v(xbias.lo_c) - v(xbias.lo_e))
 print ic_bias_q5_ua vce_bias_q5 vce_max_bias_q5
 
 * headroom stack of the I cell
-let bleed_fraction = 1 - (mean(@q.xpath_i.xcore.xq3.qnpn13g2[ic][first,last]) + mean(@q.xpath_i.xcore.xq4.qnpn13g2[ic][first,last]))/mean(@q.xpath_i.xcore.xq1.qnpn13g2[ic][first,last])
+let bleed_fraction = 1 - (mean(@q.xpath_i.xcore.xq3.qnpn13g2[ic][first,last]) + mean(@q.xpath_i.xcore.xq4.qnpn13g2[ic][first,last]))/mean(gm_i_p[first,last])
 let v_degeneration = mean(v(xpath_i.xcore.emit_p)[first,last])
 let v_degeneration_min = vecmin(v(xpath_i.xcore.emit_p)[first,last])
 let v_degeneration_max = vecmax(v(xpath_i.xcore.emit_p)[first,last])
@@ -209,7 +215,7 @@ let tq = 1e12*(time[lo_first,last] - time[lo_first])
 let tank_mv = 1e3*v(xpath_i.tank_p)[lo_first,last]
 let q3_ua = 1e6*@q.xpath_i.xcore.xq3.qnpn13g2[ic][lo_first,last]
 let q4_ua = 1e6*@q.xpath_i.xcore.xq4.qnpn13g2[ic][lo_first,last]
-let q1_ua = 1e6*@q.xpath_i.xcore.xq1.qnpn13g2[ic][lo_first,last]
+let q1_ua = 1e6*gm_i_p[lo_first,last]
 let lo_mv = 1e3*(v(lo_i_p)[lo_first,last] - v(lo_i_n)[lo_first,last])
 print tq lo_mv tank_mv
 print tq q3_ua q4_ua q1_ua
