@@ -18,12 +18,12 @@ UPPER := $(wildcard spice/*.spice)
 
 SIM_BENCHES := conversion trim
 
-.PHONY: all build netlist venv sim test block clean
+.PHONY: all build netlist venv gds sim test block clean layout
 .DELETE_ON_ERROR:
 
 all: build
 
-build: netlist venv
+build: netlist venv gds
 
 # Python for the measurement code and its tests
 venv: $(VENV)/ready
@@ -72,8 +72,47 @@ sim: $(NETLISTS) build/spiceinit $(VENV)/ready
 	  SIGNOFF_DIR=$$dir $(PYTHON) -m mixer_measure.post $$bench | tee $$dir/figures.txt || exit 1; \
 	done
 
+# Drawn Gilbert core: kit PCells and Magic's drawing
+gds: build/layout/gilbert_core.gds
+
+build/layout/gilbert_core.gds: layout/draw.sh layout/gilbert_core.tcl layout/pcell.py layout/pcells.txt
+	sh layout/draw.sh
+
+# the core's DRC, LVS, extraction and gain row
+layout: $(NETLISTS) build/layout/gilbert_core.gds
+	signoff run signoff/gilbert_core.toml
+
 test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
+
+# Schematic pictures for the docs
+.PHONY: pictures
+pictures: doc/gilbert_core_schematic.png doc/gilbert_core_layout.png
+
+# ImageMagick's own SVG renderer gives up after a few hundred class references, so
+# the styles are written inline first. It also draws no text without a named font.
+define INLINE_SVG_STYLES
+import re, sys
+text = open(sys.argv[1]).read()
+styles = {name: " ".join(body.split()) for name, body in re.findall(r"\.(l\d+)\{([^}]*)\}", text)}
+text = re.sub(r'class="(l\d+)"( style=")?',
+              lambda m: 'style="' + styles[m[1]] + (" " if m[2] else '"'), text)
+open(sys.argv[1], "w").write(text)
+endef
+export INLINE_SVG_STYLES
+
+# Layer 13 holds the size texts, which xschem leaves unevaluated in batch mode
+CORE_PICTURE_AREA := -220 -640 2020 280
+doc/gilbert_core_schematic.png: xschem/gilbert_core.sch
+	@mkdir -p build/pictures $(HOME)/.xschem
+	xschem -q -x --rcfile $(KIT_XSCHEMRC) \
+	  --tcl 'set undo_type memory; set dark_colorscheme 0; set enable_layer(13) 0' \
+	  --command 'xschem print svg $(abspath build/pictures/gilbert_core.svg) 3584 1472 $(CORE_PICTURE_AREA); exit' $<
+	python3 -c "$$INLINE_SVG_STYLES" build/pictures/gilbert_core.svg
+	convert -density 60 -font DejaVu-Sans build/pictures/gilbert_core.svg -background white -flatten $@
+
+doc/gilbert_core_layout.png: build/layout/gilbert_core.gds layout/picture.py
+	KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz -r layout/picture.py
 
 clean:
 	rm -rf build

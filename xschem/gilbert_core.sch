@@ -137,8 +137,8 @@ C {sg13g2_pr/npn13G2.sym} 1500 -60 0 0 {name=Q2a model=npn13G2 spiceprefix=X Nx=
 C {sg13g2_pr/npn13G2.sym} 1420 -60 0 1 {name=Q2b model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 1180 -60 0 0 {name=Q2c model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 1100 -60 0 1 {name=Q2d model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/rppd.sym} 720 60 0 0 {name=R1 w=4e-6 l=0.886e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1080 60 0 1 {name=R2 w=4e-6 l=0.886e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 720 60 0 0 {name=R1 w=4e-6 l=0.885e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1080 60 0 1 {name=R2 w=4e-6 l=0.885e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/npn13G2.sym} 620 -280 0 1 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 380 -280 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 1180 -280 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
@@ -147,8 +147,8 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 80 -480 0 0 {name=M1 l=0.6u w=180u ng=9 m=1 model
 C {sg13g2_pr/sg13_hv_pmos.sym} 1720 -480 0 1 {name=M2 l=0.6u w=180u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 100 -200 0 1 {name=R3 w=2e-6 l=7.445e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 1700 -200 0 0 {name=R4 w=2e-6 l=7.445e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 400 -530 0 1 {name=R5 w=2e-6 l=10.917e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1400 -530 0 0 {name=R6 w=2e-6 l=10.917e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 -530 0 1 {name=R5 w=2e-6 l=10.915e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 -530 0 0 {name=R6 w=2e-6 l=10.915e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 500 -530 0 0 {name=C1 model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1300 -530 0 1 {name=C2 model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 240 -60 0 0 {name=l1 lab=gnd}
