@@ -3,6 +3,7 @@ IF chain: iq_network, summer and if_buffer at 100 MHz against both trim codes
 * A line "code KIND CODE re(HI) im(HI) re(HQ) im(HQ)" is printed for every phase code (KIND p,
 * gain code 16) and every gain code (KIND g, phase code 16), HI and HQ being the differential
 * output per volt of I and Q drive. Quadrature with equal weight means HQ = j HI.
+* A code without a result prints an error line in its place, and the deck then exits with status 1.
 .param pc=16 gc=16
 .param pb4={floor(pc/16)-2*floor(pc/32)} pb3={floor(pc/8)-2*floor(pc/16)} pb2={floor(pc/4)-2*floor(pc/8)} pb1={floor(pc/2)-2*floor(pc/4)} pb0={pc-2*floor(pc/2)}
 .param gb4={floor(gc/16)-2*floor(gc/32)} gb3={floor(gc/8)-2*floor(gc/16)} gb2={floor(gc/4)-2*floor(gc/8)} gb1={floor(gc/2)-2*floor(gc/4)} gb0={gc-2*floor(gc/2)}
@@ -38,7 +39,23 @@ xb vdd 0 sum_p sum_n vb out_p out_n if_buffer
 Cl1 out_p 0 1p
 Cl2 out_n 0 1p
 .control
+* A failed analysis must stop the run, and every code must leave a result.
+set strict_errorhandling
+setplot const
+let p_ir = vector(32)*0
+let p_ii = vector(32)*0
+let p_qr = vector(32)*0
+let p_qi = vector(32)*0
+let g_ir = vector(32)*0
+let g_ii = vector(32)*0
+let g_qr = vector(32)*0
+let g_qi = vector(32)*0
 set codes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 )
+
+* Each point runs from the constant plot and its result plot is destroyed afterwards, so a
+* failed analysis leaves no h vector and its entries stay zero rather than repeating the last code.
+
+* phase code, gain code at mid-scale
 foreach k $codes
  alterparam pc = $k
  alterparam gc = 16
@@ -46,18 +63,25 @@ foreach k $codes
  alterparam aq = 0
  reset
  ac lin 1 100e6 100e6
- let hir = real(v(out_p)-v(out_n))
- let hii = imag(v(out_p)-v(out_n))
- set hir_s = "$&hir"
- set hii_s = "$&hii"
+ let h = v(out_p) - v(out_n)
+ set result = $curplot
+ setplot const
+ let p_ir[$k] = real({$result}.h)
+ let p_ii[$k] = imag({$result}.h)
+ destroy $result
  alterparam ai = 0
  alterparam aq = 1
  reset
  ac lin 1 100e6 100e6
- let hqr = real(v(out_p)-v(out_n))
- let hqi = imag(v(out_p)-v(out_n))
- echo "code p $k $hir_s $hii_s $&hqr $&hqi"
+ let h = v(out_p) - v(out_n)
+ set result = $curplot
+ setplot const
+ let p_qr[$k] = real({$result}.h)
+ let p_qi[$k] = imag({$result}.h)
+ destroy $result
 end
+
+* gain code, phase code at mid-scale
 foreach k $codes
  alterparam pc = 16
  alterparam gc = $k
@@ -65,17 +89,57 @@ foreach k $codes
  alterparam aq = 0
  reset
  ac lin 1 100e6 100e6
- let hir = real(v(out_p)-v(out_n))
- let hii = imag(v(out_p)-v(out_n))
- set hir_s = "$&hir"
- set hii_s = "$&hii"
+ let h = v(out_p) - v(out_n)
+ set result = $curplot
+ setplot const
+ let g_ir[$k] = real({$result}.h)
+ let g_ii[$k] = imag({$result}.h)
+ destroy $result
  alterparam ai = 0
  alterparam aq = 1
  reset
  ac lin 1 100e6 100e6
- let hqr = real(v(out_p)-v(out_n))
- let hqi = imag(v(out_p)-v(out_n))
- echo "code g $k $hir_s $hii_s $&hqr $&hqi"
+ let h = v(out_p) - v(out_n)
+ set result = $curplot
+ setplot const
+ let g_qr[$k] = real({$result}.h)
+ let g_qi[$k] = imag({$result}.h)
+ destroy $result
+end
+
+* The lines are printed only after the last analysis, because the simulator's stderr notes
+* (gmin stepping, model warnings) land in the middle of buffered stdout lines in the log.
+let points = 0
+let missing = 0
+foreach k $codes
+ let hir = p_ir[$k]
+ let hii = p_ii[$k]
+ let hqr = p_qr[$k]
+ let hqi = p_qi[$k]
+ if hir^2 + hii^2 > 1e-12 & hqr^2 + hqi^2 > 1e-12
+  echo "code p $k $&hir $&hii $&hqr $&hqi"
+  let points = points + 1
+ else
+  echo "error: phase code $k gave no result"
+  let missing = missing + 1
+ end
+end
+foreach k $codes
+ let hir = g_ir[$k]
+ let hii = g_ii[$k]
+ let hqr = g_qr[$k]
+ let hqi = g_qi[$k]
+ if hir^2 + hii^2 > 1e-12 & hqr^2 + hqi^2 > 1e-12
+  echo "code g $k $&hir $&hii $&hqr $&hqi"
+  let points = points + 1
+ else
+  echo "error: gain code $k gave no result"
+  let missing = missing + 1
+ end
+end
+echo "if_chain_points = $&points"
+if missing > 0
+ quit 1
 end
 .endc
 .end

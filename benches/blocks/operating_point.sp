@@ -26,6 +26,11 @@ save v(xdut.xbias.lo_e) v(xdut.xbias.mirror_e) v(xdut.xbias.ref_e) v(xdut.xbuf.c
 save v(xdut.xbuf.col_p) v(xdut.xbuf.tail_n) v(xdut.xbuf.tail_p) v(xdut.xi.tank_n)
 save v(xdut.xi.tank_p) v(xdut.xi.xcore.bleed_p) v(xdut.xi.xcore.emit_n) v(xdut.xi.xcore.emit_p)
 save v(xdut.xq.tank_n) v(xdut.xq.tank_p) v(xdut.xq.xcore.emit_n) v(xdut.xq.xcore.emit_p)
+save v(vdd) v(xdut.xi.xcore.bleed_n) v(xdut.xq.xcore.bleed_p) v(xdut.xq.xcore.bleed_n) v(xdut.xbias.gm_top)
+save @n.xdut.xi.xcore.xm1.nsg13_hv_pmos[vsat] @n.xdut.xi.xcore.xm2.nsg13_hv_pmos[vsat]
+save @n.xdut.xq.xcore.xm1.nsg13_hv_pmos[vsat] @n.xdut.xq.xcore.xm2.nsg13_hv_pmos[vsat]
+save @n.xdut.xbias.xm1.nsg13_hv_pmos[vsat] @n.xdut.xbias.xm2.nsg13_hv_pmos[vsat] @n.xdut.xbias.xm3.nsg13_hv_pmos[vsat]
+save @n.xdut.xi.xcore.xm1.nsg13_hv_pmos[vdss]
 
 tran 1p 25n 0 1p
 
@@ -199,5 +204,39 @@ meas tran bleeder_drain_max_v max v(xdut.xi.xcore.bleed_p) from=15n to=25n
 meas tran lo_bias_avg_v avg v(xdut.vb_lo) from=15n to=25n
 meas tran lo_bias_min_v min v(xdut.vb_lo) from=15n to=25n
 meas tran lo_bias_max_v max v(xdut.vb_lo) from=15n to=25n
+
+* bleeders: Vsd mean over the last IF period, minimum over the whole run
+let vsd_bleed_xi_p = v(vdd) - v(xdut.xi.xcore.bleed_p)
+let vsd_bleed_xi_n = v(vdd) - v(xdut.xi.xcore.bleed_n)
+let vsd_bleed_xq_p = v(vdd) - v(xdut.xq.xcore.bleed_p)
+let vsd_bleed_xq_n = v(vdd) - v(xdut.xq.xcore.bleed_n)
+meas tran vsd_bleed_xi_p_v avg vsd_bleed_xi_p from=15n to=25n
+meas tran vsd_min_bleed_xi_p_v min vsd_bleed_xi_p from=0 to=25n
+meas tran vsd_bleed_xi_n_v avg vsd_bleed_xi_n from=15n to=25n
+meas tran vsd_min_bleed_xi_n_v min vsd_bleed_xi_n from=0 to=25n
+meas tran vsd_bleed_xq_p_v avg vsd_bleed_xq_p from=15n to=25n
+meas tran vsd_min_bleed_xq_p_v min vsd_bleed_xq_p from=0 to=25n
+meas tran vsd_bleed_xq_n_v avg vsd_bleed_xq_n from=15n to=25n
+meas tran vsd_min_bleed_xq_n_v min vsd_bleed_xq_n from=0 to=25n
+
+* saturation margin of every PMOS (the model's vsat, Vds beyond its own Vdsat), positive in saturation
+meas tran vdsat_bleed_xi_p_v avg @n.xdut.xi.xcore.xm1.nsg13_hv_pmos[vdss] from=15n to=25n
+meas tran sat_min_bleed_xi_p_v min @n.xdut.xi.xcore.xm1.nsg13_hv_pmos[vsat] from=0 to=25n
+meas tran sat_min_bleed_xi_n_v min @n.xdut.xi.xcore.xm2.nsg13_hv_pmos[vsat] from=0 to=25n
+meas tran sat_min_bleed_xq_p_v min @n.xdut.xq.xcore.xm1.nsg13_hv_pmos[vsat] from=0 to=25n
+meas tran sat_min_bleed_xq_n_v min @n.xdut.xq.xcore.xm2.nsg13_hv_pmos[vsat] from=0 to=25n
+meas tran sat_min_bias_feed_pmos_v min @n.xdut.xbias.xm1.nsg13_hv_pmos[vsat] from=0 to=25n
+meas tran sat_min_bias_gm_pmos_v min @n.xdut.xbias.xm2.nsg13_hv_pmos[vsat] from=0 to=25n
+meas tran sat_min_bias_buf_pmos_v min @n.xdut.xbias.xm3.nsg13_hv_pmos[vsat] from=0 to=25n
+
+* lowest Vce of the gm pairs and of every mirror output
+meas tran vce_min_xi_gm_p_v min vce_xi_gm_p from=0 to=25n
+meas tran vce_min_xi_gm_n_v min vce_xi_gm_n from=0 to=25n
+meas tran vce_min_xq_gm_p_v min vce_xq_gm_p from=0 to=25n
+meas tran vce_min_xq_gm_n_v min vce_xq_gm_n from=0 to=25n
+meas tran vce_min_bias_feed_v min vce_bias_feed from=0 to=25n
+meas tran vce_min_bias_lo_v min vce_bias_lo from=0 to=25n
+meas tran vce_min_buf_tail_p_v min vce_buf_tail_p from=0 to=25n
+meas tran vce_min_buf_tail_n_v min vce_buf_tail_n from=0 to=25n
 .endc
 .end

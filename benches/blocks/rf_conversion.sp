@@ -59,7 +59,7 @@ rtail_2 tail_supply tail_2c 1k
 xtail_2 tail_2c vb_buf tail_2e 0 npn13G2 Nx=2
 xrtail_2 tail_2e 0 0 rppd w=2e-6 l=1.5e-6 m=1 b=0
 
-.save v(if_i_n) v(if_i_p) v(if_q_n) v(if_q_p) v(iref) v(lo_i_n) v(lo_i_p) v(rf_p) v(rfin_n) v(rfin_p) v(vb_bleed) v(vb_buf) v(vb_gm) v(vb_lo) v(xbias.buf_e) v(xbias.gm_e) v(xbias.lo_c) v(xbias.lo_e) v(xbias.mirror_e) v(xbias.ref_e) v(xpath_i.tank_n) v(xpath_i.tank_p) v(xpath_i.xcore.bleed_p) v(xpath_i.xcore.emit_n) v(xpath_i.xcore.emit_p) v(xpath_q.tank_n) v(xpath_q.tank_p) v(xpath_q.xcore.emit_n) v(xpath_q.xcore.emit_p) gm_i_p gm_i_n @q.xpath_i.xcore.xq3.qnpn13g2[ic] @q.xpath_i.xcore.xq4.qnpn13g2[ic] @q.xpath_i.xcore.xq5.qnpn13g2[ic] @q.xpath_i.xcore.xq6.qnpn13g2[ic] gm_q_p gm_q_n @q.xpath_q.xcore.xq3.qnpn13g2[ic] @q.xpath_q.xcore.xq4.qnpn13g2[ic] @q.xpath_q.xcore.xq5.qnpn13g2[ic] @q.xpath_q.xcore.xq6.qnpn13g2[ic] @q.xbias.xq1.qnpn13g2[ic] @q.xbias.xq2.qnpn13g2[ic] @q.xbias.xq3.qnpn13g2[ic] @q.xbias.xq4.qnpn13g2[ic] @q.xbias.xq5.qnpn13g2[ic] i(vsupply) i(vtail)
+.save v(if_i_n) v(if_i_p) v(if_q_n) v(if_q_p) v(iref) v(lo_i_n) v(lo_i_p) v(rf_p) v(rfin_n) v(rfin_p) v(vb_bleed) v(vb_buf) v(vb_gm) v(vb_lo) v(xbias.buf_e) v(xbias.gm_e) v(xbias.lo_c) v(xbias.lo_e) v(xbias.mirror_e) v(xbias.ref_e) v(xpath_i.tank_n) v(xpath_i.tank_p) v(xpath_i.xcore.bleed_p) v(xpath_i.xcore.emit_n) v(xpath_i.xcore.emit_p) v(xpath_q.tank_n) v(xpath_q.tank_p) v(xpath_q.xcore.emit_n) v(xpath_q.xcore.emit_p) @q.xpath_i.xcore.xq1a.qnpn13g2[ic] @q.xpath_i.xcore.xq1b.qnpn13g2[ic] @q.xpath_i.xcore.xq1c.qnpn13g2[ic] @q.xpath_i.xcore.xq1d.qnpn13g2[ic] @q.xpath_i.xcore.xq2a.qnpn13g2[ic] @q.xpath_i.xcore.xq2b.qnpn13g2[ic] @q.xpath_i.xcore.xq2c.qnpn13g2[ic] @q.xpath_i.xcore.xq2d.qnpn13g2[ic] @q.xpath_i.xcore.xq3.qnpn13g2[ic] @q.xpath_i.xcore.xq4.qnpn13g2[ic] @q.xpath_i.xcore.xq5.qnpn13g2[ic] @q.xpath_i.xcore.xq6.qnpn13g2[ic] @q.xpath_q.xcore.xq1a.qnpn13g2[ic] @q.xpath_q.xcore.xq1b.qnpn13g2[ic] @q.xpath_q.xcore.xq1c.qnpn13g2[ic] @q.xpath_q.xcore.xq1d.qnpn13g2[ic] @q.xpath_q.xcore.xq2a.qnpn13g2[ic] @q.xpath_q.xcore.xq2b.qnpn13g2[ic] @q.xpath_q.xcore.xq2c.qnpn13g2[ic] @q.xpath_q.xcore.xq2d.qnpn13g2[ic] @q.xpath_q.xcore.xq3.qnpn13g2[ic] @q.xpath_q.xcore.xq4.qnpn13g2[ic] @q.xpath_q.xcore.xq5.qnpn13g2[ic] @q.xpath_q.xcore.xq6.qnpn13g2[ic] @q.xbias.xq1.qnpn13g2[ic] @q.xbias.xq2.qnpn13g2[ic] @q.xbias.xq3.qnpn13g2[ic] @q.xbias.xq4.qnpn13g2[ic] @q.xbias.xq5.qnpn13g2[ic] i(vsupply) i(vtail)
 
 .control
 tran 1p 25n 0 1p
