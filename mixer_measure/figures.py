@@ -74,6 +74,16 @@ def iq_imbalance(current_i, current_q):
     return amplitude_db, phase_deg
 
 
+def rejection_from_imbalance_db(amplitude_db, phase_deg):
+    """Image rejection of a Hartley summer whose arms differ by this amplitude and phase."""
+    gain = 10.0 ** (amplitude_db / 20.0)
+    cross = 2.0 * gain * math.cos(math.radians(phase_deg))
+    residue = 1.0 - cross + gain * gain
+    if residue <= 0.0:
+        return math.inf
+    return 10.0 * math.log10((1.0 + cross + gain * gain) / residue)
+
+
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
 

@@ -1,10 +1,13 @@
 """Figures of the conversion, compression and trim benches from their wrdata files."""
 
 import argparse
+import math
 import os
 import re
 import sys
 from pathlib import Path
+
+import numpy as np
 
 from . import figures
 from .waveform import MeasurementError, phasor, read_wrdata, tone_window
@@ -78,13 +81,30 @@ def compression(folder, options):
     print_figure("compression_db", figures.compression_db(gain_small, gain_large))
 
 
+IMAGE_COLUMNS = ("rf", "if", "arm_i", "arm_q", "summing", "current_i", "current_q")
+
+
+def imbalance(waveform, options):
+    """I/Q imbalance of the image tone from each arm's short-circuit current."""
+    window = tone_window(waveform.time, options.f_if, options.periods, options.t_stop)
+    tone = {name: phasor(waveform.time, waveform[name], options.f_if, *window)
+            for name in IMAGE_COLUMNS[2:]}
+    short_i = figures.arm_short_circuit_current(tone["current_i"], tone["arm_i"], tone["summing"])
+    short_q = figures.arm_short_circuit_current(tone["current_q"], tone["arm_q"], tone["summing"])
+    return figures.iq_imbalance(short_i, short_q)
+
+
 def trim(folder, options):
     gain_wanted = tone_gain_db(folder / "wanted.dat", options.f_rf, options)
-    gain_image = tone_gain_db(folder / "image.dat", options.f_image, options)
+    image = read_wrdata(folder / "image.dat", IMAGE_COLUMNS)
+    gain_image = gain_db(image, options.f_image, options)
+    amplitude_db, phase_deg = imbalance(image, options)
 
     print_figure("gain_wanted_db", gain_wanted)
     print_figure("gain_image_db", gain_image)
     print_figure(options.figure, figures.image_rejection_db(gain_wanted, gain_image))
+    print_figure("imbalance_db", amplitude_db)
+    print_figure("imbalance_deg", phase_deg)
 
 
 def noise(folder, options):
@@ -107,7 +127,49 @@ def noise(folder, options):
     print("* nf_dsb_db is an estimate from .noise, not a periodic noise analysis")
 
 
-BENCHES = {"conversion": conversion, "compression": compression, "trim": trim, "noise": noise}
+def settling(folder, options):
+    """Start-up residue of each tone against its last IF period, window by window."""
+    wanted = read_wrdata(folder / "wanted.dat", ("rf", "if"))
+    image = read_wrdata(folder / "image.dat", ("rf", "if"))
+    period = options.periods / options.f_if
+    last = min(float(wanted.time[-1]), float(image.time[-1]))
+    final_wanted = phasor(wanted.time, wanted["if"], options.f_if, last - period, last)
+    final_image = phasor(image.time, image["if"], options.f_if, last - period, last)
+
+    # windows end on whole nanoseconds from one period in
+    ends = np.arange(math.ceil(period * 1e9 - 1e-6), math.floor(last * 1e9 + 1e-6) + 1) * 1e-9
+    if len(ends) < 2:
+        raise MeasurementError(f"{last:.6g} s of waveform holds no settling windows")
+    residues = []
+    for end in ends:
+        image_now = phasor(image.time, image["if"], options.f_if, end - period, end)
+        wanted_now = phasor(wanted.time, wanted["if"], options.f_if, end - period, end)
+        residues.append((end,
+                         figures.magnitude_db((image_now - final_image) / final_wanted)
+                         if image_now != final_image else -math.inf,
+                         figures.magnitude_db((wanted_now - final_wanted) / final_wanted)
+                         if wanted_now != final_wanted else -math.inf))
+
+    for end, image_db, wanted_db in residues:
+        if round(end * 1e9) % 5 == 0 and end < last:
+            print_figure(f"image_residue_db_{round(end * 1e9)}ns", image_db)
+            print_figure(f"wanted_residue_db_{round(end * 1e9)}ns", wanted_db)
+
+    # first window end after which the image residue stays under the bound
+    settled = [end for index, (end, _, _) in enumerate(residues)
+               if all(image_db <= options.residue_db for _, image_db, _ in residues[index:])]
+    if settled[0] > last - period - 1e-12:
+        raise MeasurementError(
+            f"the image residue is still above {options.residue_db} dB one period before the end")
+    print_figure("settle_ns", settled[0] * 1e9)
+    print_figure("gain_wanted_db", figures.magnitude_db(final_wanted / phasor(
+        wanted.time, wanted["rf"], options.f_rf, last - period, last)))
+    print_figure("gain_image_db", figures.magnitude_db(final_image / phasor(
+        image.time, image["rf"], options.f_image, last - period, last)))
+
+
+BENCHES = {"conversion": conversion, "compression": compression, "trim": trim, "noise": noise,
+           "settling": settling}
 
 
 def parse_arguments(argv):
@@ -129,6 +191,8 @@ def parse_arguments(argv):
                         help="differential source resistance of the noise bench")
     parser.add_argument("--temp", type=float, default=float(os.environ.get("SIGNOFF_TEMP", 27)),
                         help="simulation temperature in C (default $SIGNOFF_TEMP, else 27)")
+    parser.add_argument("--residue-db", type=float, default=-70.0,
+                        help="settling bound of the image residue against the wanted tone")
     parser.add_argument("--figure", choices=("irr_untrimmed_db", "irr_db"),
                         default="irr_untrimmed_db", help="name of the trim bench's rejection")
     return parser.parse_args(argv)

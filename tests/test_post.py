@@ -1,3 +1,4 @@
+import cmath
 import math
 import os
 import re
@@ -81,13 +82,34 @@ def test_compression(tmp_path, capsys):
     assert values["compression_db"] == pytest.approx(-20 * math.log10(0.9), abs=1e-3)
 
 
-def write_trim(folder, crossed=True):
+def arm_columns(time, amplitude_db, phase_deg):
+    # two arms of 2.2 and 1.8 kohm into a summing node loaded by 50 kohm, Q off by the imbalance
+    conductance_i, conductance_q, load = 1 / 2.2e3, 1 / 1.8e3, 1 / 50e3
+    source_i = 0.03 * cmath.exp(0.5j)
+    ratio = -(10 ** (amplitude_db / 20)) * cmath.exp(1j * math.radians(phase_deg))
+    source_q = ratio * conductance_i * source_i / conductance_q
+    summing = (conductance_i * source_i + conductance_q * source_q) / (
+        conductance_i + conductance_q + load)
+    phasors = {
+        "arm_i": source_i, "arm_q": source_q, "summing": summing,
+        "current_i": conductance_i * (source_i - summing),
+        "current_q": conductance_q * (source_q - summing),
+    }
+    return {name: tone(time, abs(value), F_IF, cmath.phase(value)) + tone(time, 1e-3 * abs(value), F_LO)
+            for name, value in phasors.items()}
+
+
+def write_trim(folder, crossed=True, imbalance=(0.2, -1.5), drop=None):
     # image at 40 dB below the wanted tone; without the Q crossing the two swap
     time = simulator_grid(T_STOP, seed=5, shortest=0.3e-12)
     high, low = 40e-3, 0.4e-3
     wanted, image = (high, low) if crossed else (low, high)
     write_wrdata(folder / "wanted.dat", mixer_columns(time, F_RF, 7.95e-3, wanted, 0.3))
-    write_wrdata(folder / "image.dat", mixer_columns(time, F_IMAGE, 7.95e-3, image, -2.0))
+    columns = mixer_columns(time, F_IMAGE, 7.95e-3, image, -2.0)
+    columns.update(arm_columns(time, *imbalance))
+    if drop:
+        del columns[drop]
+    write_wrdata(folder / "image.dat", columns)
 
 
 def test_trim(tmp_path, capsys):
@@ -99,9 +121,31 @@ def test_trim(tmp_path, capsys):
     assert values["gain_wanted_db"] == pytest.approx(20 * math.log10(40 / 7.95), abs=1e-3)
     assert "irr_db" not in values
 
+    assert values["imbalance_db"] == pytest.approx(0.2, abs=1e-3)
+    assert values["imbalance_deg"] == pytest.approx(-1.5, abs=1e-3)
+
     status, out, err = run(tmp_path, "trim", "--figure", "irr_db", capsys=capsys)
     assert figures_of(out)["irr_db"] == pytest.approx(40.0, abs=0.01)
     assert "irr_untrimmed_db" not in figures_of(out)
+
+
+@pytest.mark.parametrize("imbalance", [(0.5, 3.0), (-0.5, -3.0), (1.0, 0.0), (0.0, 4.0)])
+def test_trim_imbalance_signs(tmp_path, capsys, imbalance):
+    write_trim(tmp_path, imbalance=imbalance)
+    status, out, err = run(tmp_path, "trim", capsys=capsys)
+    assert status == 0, err
+    values = figures_of(out)
+    assert values["imbalance_db"] == pytest.approx(imbalance[0], abs=1e-3)
+    assert values["imbalance_deg"] == pytest.approx(imbalance[1], abs=1e-3)
+
+
+@pytest.mark.parametrize("drop", ["arm_q", "current_i", "summing"])
+def test_trim_without_arm_probe_fails(tmp_path, capsys, drop):
+    write_trim(tmp_path, drop=drop)
+    status, out, err = run(tmp_path, "trim", capsys=capsys)
+    assert status == 1
+    assert f"no column '{drop}'" in err
+    assert out == ""
 
 
 def test_trim_swapped_sign(tmp_path, capsys):
@@ -197,3 +241,40 @@ def test_module_exit_status(tmp_path):
     assert result.returncode == 1
     assert result.stdout == ""
     assert f"{tmp_path}/small.dat: file not found" in result.stderr
+
+
+def write_settling(folder, stop_ns=50, residue_until_ns=22, residue=1e-3):
+    # a start-up tone on the image output that ends at residue_until_ns
+    time = simulator_grid(stop_ns * 1e-9, seed=7, shortest=0.5e-12)
+    write_wrdata(folder / "wanted.dat", mixer_columns(time, F_RF, 7.95e-3, 40e-3, 0.3))
+    columns = mixer_columns(time, F_IMAGE, 7.95e-3, 0.4e-3, -2.0)
+    columns["if"] = columns["if"] + np.where(
+        time < residue_until_ns * 1e-9, tone(time, residue, F_IF, 1.0), 0.0)
+    write_wrdata(folder / "image.dat", columns)
+
+
+def test_settling_time_of_known_residue(tmp_path, capsys):
+    write_settling(tmp_path)
+    status, out, err = run(tmp_path, "settling", capsys=capsys)
+    assert status == 0, err
+    values = figures_of(out)
+    # windows that end 10 ns after the residue stops are clean
+    assert values["settle_ns"] == pytest.approx(32.0)
+    assert values["image_residue_db_35ns"] < -100
+    assert values["image_residue_db_30ns"] > -70
+    assert values["gain_wanted_db"] - values["gain_image_db"] == pytest.approx(40.0, abs=0.01)
+
+
+def test_settling_bound_moves_the_time(tmp_path, capsys):
+    # a residue 1e-6 of the wanted tone already meets -70 dB
+    write_settling(tmp_path, residue=40e-9)
+    status, out, err = run(tmp_path, "settling", capsys=capsys)
+    assert status == 0, err
+    assert figures_of(out)["settle_ns"] == pytest.approx(10.0)
+
+
+def test_unsettled_run_fails(tmp_path, capsys):
+    write_settling(tmp_path, stop_ns=30, residue_until_ns=25)
+    status, out, err = run(tmp_path, "settling", capsys=capsys)
+    assert status == 1
+    assert "still above" in err
