@@ -5,11 +5,13 @@ V {}
 S {}
 E {}
 T {RC arm (I): 2 kohm in series with the core's 1.45 kohm load.
-The shunt cap sets quadrature at mid-scale.} 100 -1040 0 0 0.2 0.2 {}
+The shunt cap lags the I arm about 3 degrees past the network's own quadrature,
+half of the mixer's systematic imbalance at tt (LO error and cores).} 100 -1040 0 0 0.2 0.2 {}
 T {Common-mode tap of the I arm biases the CR arm.
 40 kohm loads the arm by under 0.5 dB.} 800 -780 0 0 0.2 0.2 {}
 T {CR arm (Q): fixed series cap plus the phase array,
-8 kohm shunt to the common mode of the I arm} 2200 -270 0 0 0.2 0.2 {}
+8 kohm shunt to the common mode of the I arm.
+The fixed cap leads the Q arm by the other half.} 2200 -270 0 0 0.2 0.2 {}
 T {Phase array: binary cap units, each with a PMOS switch sized for under 5% of the unit's reactance at 100 MHz.
 A bit at vdd takes its unit out, so a higher code leads the Q arm.} 100 200 0 0 0.2 0.2 {}
 T {MOS junction areas come from the kit's subcircuit, which computes as, ad, ps and pd from w and ng} 100 260 0 0 0.2 0.2 {}
@@ -104,11 +106,11 @@ C {devices/opin.sym} 2320 -320 0 0 {name=p14 lab=rq_p}
 C {devices/opin.sym} 2320 -80 0 0 {name=p15 lab=rq_n}
 C {sg13g2_pr/rppd.sym} 200 -900 3 1 {name=Ra_p w=1e-06 l=7.468e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 200 -700 3 1 {name=Ra_n w=1e-06 l=7.468e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 420 -800 0 0 {name=Ca model=cap_cmim w=1.71e-05 l=1.71e-05 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 420 -800 0 0 {name=Ca model=cap_cmim w=1.82e-05 l=1.82e-05 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 620 -850 0 0 {name=Rcm_p w=5e-07 l=7.757e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 620 -750 2 0 {name=Rcm_n w=5e-07 l=7.757e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 200 -430 0 0 {name=Cb_p model=cap_cmim w=1.102e-05 l=1.102e-05 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 200 30 2 0 {name=Cb_n model=cap_cmim w=1.102e-05 l=1.102e-05 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 -430 0 0 {name=Cb_p model=cap_cmim w=9.9e-06 l=9.9e-06 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 30 2 0 {name=Cb_n model=cap_cmim w=9.9e-06 l=9.9e-06 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 2120 -260 0 0 {name=Rb_p w=1e-06 l=3.068e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 2120 -140 2 0 {name=Rb_n w=1e-06 l=3.068e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 520 -490 0 0 {name=C0p model=cap_cmim w=1.88e-06 l=1.88e-06 m=1 spiceprefix=X}
