@@ -34,7 +34,7 @@ xlo 0 vb_lo loin_p loin_n lo_p lo_n lo_input
 
 * the core, its tank inductor and the IF network estimate on each output
 xcore vdd 0 rf_p rf_n lo_p lo_n vb_bleed tank_p tank_n if_p if_n gilbert_core
-xtank tank_p tank_n res_inductor l=3.0n q=20
+xtank tank_p tank_n res_inductor l=1.9n q=20
 rif_p if_p ifl_p {r_if}
 cif_p ifl_p 0 {c_if}
 rif_n if_n ifl_n {r_if}

@@ -141,12 +141,13 @@ foreach net {emit_p emit_n rf_p rf_n} {
 
 # Degeneration: R1 and R2 between dummies, emitter track above, ground below
 set degen_y 2.5
+set degen_length 0.73
 foreach side {-1 1} {
     foreach origin {1.0 6.0} role {resistor dummy} {
         set x [expr {$side < 0 ? -$origin - 4.0 : $origin}]
         place rppd_degen [expr {$side < 0 ? $x : $x + 4.0}] $degen_y [flip $side]
         rect metal1 [expr {$x + 0.2}] 1.2 [expr {$x + 3.8}] [expr {$degen_y - 0.13}]
-        set top [expr {$degen_y + 0.885 + 0.13}]
+        set top [expr {$degen_y + $degen_length + 0.13}]
         if {$role eq "resistor"} {
             set xt [expr {$x + 2.0}]
             set emit [own $side emit]

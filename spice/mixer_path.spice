@@ -1,20 +1,16 @@
-* One Gilbert cell with its tank inductor and estimated wire loads
+* One Gilbert cell with its tank inductor
+
+.param l_tank=1.9n
 
 .subckt mixer_path vdd gnd rf_p rf_n lo_p lo_n vb_bleed if_p if_n
 xcore vdd gnd rf_p rf_n lo_p lo_n vb_bleed tank_p tank_n if_p if_n gilbert_core
 
-* 3.0 nH peaks the gain in the transient. The small-signal 9.6 fF across the tank asks for 4.6 nH,
-* but the quad emitters load the tank so heavily that the gain moves less than 0.1 dB between them.
-xtank tank_p tank_n res_inductor l=3.0n q=20
+* 1.9 nH peaks the gain of the mixer with the extracted core (conversion bench, 1.5 to 3.6 nH).
+* The quad emitters load the tank so heavily that the gain moves only 0.2 dB over that range.
+xtank tank_p tank_n res_inductor l={l_tank} q=20
 
-* wire loads
-cwire_rf_p rf_p gnd 8f
-cwire_rf_n rf_n gnd 8f
-cwire_lo_p lo_p gnd 5f
-cwire_lo_n lo_n gnd 5f
-cwire_tank_p tank_p gnd 2f
-cwire_tank_n tank_n gnd 2f
-cwire_if_p if_p gnd 5f
-cwire_if_n if_n gnd 5f
-cwire_bleed vb_bleed gnd 5f
+* Leads from the drawn core's tank pins to the inductor beside it. The core's own wiring comes
+* from its extracted layout.
+clead_tank_p tank_p gnd 2f
+clead_tank_n tank_n gnd 2f
 .ends mixer_path

@@ -22,7 +22,7 @@ T {1.6 kohm: brings the Vds
 of M2 near the bleeders'} 750 -200 0 0 0.2 0.2 {}
 T {gm replica: Nx=1 at 0.375 mA,
 the gm density} 760 110 0 0 0.2 0.2 {}
-T {300 ohm: 4x R1 of
+T {260 ohm: 4x R1 of
 the core by width} 760 180 0 0 0.2 0.2 {}
 T {buffer replica
 feed: 2 units} 1110 -330 0 0 0.2 0.2 {}
@@ -109,7 +109,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 480 -320 0 1 {name=M1 l=0.6u w=20u ng=1 m=1 model
 C {sg13g2_pr/sg13_hv_pmos.sym} 660 -320 0 0 {name=M2 l=0.6u w=60u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 680 -180 0 0 {name=R3 w=1e-6 l=5.92e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/npn13G2.sym} 660 100 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/rppd.sym} 680 190 0 0 {name=R4 w=1e-6 l=0.886e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 680 190 0 0 {name=R4 w=1e-6 l=0.73e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1020 -320 0 0 {name=M3 l=0.6u w=40u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 1020 100 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/rppd.sym} 1040 190 0 0 {name=R5 w=1e-6 l=3.552e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}

@@ -6,9 +6,9 @@ S {}
 E {}
 T {gm: four Nx=1 units a side,
 1.5 mA in all, drawn as the kit cell} 260 60 0 0 0.2 0.2 {}
-T {75 ohm: gm_eff near 10 mS
-with re and 1/gm} 530 70 0 0 0.2 0.2 {}
-T {75 ohm: matches R1} 1110 70 0 0 0.2 0.2 {}
+T {65 ohm: gm_eff near 11 mS with re and 1/gm,
+buys back the gain of the re-centred IF network} 530 70 0 0 0.2 0.2 {}
+T {65 ohm: matches R1} 1110 70 0 0 0.2 0.2 {}
 T {quad: Nx=1 keeps
 the tank node small} 820 -340 0 0 0.2 0.2 {}
 T {bleeder: 9 units of the
@@ -137,8 +137,8 @@ C {sg13g2_pr/npn13G2.sym} 1500 -60 0 0 {name=Q2a model=npn13G2 spiceprefix=X Nx=
 C {sg13g2_pr/npn13G2.sym} 1420 -60 0 1 {name=Q2b model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 1180 -60 0 0 {name=Q2c model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 1100 -60 0 1 {name=Q2d model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/rppd.sym} 720 60 0 0 {name=R1 w=4e-6 l=0.885e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1080 60 0 1 {name=R2 w=4e-6 l=0.885e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 720 60 0 0 {name=R1 w=4e-6 l=0.73e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1080 60 0 1 {name=R2 w=4e-6 l=0.73e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/npn13G2.sym} 620 -280 0 1 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 380 -280 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 1180 -280 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
