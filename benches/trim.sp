@@ -17,6 +17,7 @@ save i(v.xdut.xsum.vi_p) i(v.xdut.xsum.vi_n) i(v.xdut.xsum.vq_p) i(v.xdut.xsum.v
 alterparam frf=24.1e9
 reset
 tran 1p 35n 0 1p
+rusage tranpoints trantime
 let rf = v(rf_p) - v(rf_n)
 let if = v(if_p) - v(if_n)
 wrdata wanted.dat rf if
@@ -26,6 +27,7 @@ destroy all
 alterparam frf=23.9e9
 reset
 tran 1p 35n 0 1p
+rusage tranpoints trantime
 let rf = v(rf_p) - v(rf_n)
 let if = v(if_p) - v(if_n)
 let arm_i = v(xdut.ri_p) - v(xdut.ri_n)

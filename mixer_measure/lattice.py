@@ -52,14 +52,14 @@ def best_code(lattice, amplitude_db, phase_deg):
     return code, scored[code]
 
 
-def worst_in_box(lattice, amplitude_db, phase_deg, points=13):
+def worst_in_box(lattice, amplitude_db, phase_deg, amplitude_step=0.25, phase_step=0.5):
     """Lowest best-code rejection over a grid of imbalances within +-amplitude_db, +-phase_deg."""
+    amplitudes = round(amplitude_db / amplitude_step)
+    phases = round(phase_deg / phase_step)
     worst = math.inf
-    for i in range(points):
-        for j in range(points):
-            amplitude = -amplitude_db + 2 * amplitude_db * i / (points - 1)
-            phase = -phase_deg + 2 * phase_deg * j / (points - 1)
-            worst = min(worst, best_code(lattice, amplitude, phase)[1])
+    for i in range(-amplitudes, amplitudes + 1):
+        for j in range(-phases, phases + 1):
+            worst = min(worst, best_code(lattice, i * amplitude_step, j * phase_step)[1])
     return worst
 
 
@@ -82,7 +82,7 @@ def main(argv=None):
         for text in options.imbalance:
             amplitude, phase = (float(value) for value in text.split(","))
             code, rejection = best_code(lattice, amplitude, phase)
-            print(f"imbalance {amplitude:+.3f} dB {phase:+.3f} deg: untrimmed "
+            print(f"imbalance {amplitude:+.3f} dB {phase:+.3f} deg gives "
                   f"{figures.rejection_from_imbalance_db(amplitude, phase):.2f} dB, best code "
                   f"{code[0]} {code[1]} gives {rejection:.2f} dB")
     except (MeasurementError, ValueError) as error:
