@@ -3,7 +3,8 @@ Design review of the mixer plan
 
 The plan was reviewed before any design work, by reading it against the specification and the
 kit's model cards and by hand calculation. A second pass over the plan added two more cases (R1 and
-R2). Each row gives the failing case, how much it matters, what was changed, and the test or run
+R2). The first cut was then reviewed against its own simulations (rows 11 to 18), and the plan that
+came out of that review was read once more (rows 19 to 22). Each row gives the failing case, how much it matters, what was changed, and the test or run
 that covers it. "Now" means the test or run exists in this tree; "later" means the part it needs is
 not built yet and the case is listed in ``signoff/pending``.
 
@@ -82,6 +83,79 @@ not built yet and the case is listed in ``signoff/pending``.
      - minor
      - Nx = 4 with 75 ohm external.
      - Now: the conversion bench (``gain_typ``).
+   * - 11
+     - The leaf schematics were devices on a grid joined only by net labels, so no block could be
+       read as a circuit and the drawn core's LVS reference was unreadable.
+     - blocks review of every block
+     - Every leaf is drawn in its topology and joined by wires, with labels only for ports and long
+       nets and the size reasons beside the devices.
+     - Now: each leaf's netlist was compared with its netlist before the redraw, line by line and
+       device by device, and is identical; the core's schematic is pictured in ``doc/``.
+   * - 12
+     - A gain code of +-4 dB in uniform 0.3 dB steps is neither met nor needed, because the two
+       coupled codes form a skewed lattice of Q/I ratios whose best code is finer than either step.
+     - plan aim only
+     - Trim is specified as reach. The gain-law items left the pending list.
+     - Now: the trim bench prints ``imbalance_db`` and ``imbalance_deg`` at mid-scale, and the IF
+       lattice bench with ``mixer_measure.lattice`` gives the best code and its rejection for each
+       corner's imbalance (design notes). Later: the model's exhaustive scan.
+   * - 13
+     - Rejection measured after 15 ns of settling carries a start-up residue 57 dB under the wanted
+       tone, which moves a trimmed 40 dB by up to 1.4 dB.
+     - threatens ``irr_corners`` and ``irr_typ_stretch``
+     - The trim bench runs 35 ns and measures the last IF period.
+     - Now: the settling bench at the slow corner (80 ns pair, residue against the last period).
+   * - 14
+     - The IF chain sweep at the fast corner printed no line for gain code 23 and no error.
+     - bench reliability
+     - See the design notes for the cause. A missing or failed point now fails the bench.
+     - Now: the IF chain bench at tt, slow and fast.
+   * - 15
+     - The untrimmed imbalance at tt was worth about 5.5 degrees where the LO gives 3.
+     - margin of ``irr_corners``
+     - The source was found (design notes) and mid-scale was re-centred on the measured
+       systematic imbalance, LO error included.
+     - Now: the trim bench's untrimmed figure and imbalance at the three corners.
+   * - 16
+     - Scaling a core by its LO amplitude would put 0.45 dB into the amplitude imbalance that the
+       transistors do not have.
+     - threatens ``model_amplitude``
+     - Each core's source is fitted from its own transient at its own LO.
+     - Later: the model bench.
+   * - 17
+     - The crossings of the operating range were not run.
+     - threatens ``gain_corners``
+     - Each block's shortest bench and the conversion and compression benches were run at the
+       crossings.
+     - Now: the crossings table in the design notes.
+   * - 18
+     - The noise estimate is 17.8 to 18.3 dB against the 12 dB stretch row.
+     - stretch row only
+     - Left for work beyond the specification.
+     - Now: the noise bench, listed in ``signoff/pending``.
+   * - 19
+     - With mid-scale centred on an error-free LO the fast corner and the worst mismatch sample sit
+       7 to 9 degrees out, at the edge of the codes' reach.
+     - threatens ``irr_corners`` and ``irr_mismatch``
+     - Mid-scale cancels the typical systematic imbalance, LO error included.
+     - Now: the trim bench at three corners and eight samples against the lattice's reach (design
+       notes). Later: the model's exhaustive scan.
+   * - 20
+     - The model rows are judged at mid-scale, where they pass almost by construction, while the
+       chosen codes lie several steps away.
+     - threatens ``irr_corners``
+     - The trim bench prints the model's error at the chosen codes.
+     - Later: the trim bench with the search.
+   * - 21
+     - Settling was shown for the wanted tone only, while the image is 35 to 45 dB smaller.
+     - threatens ``irr_corners`` at slow
+     - Settling is sized on the image's residue against the wanted tone at the slow corner.
+     - Now: the settling bench at slow (70 dB is reached 33 ns in, the trim bench runs 35 ns).
+   * - 22
+     - The time budget reached over 120 CPU minutes before layout and flow.
+     - threatens the 30-minute aim
+     - Four transients a trim case; AC analyses in the same netlist for the rest.
+     - Now: the CI duration is recorded in the design notes. Later: the trim bench with the search.
    * - R1
      - The corner rows must hold with the extracted core, but nothing makes the mixer benches
        use it: a core whose drawn wiring adds 10 fF at a gm collector passes DRC and LVS while the
@@ -90,13 +164,16 @@ not built yet and the case is listed in ``signoff/pending``.
      - Once drawn, ``gilbert_core`` gets its layout key in the mixer configuration, so both I and Q
        cells of the conversion and trim benches are the extracted netlist, and a missing or stale
        extraction fails the run.
-     - Later: the layout is not built; listed in ``signoff/pending``.
+     - Now: ``gilbert_core`` has its layout key in ``signoff/mixer.toml``, so every whole-mixer
+       bench simulates the netlist that signoff extracts from the GDS that ``make build`` draws in
+       the same run. The core's estimated wire loads are gone.
    * - R2
      - Centring mid-scale on a 93 degree LO lag uses the whole phase range when the LO error has
        the other sign (87 degrees), leaving 31.6 dB.
      - threatens image rows
-     - Mid-scale is centred on an error-free LO, and the ranges are widened to at least
-       +-9 degrees and +-4 dB.
-     - Now: the IF chain bench prints both ranges. The phase code reaches at least 9 degrees on
-       each side of mid-scale at every corner; the gain code reaches only 2.7 to 2.9 dB above
-       mid-scale, which is listed. Later: the trim bench with both signs of the LO error (needs the search).
+     - Superseded by row 19: mid-scale now cancels the imbalance measured at tt, the LO's
+       3 degrees included. The other sign of the LO error moves the imbalance by about 6 degrees,
+       to about +7 degrees at tt, inside the phase code's -10.8 degrees of reach on that side. At
+       fast it would reach about +12.8 degrees against 10.9 degrees of reach.
+     - Later: the trim bench with both signs of the LO error (needs the search), listed in
+       ``signoff/pending``.
