@@ -47,7 +47,7 @@ mid-scale (16).
 
 The eight fixed-seed mismatch samples at tt give 33.8 to 41.8 dB of untrimmed rejection with the
 extracted core (trim bench). The untrimmed rejection includes the LO generator's fixed 3 degree and
-0.5 dB error: mid-scale is centred on the mixer's measured imbalance at tt, that error included. At
+0.5 dB error, and mid-scale is centred on the mixer's measured imbalance at tt with that error. At
 slow and fast the imbalance moves by about 4 and 6 degrees, which the two codes reach with room to
 spare (best code 47.7 dB at slow and 46.9 dB at fast on the IF lattice, before any model error;
 see the design notes). The trim search, the real-number model and the datasheet are not built yet,
@@ -66,8 +66,9 @@ make sim        # the whole mixer on transistors at the typical corner (CORNER=s
 make test       # the measurement code's tests
 ```
 
-`make sim` netlists the xschem leaf cells, runs the conversion and trim benches in ngspice and prints
-the conversion gain, power, the largest npn Vce and the untrimmed image rejection. A run folder under
+`make sim` netlists the xschem leaf cells, runs the conversion and trim benches in ngspice on the
+schematic netlists and prints the conversion gain, power, the largest npn Vce, the untrimmed image
+rejection and the I/Q imbalance at mid-scale. A run folder under
 `build/sim/CORNER/` keeps each deck and log.
 
 The project needs these tools, which it does not build:
