@@ -85,7 +85,7 @@ layout: $(NETLISTS) build/layout/gilbert_core.gds
 test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-# Schematic pictures for the docs
+# Pictures of the core for the docs
 .PHONY: pictures
 pictures: doc/gilbert_core_schematic.png doc/gilbert_core_layout.png
 

@@ -1,4 +1,4 @@
-"""Figures of the conversion, compression and trim benches from their wrdata files."""
+"""Figures of the whole-mixer benches from their wrdata files."""
 
 import argparse
 import math
@@ -140,15 +140,12 @@ def settling(folder, options):
     ends = np.arange(math.ceil(period * 1e9 - 1e-6), math.floor(last * 1e9 + 1e-6) + 1) * 1e-9
     if len(ends) < 2:
         raise MeasurementError(f"{last:.6g} s of waveform holds no settling windows")
-    residues = []
-    for end in ends:
-        image_now = phasor(image.time, image["if"], options.f_if, end - period, end)
-        wanted_now = phasor(wanted.time, wanted["if"], options.f_if, end - period, end)
-        residues.append((end,
-                         figures.magnitude_db((image_now - final_image) / final_wanted)
-                         if image_now != final_image else -math.inf,
-                         figures.magnitude_db((wanted_now - final_wanted) / final_wanted)
-                         if wanted_now != final_wanted else -math.inf))
+    def residue_db(waveform, final, end):
+        now = phasor(waveform.time, waveform["if"], options.f_if, end - period, end)
+        return figures.magnitude_db((now - final) / final_wanted) if now != final else -math.inf
+
+    residues = [(end, residue_db(image, final_image, end), residue_db(wanted, final_wanted, end))
+                for end in ends]
 
     for end, image_db, wanted_db in residues:
         if round(end * 1e9) % 5 == 0 and end < last:
