@@ -82,6 +82,12 @@ def test_compression(tmp_path, capsys):
     assert values["compression_db"] == pytest.approx(-20 * math.log10(0.9), abs=1e-3)
 
 
+def write_wanted_and_image_tones(folder, time, wanted, image):
+    # wanted.dat is written, and the image tone's columns are returned for more columns
+    write_wrdata(folder / "wanted.dat", mixer_columns(time, F_RF, 7.95e-3, wanted, 0.3))
+    return mixer_columns(time, F_IMAGE, 7.95e-3, image, -2.0)
+
+
 def arm_columns(time, amplitude_db, phase_deg):
     # two arms of 2.2 and 1.8 kohm into a summing node loaded by 50 kohm, Q off by the imbalance
     conductance_i, conductance_q, load = 1 / 2.2e3, 1 / 1.8e3, 1 / 50e3
@@ -104,8 +110,7 @@ def write_trim(folder, crossed=True, imbalance=(0.2, -1.5), drop=None):
     time = simulator_grid(T_STOP, seed=5, shortest=0.3e-12)
     high, low = 40e-3, 0.4e-3
     wanted, image = (high, low) if crossed else (low, high)
-    write_wrdata(folder / "wanted.dat", mixer_columns(time, F_RF, 7.95e-3, wanted, 0.3))
-    columns = mixer_columns(time, F_IMAGE, 7.95e-3, image, -2.0)
+    columns = write_wanted_and_image_tones(folder, time, wanted, image)
     columns.update(arm_columns(time, *imbalance))
     if drop:
         del columns[drop]
@@ -246,8 +251,7 @@ def test_module_exit_status(tmp_path):
 def write_settling(folder, stop_ns=50, residue_until_ns=22, residue=1e-3):
     # a start-up tone on the image output that ends at residue_until_ns
     time = simulator_grid(stop_ns * 1e-9, seed=7, shortest=0.5e-12)
-    write_wrdata(folder / "wanted.dat", mixer_columns(time, F_RF, 7.95e-3, 40e-3, 0.3))
-    columns = mixer_columns(time, F_IMAGE, 7.95e-3, 0.4e-3, -2.0)
+    columns = write_wanted_and_image_tones(folder, time, 40e-3, 0.4e-3)
     columns["if"] = columns["if"] + np.where(
         time < residue_until_ns * 1e-9, tone(time, residue, F_IF, 1.0), 0.0)
     write_wrdata(folder / "image.dat", columns)

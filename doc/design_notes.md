@@ -84,8 +84,9 @@ The drawn core uses the kit's fixed npn13G2 cell, so each gm device is four Nx =
 parallel, and the schematic shows the same four. At tt the split moved the conversion gain by
 -0.04 dB (conversion bench, schematic). The degeneration went from 75 to 65 ohm, with the bias's gm
 replica resistor scaled with it, to buy back the 0.6 dB that the re-centred IF network costs (see
-below). That raises gm_eff from about 10 to 11 mS, and the RF current at -20 dBm from 60 to about
-65% of the quad current, and compression stays under 0.03 dB at every corner.
+below). By hand that raises gm_eff from about 10 to 11 mS, and the RF current at -20 dBm from 60
+to about 65% of the quad current. Compression stays under 0.03 dB at every corner (compression
+bench, extracted core).
 
 ### Tank
 
@@ -157,7 +158,7 @@ magnitude in dB as `imbalance_db` and its angle less 180 degrees as `imbalance_d
 
 The probes must sit at the summing end of each path. We first put them at the arm end, where they
 read -0.16 dB and -1.0 degrees at tt while the output's 26.3 dB of rejection called for about
-6 degrees. The Q summing path (an 83 um rppd, five rhigh units and their switches) carries tens of
+6 degrees (trim bench, first-cut network, schematic). The Q summing path (an 83 um rppd, five rhigh units and their switches) carries tens of
 fF of body and junction capacitance, which takes a quadrature current at the arm end that never
 reaches the summing node. `if_imbalance` (the IF chain alone at mid-scale, both arms driven as the
 image drives them, tt, schematic) shows the size of it against the exact ratio, which it reads with
@@ -389,6 +390,8 @@ at the sign-off corners.
 | `rf_conversion` dropped its gm-pair lines after the gm split | its `save` line listed `let` names instead of the sixteen unit currents, so the `@q` references returned scalars | the unit currents saved by name |
 | Cnt.d errors at the bleeder gate contacts (8) | Magic puts contact cuts on a fixed grid, so the end cuts came within 0.05 um of the poly's end | poly extended 0.5 um past the outer gates, every via area at least 0.6 um wide |
 | About 240 off-grid errors on the rppd cells | lengths of 0.886 and 10.917 um put the PCell's edges off the 5 nm grid | lengths on the grid (0.885, then 0.73, and 10.915 um) in the schematic and the drawing |
+| `signoff sim ... trim --at lo_phase_error=0` was refused ("the deck never uses {lo_gain_error_db}") | the LO error is a parameter of the included fixture, not of the trim deck | a block bench, `lo_error`, that sets both parameters with `alterparam` |
+| The first cut's 3.0 nH no longer peaked the gain with the drawn core | the drawn wiring puts about 12 fF on each tank node against the 2 fF estimated | inductance swept on the extracted core, 1.9 nH |
 | tank_p and tank_n 5% apart (12.86 and 13.58 fF), if_p and if_n 0.4% apart | the right-hand cells were shifted copies, R4 was turned 270 degrees rather than mirrored, and lo_n ran close to tank_n | right-hand cells flipped, R4 mirrored, mirrored lanes with one crossover on the axis: 0.55% and 0.70% |
 
 ## Open points
