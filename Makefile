@@ -18,7 +18,7 @@ UPPER := $(wildcard spice/*.spice)
 
 SIM_BENCHES := conversion trim
 
-.PHONY: all build netlist venv gds sim test block clean layout
+.PHONY: all build netlist venv gds sim test block clean layout trim verify-trim
 .DELETE_ON_ERROR:
 
 all: build
@@ -72,6 +72,26 @@ sim: $(NETLISTS) build/spiceinit $(VENV)/ready
 	  SIGNOFF_DIR=$$dir $(PYTHON) -m mixer_measure.post $$bench | tee $$dir/figures.txt || exit 1; \
 	done
 
+# Trim at one corner on the leaf schematics: make trim fits the model there and searches on it,
+# make verify-trim runs the chosen codes on transistors. Sign-off's trim bench does both with the
+# extracted core. LO_PHASE_ERROR=-3 turns the LO's quadrature error the other way.
+TRIM_DIR := build/trim/$(CORNER)$(if $(LO_PHASE_ERROR),_lo$(LO_PHASE_ERROR))
+TRIM_ENV = SIGNOFF_DIR=$(abspath $(TRIM_DIR)) SIGNOFF_CORNER=$(CORNER) \
+  SIGNOFF_HEADER=$(abspath benches/corners/$(CORNER).spice) \
+  SIGNOFF_NETLIST=$(abspath $(TRIM_DIR)/cells.spice) \
+  SIGNOFF_VDD=$(shell sed -n 's/^\.param vdd=//p' benches/corners/$(CORNER).spice) \
+  LO_PHASE_ERROR=$(LO_PHASE_ERROR)
+
+trim: $(NETLISTS) $(VENV)/ready
+	@test -f benches/corners/$(CORNER).spice || { echo "no corner $(CORNER)"; exit 2; }
+	rm -rf $(TRIM_DIR) && mkdir -p $(TRIM_DIR)
+	cat $(NETLISTS) > $(TRIM_DIR)/cells.spice
+	$(TRIM_ENV) $(PYTHON) -m mixer_measure.command codes
+
+verify-trim: $(VENV)/ready
+	@test -f $(TRIM_DIR)/codes || { echo "no codes for $(CORNER): run make trim CORNER=$(CORNER)"; exit 2; }
+	$(TRIM_ENV) $(PYTHON) -m mixer_measure.command verify
+
 # Drawn Gilbert core: kit PCells and Magic's drawing
 gds: build/layout/gilbert_core.gds
 
@@ -84,6 +104,16 @@ layout: $(NETLISTS) build/layout/gilbert_core.gds
 
 test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
+
+# Datasheet from the last sign-off runs of the mixer and the drawn core
+.PHONY: datasheet
+datasheet: $(VENV)/plots
+	$(PYTHON) -m mixer_measure.datasheet --signoff build/signoff/mixer --core build/signoff/gilbert_core --out doc
+
+# matplotlib for the datasheet's plots only
+$(VENV)/plots: $(VENV)/ready
+	$(VENV)/bin/pip install -q matplotlib
+	touch $@
 
 # Pictures of the core for the docs
 .PHONY: pictures

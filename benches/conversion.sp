@@ -22,6 +22,10 @@ let rf = v(rf_p) - v(rf_n)
 let if = v(if_p) - v(if_n)
 let idd = -i(vdd)
 
+* the I quad's common emitters, for the datasheet
+let tank_i_p = v(xdut.xi.tank_p)
+let tank_i_n = v(xdut.xi.tank_n)
+
 * I and Q cores: gm pair, then the quad
 let vce_xi_gm_p = v(xdut.xi.tank_p) - v(xdut.xi.xcore.emit_p)
 let vce_xi_gm_n = v(xdut.xi.tank_n) - v(xdut.xi.xcore.emit_n)
@@ -49,7 +53,7 @@ let vce_buf_follower_n = v(xdut.xbuf.col_n) - v(if_n)
 let vce_buf_tail_p = v(if_p) - v(xdut.xbuf.tail_p)
 let vce_buf_tail_n = v(if_n) - v(xdut.xbuf.tail_n)
 
-wrdata conversion.dat rf if vdd idd vce_xi_gm_p vce_xi_gm_n vce_xi_quad3 vce_xi_quad4
+wrdata conversion.dat rf if vdd idd tank_i_p tank_i_n vce_xi_gm_p vce_xi_gm_n vce_xi_quad3 vce_xi_quad4
 + vce_xi_quad5 vce_xi_quad6 vce_xq_gm_p vce_xq_gm_n vce_xq_quad3 vce_xq_quad4 vce_xq_quad5
 + vce_xq_quad6 vce_bias_ref vce_bias_feed vce_bias_gm vce_bias_buf vce_bias_lo
 + vce_buf_follower_p vce_buf_follower_n vce_buf_tail_p vce_buf_tail_n

@@ -136,8 +136,9 @@ def settling(folder, options):
     final_wanted = phasor(wanted.time, wanted["if"], options.f_if, last - period, last)
     final_image = phasor(image.time, image["if"], options.f_if, last - period, last)
 
-    # windows end on whole nanoseconds from one period in
-    ends = np.arange(math.ceil(period * 1e9 - 1e-6), math.floor(last * 1e9 + 1e-6) + 1) * 1e-9
+    # windows end on whole nanoseconds from one period after the start or the code step
+    first = period + options.step_ns * 1e-9
+    ends = np.arange(math.ceil(first * 1e9 - 1e-6), math.floor(last * 1e9 + 1e-6) + 1) * 1e-9
     if len(ends) < 2:
         raise MeasurementError(f"{last:.6g} s of waveform holds no settling windows")
     def residue_db(waveform, final, end):
@@ -159,6 +160,8 @@ def settling(folder, options):
         raise MeasurementError(
             f"the image residue is still above {options.residue_db} dB one period before the end")
     print_figure("settle_ns", settled[0] * 1e9)
+    if options.step_ns:
+        print_figure("wait_after_step_ns", (settled[0] - first) * 1e9)
     print_figure("gain_wanted_db", figures.magnitude_db(final_wanted / phasor(
         wanted.time, wanted["rf"], options.f_rf, last - period, last)))
     print_figure("gain_image_db", figures.magnitude_db(final_image / phasor(
@@ -190,6 +193,8 @@ def parse_arguments(argv):
                         help="simulation temperature in C (default $SIGNOFF_TEMP, else 27)")
     parser.add_argument("--residue-db", type=float, default=-70.0,
                         help="settling bound of the image residue against the wanted tone")
+    parser.add_argument("--step-ns", type=float, default=0.0,
+                        help="time of a code step; settling windows start there")
     parser.add_argument("--figure", choices=("irr_untrimmed_db", "irr_db"),
                         default="irr_untrimmed_db", help="name of the trim bench's rejection")
     return parser.parse_args(argv)

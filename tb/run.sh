@@ -1,0 +1,90 @@
+#!/bin/sh
+# Trim search benches in Icarus, from the project root
+set -eu
+
+out=${SIGNOFF_DIR:-build/logic}
+model=model/mixer_model.sv
+params_dir=${MODEL_PARAMS:-tests/cases/model}
+
+die() {
+  echo "tb/run.sh: $*" >&2
+  exit 1
+}
+
+[ -f rtl/trim_search.sv ] || die "run from the project root"
+[ -f "$model" ] || die "no model at $model"
+mkdir -p "$out"
+
+# compile into $1.vvp, then run; the log is $1.log
+simulate() {
+  target=$1
+  shift
+  iverilog -g2012 -o "$target.vvp" "$@" > "$target.compile.log" 2>&1 ||
+    { cat "$target.compile.log" >&2; die "$(basename "$target"): compile failed"; }
+  vvp -n "$target.vvp" > "$target.log" 2>&1 ||
+    { cat "$target.log"; die "$(basename "$target"): simulation failed"; }
+}
+
+# a figure the log must hold exactly once
+require() {
+  count=$(grep -c -E "^$1 = -?[0-9.]+$" "$2" || true)
+  [ "$count" = 1 ] || die "$1 printed $count times in $2"
+}
+
+search() {
+  # one line per parameter file, with the corners' offsets or a mismatch sample's own fit
+  cases=$out/search_cases.svh
+  index=0
+  first=0
+  : > "$cases.body"
+  for file in "$params_dir"/*.params; do
+    [ -f "$file" ] || die "no parameter files in $params_dir"
+    path=$(cd "$(dirname "$file")" && pwd)/$(basename "$file")
+    case $(basename "$file") in
+      *sample*) kind=SAMPLE ;;
+      *) kind=CORNER ;;
+    esac
+    echo "\`SEARCH_$kind($index, $first, \"$path\")" >> "$cases.body"
+    index=$((index + 1))
+    first="$first + ${kind}_CASES"
+  done
+  { echo "localparam int CASES = $first;"; cat "$cases.body"; } > "$cases"
+  rm -f "$cases.body"
+
+  simulate "$out/search_tb" -I "$out" rtl/trim_search.sv "$model" \
+    tb/power_detector.sv tb/search_case.sv tb/search_tb.sv
+  simulate "$out/reset_tb" rtl/trim_search.sv tb/reset_tb.sv
+  cat "$out/search_tb.log" "$out/reset_tb.log"
+  require failures "$out/search_tb.log"
+  require unknown_outputs "$out/reset_tb.log"
+}
+
+run() {
+  [ $# -ge 1 ] && [ -f "$1" ] || die "usage: tb/run.sh run FILE [GAIN_DB PHASE_DEG]"
+  path=$(cd "$(dirname "$1")" && pwd)/$(basename "$1")
+  gain=${2:-0.0}
+  phase=${3:-0.0}
+  for value in "$gain" "$phase"; do
+    case $value in
+      '' | *[!0-9.eE+-]*) die "not a number: $value" ;;
+    esac
+  done
+  dir=$out/run_$(basename "$1" .params)
+  mkdir -p "$dir"
+  simulate "$dir/search_run" "-DSEARCH_PARAMS=\"$path\"" "-DQ_GAIN_OFFSET_DB=$gain" \
+    "-DQ_PHASE_OFFSET_DEG=$phase" rtl/trim_search.sv "$model" \
+    tb/power_detector.sv tb/search_case.sv tb/search_run.sv
+  cat "$dir/search_run.log"
+  for name in phase_code gain_code readings predicted_rejection_db \
+              best_phase_code best_gain_code best_rejection_db; do
+    require "$name" "$dir/search_run.log"
+  done
+}
+
+command=${1:-}
+[ $# -gt 0 ] && shift
+case $command in
+  search) search ;;
+  run) run "$@" ;;
+  *) die "usage: tb/run.sh search | run FILE [GAIN_DB PHASE_DEG]" ;;
+esac

@@ -370,6 +370,69 @@ at the sign-off corners.
   first of these is one step from the phase code's end and uses all but 0.2 dB of the gain code's
   upward reach, so it is the case to watch.
 
+## Model
+
+The model (`model/mixer_model.sv`) works on phasors at the 100 MHz IF. Each Gilbert cell is a
+Norton source, one complex current for the wanted tone and one for the image, beside the cell's
+output admittance with its IF wiring. Each arm is a ladder: a shunt at the core node, the series
+element (Ra, or Cb with the phase units), a shunt at the arm's end (Ca with the common-mode
+resistors, or Rb), then the summing resistor with a shunt at its summing end. The summing node
+adds the buffer's input admittance, and the buffer is a complex gain. Every element is a complex
+admittance at 100 MHz. Each bit of each code adds its own step to the elements it touches: the
+phase bits to the CR arm's series element and both its shunts, the gain bits to the Q summing
+resistor, its summing-end shunt and the arm's end shunt. The model takes the imbalance by the trim
+bench's formula from its own arm-end and summing-node voltages.
+
+### Fit
+
+The `model` and `trim` benches fit the model on the whole mixer in one netlist, so that a
+mismatch sample keeps its draws. Three ngspice runs go in parallel:
+
+- the wanted and the image tone over 35 ns at mid-scale, the same transients that give the
+  untrimmed rejection. Each core's Norton current is Y·V + I at its output, from the last IF
+  period's phasors of the core's voltage and of the current into the network;
+- 22 AC points at 100 MHz with the LO at rest. A 1 mA differential current is injected at one
+  core's output and then at the other's, at mid-scale and with each of the ten code bits flipped.
+
+Four zero-volt probes at the top level, between each core's output and the network, give the
+current into the network. The current lost to the core gives its admittance. Each arm's five
+elements enter the node equations linearly, so the two injections (six equations) fix them by
+least squares, and a bit's step is the difference between its two states.
+
+The first fit had no shunt at the summing end and left a 12% residue on the Q arm. The gain
+code's switches put about 21 fF of junction capacitance there, so a plain conductance from the
+arm's end to the summing node cannot describe both injections. With the shunt the residues fall
+to 1e-5 of the currents.
+
+The cores' admittance is taken with the LO at rest, where the quad stands balanced, and not while
+it switches. At mid-scale this does not matter, because the Norton current is fitted with the
+same admittance. At other codes it sets how far the core's voltage moves with its load, and the
+model's error at the codes that the search chooses bounds it (see below).
+
+### Against the transistors
+
+`signoff sim signoff/mixer.toml model --corner tt,slow,fast` (extracted core), at mid-scale:
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Gain, transistors (dB) | 11.07 | 10.92 | 11.05 |
+| Gain, model (dB) | 11.06 | 10.91 | 11.04 |
+| Imbalance, transistors | +0.045 dB, +1.217 deg | +0.876 dB, -2.838 deg | -0.977 dB, +6.806 deg |
+| Imbalance, model | +0.050 dB, +1.224 deg | +0.880 dB, -2.848 deg | -0.970 dB, +6.823 deg |
+| Untrimmed rejection, transistors / model (dB) | 40.36 / 40.22 | 25.69 / 25.65 | 23.50 / 23.52 |
+| Best code on the model and its rejection | 15, 16: 45.7 dB | 18, 19: 46.0 dB | 10, 14: 60.4 dB |
+
+The errors are 0.010 dB of gain, at most 0.007 dB of amplitude and 0.017 degrees of phase, well
+inside the rows (1 dB, 0.1 dB, 1 degree) and the plan's own aim (0.05 dB, 0.3 degrees). The
+0.01 dB of gain is the buffer: it passes 0.9997 of the summing node's wanted tone in the
+transient and 0.9985 in the AC runs at rest (trim bench at tt).
+
+The phase code turns the Q arm by -15.5 and +25.8 degrees at fast from mid-scale to codes 0 and
+31, and by -11.3 and +19.3 degrees at slow (model bench). The project row `phase_reach` holds the
+smaller turn to at least 10 degrees, which covers the corners' offsets with the LO's error of either
+sign (see the trim section). The planted fault `phase_msb_half_size` draws the largest unit pair at
+half its area, which halves the turn below mid-scale, and fails that row.
+
 ## Design failures
 
 | What was seen | Cause | Fix |
