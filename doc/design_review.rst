@@ -5,8 +5,7 @@ The plan was reviewed before any design work, by reading it against the specific
 kit's model cards and by hand calculation. A second pass over the plan added two more cases (R1 and
 R2). The first cut was then reviewed against its own simulations (rows 11 to 18), and the plan that
 came out of that review was read once more (rows 19 to 22). Each row gives the failing case, how much it matters, what was changed, and the test or run
-that covers it. "Now" means the test or run exists in this tree; "later" means the part it needs is
-not built yet and the case is listed in ``signoff/pending``.
+that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -30,21 +29,23 @@ not built yet and the case is listed in ``signoff/pending``.
        whatever the real imbalance, because that node feeds only the buffer base.
      - blocks the model rows' meaning
      - Imbalance is the ratio of each arm's short-circuit current, image tone, mid-scale codes.
-     - Now: the measurement test with a known two-arm network. Later: the model bench.
+     - Now: the measurement test with a known two-arm network, and the model bench, which takes
+       the model's imbalance by the same formula and compares it with the transistors.
    * - 3
      - The mixer's output resistance and the summer's loading add 2 to 3.7 degrees of phase error;
        with a network sized for ideal arms the phase code sits at its end at every corner.
      - threatens image rows
      - The network is sized for quadrature at mid-scale with its real source and load.
-     - Later: the trim bench prints the chosen codes at every corner; a code at 0 or 31 is listed.
+     - Now: the trim bench prints the chosen codes at every corner (15 16, 18 19 and 10 14; none
+       at 0 or 31).
    * - 4
      - Half a code step plus model error at the row limits leaves 34.6 dB at the fast corner, and
        a gain range linear in resistance has 0.35 dB steps at its end.
      - threatens ``irr_corners``
      - Gain steps close to uniform in dB, at most 0.3 dB, 0 dB at mid-scale; the model aims at
        0.05 dB and 0.3 degrees.
-     - Now: the IF chain bench prints every gain step; the first cut's steps reach 0.58 to 0.94 dB
-       at the low-weight end, which is listed. Later: the model bench at every corner.
+     - Now: the IF chain bench prints every gain step, and the model bench at every corner
+       (errors at most 0.010 dB of gain, 0.007 dB and 0.017 degrees of imbalance).
    * - 5
      - An unterminated input lets -20 dBm drive 0.42 to 0.46 mA of RF current into a quad that
        carries 0.375 mA, so the quad cuts off on each RF trough.
@@ -65,7 +66,8 @@ not built yet and the case is listed in ``signoff/pending``.
        amplitude step (38.9 dB found where 57.4 dB exists).
      - threatens ``irr_corners``
      - The search tries the four diagonal neighbours after a pass without improvement.
-     - Later: the search bench against an exhaustive scan of the model.
+     - Now: the search bench compares every case with an exhaustive scan of the model (30 cases,
+       no miss).
    * - 8
      - Emitter followers reach Vce 1.57 to 1.63 V at the slow corner, and grounded tails 1.60 to
        1.67 V at the fast corner.
@@ -98,7 +100,8 @@ not built yet and the case is listed in ``signoff/pending``.
      - Trim is specified as reach. The gain-law items left the pending list.
      - Now: the trim bench prints ``imbalance_db`` and ``imbalance_deg`` at mid-scale, and the IF
        lattice bench with ``mixer_measure.lattice`` gives the best code and its rejection for each
-       corner's imbalance (design notes). Later: the model's exhaustive scan.
+       corner's imbalance (design notes). The model bench's exhaustive scan prints each corner's
+       best code and its rejection.
    * - 13
      - Rejection measured after 15 ns of settling carries a start-up residue 57 dB under the wanted
        tone, which moves a trimmed 40 dB by up to 1.4 dB.
@@ -121,7 +124,7 @@ not built yet and the case is listed in ``signoff/pending``.
        transistors do not have.
      - threatens ``model_amplitude``
      - Each core's source is fitted from its own transient at its own LO.
-     - Later: the model bench.
+     - Now: the model bench (amplitude error at most 0.007 dB at mid-scale).
    * - 17
      - The crossings of the operating range were not run.
      - threatens ``gain_corners``
@@ -139,13 +142,13 @@ not built yet and the case is listed in ``signoff/pending``.
      - threatens ``irr_corners`` and ``irr_mismatch``
      - Mid-scale cancels the typical systematic imbalance, LO error included.
      - Now: the trim bench at three corners and eight samples against the lattice's reach (design
-       notes). Later: the model's exhaustive scan.
+       notes), and the trim bench, whose search on each case's own model reaches 45.7 dB or more.
    * - 20
      - The model rows are judged at mid-scale, where they pass almost by construction, while the
        chosen codes lie several steps away.
      - threatens ``irr_corners``
      - The trim bench prints the model's error at the chosen codes.
-     - Later: the trim bench with the search.
+     - Now: the trim bench (at most 0.008 dB and 0.016 degrees at the three corners).
    * - 21
      - Settling was shown for the wanted tone only, while the image is 35 to 45 dB smaller.
      - threatens ``irr_corners`` at slow
@@ -155,7 +158,8 @@ not built yet and the case is listed in ``signoff/pending``.
      - The time budget reached over 120 CPU minutes before layout and flow.
      - threatens the 30-minute aim
      - Four transients a trim case; AC analyses in the same netlist for the rest.
-     - Now: the CI duration is recorded in the design notes. Later: the trim bench with the search.
+     - Now: the trim bench runs four transients a case, and the CI duration is recorded in the
+       design notes.
    * - R1
      - The corner rows must hold with the extracted core, but nothing makes the mixer benches
        use it: a core whose drawn wiring adds 10 fF at a gm collector passes DRC and LVS while the
@@ -173,7 +177,7 @@ not built yet and the case is listed in ``signoff/pending``.
      - threatens image rows
      - Superseded by row 19: mid-scale now cancels the imbalance measured at tt, the LO's
        3 degrees included. The other sign of the LO error moves the imbalance by about 6 degrees,
-       to about +7 degrees at tt, inside the phase code's -10.8 degrees of reach on that side. At
-       fast it would reach about +12.8 degrees against 10.9 degrees of reach.
-     - Later: the trim bench with both signs of the LO error (needs the search), listed in
-       ``signoff/pending``.
+       to +7.7 degrees at tt. At fast it would reach about +13.3 degrees, inside the 15.5 degrees
+       that the phase code turns below mid-scale there.
+     - Now: the trim bench at tt with the other sign, outside CI (61.2 dB trimmed, design notes),
+       the search bench's other-sign case at every corner, and the project row ``phase_reach``.

@@ -65,33 +65,32 @@ module mixer_model #(
   bit loaded = 0;
 
   function automatic string element_name(input int index);
-    if (index == 0) return "rf_amplitude";
-    if (index == 1) return "if_frequency";
-    if (index == 2) return "core_i_wanted";
-    if (index == 3) return "core_i_image";
-    if (index == 4) return "core_i_admittance";
-    if (index == 5) return "core_q_wanted";
-    if (index == 6) return "core_q_image";
-    if (index == 7) return "core_q_admittance";
-    if (index == 8) return "rc_input";
-    if (index == 9) return "rc_series";
-    if (index == 10) return "rc_output";
-    if (index == 11) return "rc_summing";
-    if (index == 12) return "rc_summing_shunt";
-    if (index == 13) return "cr_input";
-    if (index == 14) return "cr_series";
-    if (index == 15) return "cr_output";
-    if (index == 16) return "cr_summing";
-    if (index == 17) return "cr_summing_shunt";
-    if (index == 18) return "summing_node";
-    if (index == 19) return "buffer_gain";
+    if (index == RF_AMPLITUDE) return "rf_amplitude";
+    if (index == IF_FREQUENCY) return "if_frequency";
+    if (index == CORE_I_WANTED) return "core_i_wanted";
+    if (index == CORE_I_IMAGE) return "core_i_image";
+    if (index == CORE_I_ADMITTANCE) return "core_i_admittance";
+    if (index == CORE_Q_WANTED) return "core_q_wanted";
+    if (index == CORE_Q_IMAGE) return "core_q_image";
+    if (index == CORE_Q_ADMITTANCE) return "core_q_admittance";
+    if (index == RC_INPUT) return "rc_input";
+    if (index == RC_SERIES) return "rc_series";
+    if (index == RC_OUTPUT) return "rc_output";
+    if (index == RC_SUMMING) return "rc_summing";
+    if (index == RC_SHUNT) return "rc_summing_shunt";
+    if (index == CR_INPUT) return "cr_input";
+    if (index == CR_SERIES) return "cr_series";
+    if (index == CR_OUTPUT) return "cr_output";
+    if (index == CR_SUMMING) return "cr_summing";
+    if (index == CR_SHUNT) return "cr_summing_shunt";
+    if (index == SUMMING_NODE) return "summing_node";
+    if (index == BUFFER_GAIN) return "buffer_gain";
     return "";
   endfunction
 
   function automatic int index_of(input string name);
     string field;
     int bit_index, group;
-    // elements and sources, in index order
     for (int i = 0; i < PHASE_INPUT; i++)
       if (name == element_name(i)) return i;
     // bit steps: phase_bit3_series, gain_bit0_summing, ...

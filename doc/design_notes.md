@@ -433,6 +433,85 @@ smaller turn to at least 10 degrees, which covers the corners' offsets with the 
 sign (see the trim section). The planted fault `phase_msb_half_size` draws the largest unit pair at
 half its area, which halves the turn below mid-scale, and fails that row.
 
+## Trim search
+
+`rtl/trim_search.sv` is the search as synthesizable logic at 100 MHz. It starts at mid-scale, pulses
+`measure`, takes `image_power[15:0]` on `power_valid`, and steps one code at a time while the power
+falls, alternating phase and gain. When a pass over both codes brings nothing it reads the four
+diagonal neighbours and carries on from the lowest one that is better. It stops when the diagonals
+bring nothing too, or after 128 readings, and raises `done` with the best codes read. Codes
+saturate at 0 and 31, and a tie is no improvement.
+
+After every code change it waits `SETTLE_CYCLES` = 4 cycles before it asks for a reading. The
+`code_step` bench steps the phase code from 16 to 15 (every bit flips, so every switch injects at
+once) 35 ns into the image and wanted transients, at tt on the schematic, and
+`python3 -m mixer_measure.post settling --step-ns 35` finds the image output 70 dB under the wanted
+tone 13 ns after the step. The 40 ns wait leaves room for the slow corner's longer time constants.
+
+In the testbenches the detector belongs to the bench: it reads the model's image level as
+256 steps a dB (`round(256 * (image_db + 128))`) and answers 16 cycles after `measure`.
+`tb/run.sh search` runs every parameter file under `tests/cases/model/`, each corner with no offset,
+with the LO's error of the other sign (-6 degrees on the Q core's image source) and on a grid of
++-4 dB by +-10 degrees, and compares each result with an exhaustive scan of the model. It counts as
+failures only broken behaviour (no `done` within the reading limit, a code off the range or more
+than one step from every point read, a reading asked for while one is pending or before the wait,
+codes moving during a reading, a final power above the first, `done` codes that are not the best
+read). A case that ends more than 1 dB under the exhaustive best is printed as a listed miss.
+With the three corners' fitted parameters the 30 cases gave no failure and no miss, and took at
+most 62 readings (`signoff sim signoff/mixer.toml search`). The reset test in Icarus found no
+unknown output bit after reset.
+
+The planted fault `best_codes_not_restored` drops the lines that put the best codes back on the
+pins at the end, so `done` comes up with the last codes probed. The bench counted 31 failures in
+30 cases on a patched copy. Two other slips tried on copies were not caught as failures: a tie
+counted as an improvement changed no result, and skipping the diagonals gave only listed misses on
+a made-up rejection surface.
+
+`flow/run.sh` takes the search through the kit's stock ORFS flow for ihp-sg13g2 at 100 MHz and
+times the routed design once with the slow and once with the fast Liberty, with a 5% derate
+(`signoff sim signoff/mixer.toml flow`):
+
+| Figure | Value |
+|---|---|
+| Routing and DRC violations | 0 |
+| Setup slack, slow / fast (ns) | 5.164 / 6.812 |
+| Hold slack, slow / fast (ns) | 0.434 / 0.182 |
+| Cell area | 9165 um2, 630 cells |
+
+The clock tree needs `CTS_BUF_DISTANCE` = 50. At 100 the root drove 16 buffers against the
+Liberty's fanout limit of 8.
+
+## Trim on transistors
+
+The `trim` bench fits the model at each corner and sample as above, runs the search on it in
+Icarus, and then runs the wanted and image transients at the chosen codes with the extracted core.
+That is four transients a case, two at mid-scale and two at the chosen codes.
+
+`signoff sim signoff/mixer.toml trim --corner tt,slow,fast --samples 0` (extracted core):
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Untrimmed rejection (dB) | 40.36 | 25.69 | 23.50 |
+| Chosen codes (phase, gain), readings | 15, 16 in 10 | 18, 19 in 23 | 10, 14 in 22 |
+| Rejection the model predicts (dB) | 45.71 | 46.00 | 60.41 |
+| Rejection on transistors (dB) | 46.22 | 45.73 | 57.32 |
+| Imbalance on transistors at those codes | +0.080 dB, +0.367 deg | -0.083 dB, -0.318 deg | -0.028 dB, -0.021 deg |
+| Model error at those codes | 0.005 dB, 0.010 deg | 0.003 dB, 0.008 deg | 0.008 dB, 0.016 deg |
+| Wanted gain at those codes (dB) | 11.09 | 10.84 | 11.20 |
+
+The search found the exhaustive scan's best code at every corner. The model's error at the chosen
+codes stays under 0.01 dB and 0.02 degrees, so the LO-at-rest admittance of the cores costs
+nothing that matters. At fast the transistors give 3.1 dB less than the model predicts at 60 dB,
+where an error of 0.01 degree and 0.01 dB already counts.
+
+With the LO's 3 degree error of the other sign (`LO_PHASE_ERROR=-3 signoff sim signoff/mixer.toml
+trim --corner tt --samples 0`, extracted core, outside CI) the imbalance at mid-scale moves from
++0.05 dB and +1.22 degrees to +0.33 dB and +7.74 degrees, and the untrimmed rejection to
+24.2 dB. The search chose 7, 18 in 23 readings, the model predicted 60.96 dB and the transistors
+gave 61.22 dB. At fast the same shift would put the imbalance near +13.3 degrees, inside the
+15.5 degrees that the phase code turns below mid-scale there (model bench), and the search bench
+runs that case on the model.
+
 ## Design failures
 
 | What was seen | Cause | Fix |
@@ -456,6 +535,11 @@ half its area, which halves the turn below mid-scale, and fails that row.
 | `signoff sim ... trim --at lo_phase_error=0` was refused ("the deck never uses {lo_gain_error_db}") | the LO error is a parameter of the included fixture, not of the trim deck | a block bench, `lo_error`, that sets both parameters with `alterparam` |
 | The first cut's 3.0 nH no longer peaked the gain with the drawn core | the drawn wiring puts about 12 fF on each tank node against the 2 fF estimated | inductance swept on the extracted core, 1.9 nH |
 | tank_p and tank_n 5% apart (12.86 and 13.58 fF), if_p and if_n 0.4% apart | the right-hand cells were shifted copies, R4 was turned 270 degrees rather than mirrored, and lo_n ran close to tank_n | right-hand cells flipped, R4 mirrored, mirrored lanes with one crossover on the axis: 0.55% and 0.70% |
+| The model printed zeros for every figure | Icarus 13's `$isunknown` returned 1 for the known code pins, so the model never evaluated | the codes are checked with an XOR reduction against x |
+| The model did not compile | Icarus 13 has no unpacked structs, unpacked array arguments or arrays as parameters, and compares strings wrongly in a `case` | flat arrays of real and imaginary parts indexed by name, and `if` chains on strings |
+| The first fit left a 12% residue on the Q arm | a plain conductance from the arm's end to the summing node cannot carry the gain switches' 21 fF at the summing end | a shunt at each summing resistor's summing end; the residues fell to 1e-5 |
+| `signoff sim ... trim --corner tt` put a load of 20 on eight cores | a row with samples runs its eight samples beside tt, each with three ngspice runs | `--samples 0` while designing |
+| The clock root drove 16 buffers against the Liberty's fanout limit of 8 | `CTS_BUF_DISTANCE` = 100 | 50 |
 
 ## Open points
 
