@@ -21,10 +21,11 @@ xq vdd gnd rfb_p rfb_n loq_p loq_n vb_bleed if_q_p if_q_n mixer_path
 * zero-volt probes of the current into the network, for the model's fit
 Vin_i_p if_i_p in_i_p 0
 Vin_i_n if_i_n in_i_n 0
+
+* Q IF crossed into the CR arm, so the wanted sideband adds at the summer
 Vin_q_p if_q_n in_q_p 0
 Vin_q_n if_q_p in_q_n 0
 
-* Q IF crossed into the CR arm, so the wanted sideband adds at the summer
 xnet vdd gnd in_i_p in_i_n in_q_p in_q_n
 + phase_code4 phase_code3 phase_code2 phase_code1 phase_code0 ri_p ri_n rq_p rq_n iq_network
 xsum vdd gnd ri_p ri_n rq_p rq_n

@@ -4,7 +4,10 @@ A hard macro for the receiver of a 24 GHz ISM radio on IHP SG13G2. It converts R
 100 MHz IF against a 24.0 GHz quadrature LO, and rejects the image at 23.9 GHz. Two double-balanced
 Gilbert cells with current bleeding (an sg13_hv PMOS at each gm collector carries three quarters of
 the gm current) drive an RC-CR IF quadrature network, a resistive summer and an emitter-follower
-buffer. Two 5-bit pin codes trim the Q arm's phase and weight.
+buffer. Two 5-bit pin codes trim the Q arm's phase and weight. A synthesizable SystemVerilog
+search (`rtl/trim_search.sv`) picks the codes by reading the image power, and a real-number model
+(`model/mixer_model.sv`) fitted on the transistors at each corner stands in for the mixer while it
+searches.
 
 ```
  rf_p/rf_n ──► rf_input ──┬──────────► gilbert_core (I) ◄── lo_input (I) ◄── lo_i_p/lo_i_n
@@ -22,40 +25,47 @@ buffer. Two 5-bit pin codes trim the Q arm's phase and weight.
 
 ## Results
 
-The figures below come from `signoff run signoff/mixer.toml` with both Gilbert cores as their
-extracted layout (`build/layout/gilbert_core.gds`, Magic's capacitance extraction) and every other
-block as its schematic with estimated wire loads between blocks. The schematic figures beside them
-come from `signoff sim signoff/mixer.toml conversion compression --schematic` on the same netlists.
+Every figure below comes from `signoff run signoff/mixer.toml` (the whole mixer in ngspice, both
+Gilbert cores as their extracted layout, every other block as its schematic with estimated wire
+loads between blocks), except the logic's, which come from Icarus and the stock OpenROAD flow.
 The bench that printed each figure is named in the second column. Corners are tt (2.5 V, 27 C),
-slow (ss, wcs passives and HBT, 2.375 V, -40 C) and fast (ff, bcs, 2.625 V, 85 C). Codes are at
-mid-scale (16).
+slow (ss, wcs passives and HBT, 2.375 V, -40 C) and fast (ff, bcs, 2.625 V, 85 C).
 
 | Figure | Bench | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| Conversion gain, RF pins to IF pins, extracted core (dB) | conversion | at least 10 at tt, 8 at every corner | 11.08 | 10.94 | 11.05 |
-| Conversion gain, schematic (dB) | conversion | | 11.24 | 11.21 | 11.07 |
-| Power, extracted core (mW) | conversion | at most 40 at tt | 22.4 | 21.1 | 24.0 |
-| Largest npn13G2 Vce over the transient, extracted core (V) | conversion | below 1.6 (project row) | 1.22 | 1.31 | 1.41 |
-| Largest npn13G2 Vce, schematic (V) | conversion | | 1.22 | 1.32 | 1.41 |
-| Compression at -20 dBm RF, extracted core (dB) | compression | at most 1 | 0.029 | 0.025 | 0.028 |
-| Compression at -20 dBm RF, schematic (dB) | compression | | 0.018 | 0.008 | 0.021 |
-| Untrimmed image rejection, extracted core (dB) | trim | 35, stretch | 40.4 | 25.7 | 23.5 |
-| I/Q imbalance at mid-scale, image tone, extracted core | trim | | +0.05 dB, +1.2 deg | +0.88 dB, -2.8 deg | -0.98 dB, +6.8 deg |
-| Image rejection after trim (dB) | trim | at least 35; 30 over mismatch | not built | not built | not built |
-| Double-sideband noise figure, an estimate from .noise, extracted core (dB) | noise | 12, stretch | 17.6 | 17.4 | 18.0 |
-| Model against transistors | model | 1 dB, 0.1 dB, 1 degree | not built | not built | not built |
+| Conversion gain at mid-scale codes (dB) | conversion | at least 10 at tt, 8 at every corner | 11.08 | 10.94 | 11.05 |
+| Image rejection after trim (dB) | trim | at least 35; 40 at tt, stretch | 46.2 | 45.7 | 57.3 |
+| Codes chosen by the search on the model (phase, gain) | trim | | 15, 16 | 18, 19 | 10, 14 |
+| Image rejection at mid-scale, untrimmed (dB) | trim | 35, stretch | 40.4 | 25.7 | 23.5 |
+| Image rejection after trim, eight mismatch samples (dB) | trim | at least 30 | 42.1 to 64.5 | | |
+| Model against transistors at mid-scale: gain, amplitude, phase | model | 1 dB, 0.1 dB, 1 deg | 0.010 dB, 0.005 dB, 0.007 deg | 0.010 dB, 0.003 dB, 0.010 deg | 0.011 dB, 0.007 dB, 0.017 deg |
+| Model against transistors at the chosen codes: amplitude, phase | trim | 0.05 dB, 0.3 deg (plan's aim) | 0.005 dB, 0.010 deg | 0.003 dB, 0.008 deg | 0.008 dB, 0.016 deg |
+| Phase code's smaller turn from mid-scale (deg) | model | at least 10 (project row) | 13.1 | 11.3 | 15.5 |
+| Compression at -20 dBm RF (dB) | compression | at most 1 | 0.029 | 0.025 | 0.028 |
+| Power (mW) | conversion | at most 40 at tt | 22.4 | 21.1 | 24.0 |
+| Largest npn13G2 Vce over the transient (V) | conversion | below 1.6 (project row) | 1.22 | 1.31 | 1.41 |
+| Double-sideband noise figure, an estimate from .noise (dB) | noise | 12, stretch | 17.6 | 17.4 | 18.0 |
 
-The eight fixed-seed mismatch samples at tt give 33.8 to 41.8 dB of untrimmed rejection with the
-extracted core (trim bench). The untrimmed rejection includes the LO generator's fixed 3 degree and
-0.5 dB error, and mid-scale is centred on the mixer's measured imbalance at tt with that error. At
-slow and fast the imbalance moves by about 4 and 6 degrees, which the two codes reach with room to
-spare (best code 47.7 dB at slow and 46.9 dB at fast on the IF lattice, before any model error;
-see the design notes). The trim search, the real-number model and the datasheet are not built yet,
-and `signoff/pending` lists them with every figure still short of its limit.
+| Logic figure | Bench | Limit | Value |
+|---|---|---|---|
+| Failed checks of the search bench over 38 cases (model) | search | 0 | 0 |
+| Unknown outputs after reset (Icarus) | search | 0 | 0 |
+| Routing violations (stock flow) | flow | 0 | 0 |
+| Setup slack, slow / fast, 5% derate (ns) | flow | at least 0 | 5.31 / 6.88 |
+| Hold slack, slow / fast, 5% derate (ns) | flow | at least 0 | 0.44 / 0.19 |
+| Area of the search logic | flow | | 9139 um2, 609 cells |
 
-The drawn core (`make layout`, `signoff run signoff/gilbert_core.toml`) is 63.2 by 63.6 um, clean in
-the kit's DRC deck and matched in LVS. Alone with its 1.9 nH tank and a fixed IF load it converts
-with 11.33 dB at tt, 11.23 dB at slow and 11.33 dB at fast (core_gain bench, extracted).
+The LO from the bench carries the specification's fixed 3 degree and 0.5 dB quadrature error.
+Mid-scale is centred on the imbalance measured at tt with that error, and the search takes out
+the 4 to 6 degrees by which slow and fast move. With the error of the other sign the trim at tt
+still gives 61.2 dB (trim bench with `LO_PHASE_ERROR=-3`, run outside CI). `doc/datasheet.md`
+holds every row at every corner with its source, the trim of each sample and the plots, and
+`doc/design_notes.md` explains how each figure was reached. `signoff/pending` lists what is still
+short: the two stretch rows, and three aims of the plan that gate nothing.
+
+The drawn core (`make layout`, `signoff run signoff/gilbert_core.toml`) is 63.2 by 63.6 um, clean
+in the kit's DRC deck and matched in LVS. Alone with its 1.9 nH tank and a fixed IF load it
+converts with 11.33 dB at tt, 11.23 dB at slow and 11.33 dB at fast (core_gain bench, extracted).
 
 ## Set-up
 
@@ -63,35 +73,47 @@ Two commands do all the set-up on a fresh machine with the tools below:
 
 ```
 make sim        # the whole mixer on transistors at the typical corner (CORNER=slow or fast too)
-make test       # the measurement code's tests
+make test       # the tests of the measurement code, the model and the datasheet
 ```
 
-`make sim` netlists the xschem leaf cells, runs the conversion and trim benches in ngspice on the
-schematic netlists and prints the conversion gain, power, the largest npn Vce, the untrimmed image
-rejection and the I/Q imbalance at mid-scale. A run folder under
+`make sim` netlists the xschem leaf cells, runs the conversion bench and the mid-scale image pair
+in ngspice on the schematic netlists, and prints the conversion gain, power, the largest npn Vce,
+the untrimmed image rejection and the I/Q imbalance at mid-scale. A run folder under
 `build/sim/CORNER/` keeps each deck and log.
+
+| Target | What it does |
+|---|---|
+| `make trim CORNER=tt` | fits the model at the corner (three ngspice runs of the whole mixer on the leaf schematics), runs the search on it in Icarus, and prints the codes and the rejection the model predicts; `LO_PHASE_ERROR=-3` turns the LO's error the other way |
+| `make verify-trim CORNER=tt` | runs those codes on transistors and prints the measured rejection |
+| `make layout` | draws the core, then its DRC, LVS, extraction and gain row (`signoff run signoff/gilbert_core.toml`) |
+| `make datasheet` | writes `doc/datasheet.md` and its plots from the last sign-off runs |
+| `make block BENCH=benches/blocks/NAME.sp CORNER=tt` | one block bench |
+
+The sign-off's own trim bench runs the same steps with the extracted core, and at every corner and
+sample.
 
 The project needs these tools, which it does not build:
 
 | Tool | Use |
 |---|---|
-| IHP SG13G2 PDK (`$PDK_ROOT/ihp-sg13g2`) | device models, xschem symbols |
-| ngspice 45 | every bench |
+| IHP SG13G2 PDK (`$PDK_ROOT/ihp-sg13g2`) | device models, xschem symbols, standard cells |
+| ngspice 45 | every analog bench |
 | xschem | netlists of the leaf cells, schematic pictures |
 | Magic, KLayout | drawing the core from the kit's cells and PCells |
+| Icarus Verilog 13 | the model, the search and their benches |
+| Yosys, OpenROAD and OpenROAD-flow-scripts (`$FLOW_HOME`) | the search's stock flow |
 | ImageMagick | schematic pictures for the docs |
-| Python 3 with numpy, pytest | measurement code and its tests |
+| Python 3 with numpy and pytest (matplotlib for the datasheet) | measurement code, model fit and tests |
 | `signoff` | the project's sign-off |
 
 ## Sign-off
 
-`signoff run signoff/mixer.toml` runs every bench at the typical, slow and fast corners and holds
-each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that everything that failed is listed in `signoff/pending`, which CI prints: the rows not met yet
-with their best figures, and every part not built yet. `signoff/gilbert_core.toml` holds the drawn
-core to zero DRC errors, an LVS match and its own gain row. `.ci/run` installs what it needs, builds
-the netlists and the core's layout, runs `make test` and then `signoff run` on each configuration in
-`signoff/`.
+`signoff run signoff/mixer.toml` runs every bench at the typical, slow and fast corners, the trim
+also over eight fixed-seed mismatch samples at tt, and holds each figure to the specification. Only
+a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed
+in `signoff/pending`, which CI prints. `signoff/gilbert_core.toml` holds the drawn core to zero DRC
+errors, an LVS match and its own gain row. `.ci/run` installs what it needs, builds the netlists and
+the core's layout, runs `make test` and then `signoff run` on each configuration in `signoff/`.
 
 ## Layout of the tree
 
@@ -100,9 +122,13 @@ the netlists and the core's layout, runs `make test` and then `signoff run` on e
 | `xschem/` | leaf cells, one block a schematic |
 | `layout/` | the drawn Gilbert core: Magic script, PCell table, picture script |
 | `spice/` | the levels above: tank inductor, mixer path, top `mixer` |
-| `benches/` | ngspice benches of the whole mixer (`conversion`, `compression`, `trim`, `noise`), the core's `core_gain`, the shared fixture and the corner headers (the three sign-off corners and four crossings) |
+| `benches/` | ngspice benches of the whole mixer (`conversion`, `compression`, the mid-scale image pair `trim.sp` for `make sim`, `noise`), the core's `core_gain`, the shared fixture and the corner headers (the three sign-off corners and four crossings) |
 | `benches/blocks/` | block benches used while designing (`make block BENCH=... CORNER=...`) |
-| `mixer_measure/` | phasor extraction and figures, run after each bench; the codes' reach from the IF lattice |
-| `tests/` | tests of the measurement code, and the planted faults |
+| `model/` | the real-number phasor model and a top that prints it at one code pair |
+| `rtl/` | the trim search |
+| `tb/` | the search's testbench, reset test and single-search top, with their script |
+| `flow/` | the search through the kit's stock OpenROAD flow |
+| `mixer_measure/` | phasor extraction and figures run after each bench, the model's fit, the model and trim benches, the datasheet generator |
+| `tests/` | tests of the measurement code, the fit, the model and the datasheet; the planted faults; fitted parameter files as search cases |
 | `signoff/` | sign-off configuration, the locked limits, the pending list |
-| `doc/` | design review, design notes, pictures of the core's schematic and layout |
+| `doc/` | datasheet, design review, design notes, pictures |

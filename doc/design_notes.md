@@ -427,11 +427,13 @@ inside the rows (1 dB, 0.1 dB, 1 degree) and the plan's own aim (0.05 dB, 0.3 de
 0.01 dB of gain is the buffer: it passes 0.9997 of the summing node's wanted tone in the
 transient and 0.9985 in the AC runs at rest (trim bench at tt).
 
-The phase code turns the Q arm by -15.5 and +25.8 degrees at fast from mid-scale to codes 0 and
-31, and by -11.3 and +19.3 degrees at slow (model bench). The project row `phase_reach` holds the
+The phase code turns the Q arm from mid-scale to codes 0 and 31 by -13.1 and +22.0 degrees at tt,
+-11.3 and +19.3 degrees at slow and -15.5 and +25.8 degrees at fast (model bench of
+`signoff run signoff/mixer.toml`). The project row `phase_reach` holds the
 smaller turn to at least 10 degrees, which covers the corners' offsets with the LO's error of either
 sign (see the trim section). The planted fault `phase_msb_half_size` draws the largest unit pair at
-half its area, which halves the turn below mid-scale, and fails that row.
+half its area, which halves the turn below mid-scale (7.4 degrees at slow on a patched copy), and
+fails that row.
 
 ## Trim search
 
@@ -457,8 +459,8 @@ failures only broken behaviour (no `done` within the reading limit, a code off t
 than one step from every point read, a reading asked for while one is pending or before the wait,
 codes moving during a reading, a final power above the first, `done` codes that are not the best
 read). A case that ends more than 1 dB under the exhaustive best is printed as a listed miss.
-With the three corners' fitted parameters the 30 cases gave no failure and no miss, and took at
-most 62 readings (`signoff sim signoff/mixer.toml search`). The reset test in Icarus found no
+With the fitted parameters of the three corners and the eight samples the 38 cases gave no failure
+and no miss, and took at most 62 readings (search bench of `signoff run signoff/mixer.toml`). The reset test in Icarus found no
 unknown output bit after reset.
 
 The planted fault `best_codes_not_restored` drops the lines that put the best codes back on the
@@ -469,14 +471,14 @@ a made-up rejection surface.
 
 `flow/run.sh` takes the search through the kit's stock ORFS flow for ihp-sg13g2 at 100 MHz and
 times the routed design once with the slow and once with the fast Liberty, with a 5% derate
-(`signoff sim signoff/mixer.toml flow`):
+(flow bench of `signoff run signoff/mixer.toml`, with the 4-cycle wait):
 
 | Figure | Value |
 |---|---|
 | Routing and DRC violations | 0 |
-| Setup slack, slow / fast (ns) | 5.164 / 6.812 |
-| Hold slack, slow / fast (ns) | 0.434 / 0.182 |
-| Cell area | 9165 um2, 630 cells |
+| Setup slack, slow / fast (ns) | 5.311 / 6.880 |
+| Hold slack, slow / fast (ns) | 0.443 / 0.186 |
+| Cell area | 9139 um2, 609 cells |
 
 The clock tree needs `CTS_BUF_DISTANCE` = 50. At 100 the root drove 16 buffers against the
 Liberty's fanout limit of 8.
@@ -503,6 +505,28 @@ The search found the exhaustive scan's best code at every corner. The model's er
 codes stays under 0.01 dB and 0.02 degrees, so the LO-at-rest admittance of the cores costs
 nothing that matters. At fast the transistors give 3.1 dB less than the model predicts at 60 dB,
 where an error of 0.01 degree and 0.01 dB already counts.
+
+The eight fixed-seed samples at tt, each fitted and searched on its own model
+(`signoff sim signoff/mixer.toml trim --corner tt --samples 8`, extracted core):
+
+| Sample | Untrimmed (dB) | Codes, readings | Model predicts (dB) | Transistors (dB) | Model error at the codes |
+|---|---|---|---|---|---|
+| 1 | 34.42 | 16, 15 in 15 | 46.81 | 46.12 | 0.011 dB, 0.047 deg |
+| 2 | 41.76 | 15, 16 in 10 | 43.48 | 44.05 | 0.008 dB, 0.020 deg |
+| 3 | 40.57 | 15, 16 in 10 | 49.83 | 50.60 | 0.007 dB, 0.033 deg |
+| 4 | 36.13 | 14, 15 in 14 | 41.82 | 42.09 | 0.005 dB, 0.009 deg |
+| 5 | 38.51 | 15, 15 in 13 | 70.71 | 64.47 | 0.007 dB, 0.030 deg |
+| 6 | 34.59 | 15, 17 in 14 | 50.96 | 51.89 | 0.005 dB, 0.035 deg |
+| 7 | 33.79 | 13, 17 in 16 | 48.98 | 48.47 | 0.003 dB, 0.024 deg |
+| 8 | 34.49 | 16, 14 in 16 | 46.90 | 47.69 | 0.010 dB, 0.029 deg |
+
+The worst sample gives 42.1 dB against the row's 30 dB. The spread of the trimmed figures comes
+from where each sample's imbalance falls on the code lattice, not from the model, whose error
+stays under 0.012 dB and 0.05 degrees.
+
+`make trim CORNER=tt` and `make verify-trim CORNER=tt` run the same steps on the leaf schematics,
+with the core's schematic in place of its layout. They chose 14, 16 in 11 readings, the model
+predicted 44.98 dB and the transistors gave 45.44 dB.
 
 With the LO's 3 degree error of the other sign (`LO_PHASE_ERROR=-3 signoff sim signoff/mixer.toml
 trim --corner tt --samples 0`, extracted core, outside CI) the imbalance at mid-scale moves from
