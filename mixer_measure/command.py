@@ -65,10 +65,10 @@ def environment():
 
 def spiceinit():
     models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
-    osdi = " ".join(f"\nosdi {models}/osdi/{name}.osdi"
-                    for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar"))
-    return ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10"
-            f"{osdi}\nsetcs sourcepath = ( $sourcepath {models}/models {ROOT} )\n")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {models}/osdi/{name}.osdi" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]
+    lines.append(f"setcs sourcepath = ( $sourcepath {models}/models {ROOT} )")
+    return "\n".join(lines) + "\n"
 
 
 def deck(title, env, control):
@@ -140,7 +140,7 @@ def run_ngspice(folder, text):
               if re.match(r"\s*(Error|ERROR)\b|.*\berror:|.*simulation\(s\) aborted", line)]
     if status != 0 or errors:
         raise BenchError(f"ngspice failed in {folder} (exit {status}): "
-                         + "; ".join(errors[:3] or [output.strip().splitlines()[-1:]]))
+                         + "; ".join(errors[:3] or output.strip().splitlines()[-1:]))
     return output
 
 
@@ -272,6 +272,14 @@ def search(folder, params):
     return values
 
 
+def print_search(chosen):
+    print_figure("phase_code", chosen["phase_code"])
+    print_figure("gain_code", chosen["gain_code"])
+    print_figure("readings", chosen["readings"])
+    print_figure("predicted_irr_db", chosen["predicted_rejection_db"])
+    print_figure("model_best_irr_db", chosen["best_rejection_db"])
+
+
 def trim_bench(env):
     base = Path(env["SIGNOFF_DIR"])
     params, tones = fit_model(base, env, "trim")
@@ -286,11 +294,7 @@ def trim_bench(env):
 
     print_figure("irr_db", trimmed["rejection_db"])
     print_figure("irr_untrimmed_db", untrimmed["rejection_db"])
-    print_figure("phase_code", phase_code)
-    print_figure("gain_code", gain_code)
-    print_figure("readings", chosen["readings"])
-    print_figure("predicted_irr_db", chosen["predicted_rejection_db"])
-    print_figure("model_best_irr_db", chosen["best_rejection_db"])
+    print_search(chosen)
     print_figure("gain_db", trimmed["gain_db"])
     print_figure("trimmed_imbalance_db", trimmed["imbalance_db"])
     print_figure("trimmed_imbalance_deg", trimmed["imbalance_deg"])
@@ -304,11 +308,7 @@ def codes_target(env):
     params, _ = fit_model(base, env, "make trim")
     chosen = search(base / "search", params)
     (base / "codes").write_text(f"{int(chosen['phase_code'])} {int(chosen['gain_code'])}\n")
-    print_figure("phase_code", chosen["phase_code"])
-    print_figure("gain_code", chosen["gain_code"])
-    print_figure("readings", chosen["readings"])
-    print_figure("predicted_irr_db", chosen["predicted_rejection_db"])
-    print_figure("model_best_irr_db", chosen["best_rejection_db"])
+    print_search(chosen)
 
 
 def verify_target(env):

@@ -334,10 +334,15 @@ its balanced and noisiest point and counts its noise in both parts, so the estim
 
 One trim-bench transient of 35 ns at a 1 ps maximum step takes 185 to 203 s of analysis time at tt,
 with about 39,000 time points, where the conversion bench's 25 ns take 134 s (ngspice's own counts in
-the CI run on a clean clone, with the sign-off run's other benches alongside on 8 cores). In that
-run the mixer's spec check took 852 s and its planted fault 119 s, the core's sign-off about 80 s,
-and the whole `.ci/run` (tool install, build from source with the core's drawing, tests and both
-sign-off runs) 1086 s, inside the 30 minute aim.
+the CI run on a clean clone, with the sign-off run's other benches alongside on 8 cores). Before
+the model and trim were built, the whole `.ci/run` took 1086 s.
+
+With them it takes 2833 s, over the 30 minute aim (`.ci/run` on a clean clone of commit 5211dca).
+The mixer's spec check took 2281 s and its three planted faults 422 s. The trim bench runs four
+35 ns transients and 22 AC points at each of three corners and eight samples, and the model bench
+two transients at each corner, so about 50 transients run three or more at a time beside the
+other benches. Every one of them is a run that the trim and model rows need, and the transient
+cannot be shortened without letting the start-up residue into a 45 dB rejection (see Settling).
 
 ## Crossings
 
@@ -564,6 +569,7 @@ runs that case on the model.
 | The first fit left a 12% residue on the Q arm | a plain conductance from the arm's end to the summing node cannot carry the gain switches' 21 fF at the summing end | a shunt at each summing resistor's summing end; the residues fell to 1e-5 |
 | `signoff sim ... trim --corner tt` put a load of 20 on eight cores | a row with samples runs its eight samples beside tt, each with three ngspice runs | `--samples 0` while designing |
 | The clock root drove 16 buffers against the Liberty's fanout limit of 8 | `CTS_BUF_DISTANCE` = 100 | 50 |
+| The planted fault `q_if_not_crossed` no longer applied in a sign-off run (patch exited 1) | the model's probes moved the Q crossing from the network's instance line to the probes | the crossing and its comment sit at the probes, and the patch uncrosses it there |
 
 ## Open points
 
