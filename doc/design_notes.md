@@ -434,7 +434,9 @@ transient and 0.9985 in the AC runs at rest (trim bench at tt).
 
 The phase code turns the Q arm from mid-scale to codes 0 and 31 by -13.1 and +22.0 degrees at tt,
 -11.3 and +19.3 degrees at slow and -15.5 and +25.8 degrees at fast (model bench of
-`signoff run signoff/mixer.toml`). The project row `phase_reach` holds the
+`signoff run signoff/mixer.toml`). These turns are larger than the IF lattice's (-10.8 and
++15.0 degrees at tt, IF chain alone with ideal sources, see Reach of the codes). The two set-ups
+differ in their sources and loads, and no run here separates the causes. The project row `phase_reach` holds the
 smaller turn to at least 10 degrees, which covers the corners' offsets with the LO's error of either
 sign (see the trim section). The planted fault `phase_msb_half_size` draws the largest unit pair at
 half its area, which halves the turn below mid-scale (7.4 degrees at slow on a patched copy), and
