@@ -58,9 +58,10 @@ slow (ss, wcs passives and HBT, 2.375 V, -40 C) and fast (ff, bcs, 2.625 V, 85 C
 The LO from the bench carries the specification's fixed 3 degree and 0.5 dB quadrature error.
 Mid-scale is centred on the imbalance measured at tt with that error, and the search takes out
 the 4 to 6 degrees by which slow and fast move. With the error of the other sign the trim at tt
-still gives 61.2 dB (trim bench with `LO_PHASE_ERROR=-3`, run outside CI). The last
-`.ci/run` on a clean clone ended SIGNOFF PASS for both configurations and took 2833 s, over the
-30 minute aim because the trim runs four transients at each corner and sample. `doc/datasheet.md`
+still gives 61.2 dB (trim bench with `LO_PHASE_ERROR=-3`, run outside CI). `.ci/run` on
+a clean clone ended SIGNOFF PASS for both configurations and took 2833 s (commit 5211dca) and
+2926 s (commit f5efebb), over the 30 minute aim because the trim runs four transients at each
+corner and sample. `doc/datasheet.md`
 holds every row at every corner with its source, the trim of each sample and the plots, and
 `doc/design_notes.md` explains how each figure was reached. `signoff/pending` lists what is still
 short: the two stretch rows (untrimmed rejection and noise figure), and three aims of the plan that
