@@ -572,6 +572,8 @@ runs that case on the model.
 | `signoff sim ... trim --corner tt` put a load of 20 on eight cores | a row with samples runs its eight samples beside tt, each with three ngspice runs | `--samples 0` while designing |
 | The clock root drove 16 buffers against the Liberty's fanout limit of 8 | `CTS_BUF_DISTANCE` = 100 | 50 |
 | The planted fault `q_if_not_crossed` no longer applied in a sign-off run (patch exited 1) | the model's probes moved the Q crossing from the network's instance line to the probes | the crossing and its comment sit at the probes, and the patch uncrosses it there |
+| The model bench stopped with "Unable to open input file" from vvp | the compiled binary was named relative to the project root and run from the bench's folder | the folder is made absolute before compiling |
+| A failed ngspice run with no error line would have raised a TypeError in the trim bench rather than its own message | the last log line was wrapped in a second list | the message takes the log's last line as it is |
 
 ## Open points
 
