@@ -1,17 +1,18 @@
 `timescale 1ns/1ps
 
-// Reset test: every output bit of the search must be known from reset assertion on, with the
-// inputs idle
+// Reset test: every output known from reset on, and nothing of a search left after a reset
 module reset_tb;
 
   localparam int RESET_CYCLES = 4;
   localparam int IDLE_CYCLES = 64;
+  localparam int SEARCH_CYCLES = 4000;
+  localparam logic [4:0] MID = 5'd16;
 
   logic clk = 1'b0;
   logic rst_n = 1'b1;
   logic start = 1'b0;
-  logic power_valid = 1'b0;
-  logic [15:0] image_power = '0;
+  logic power_valid, pending;
+  logic [15:0] image_power;
   logic measure, done;
   logic [4:0] phase_code, gain_code;
   logic [7:0] readings;
@@ -20,6 +21,14 @@ module reset_tb;
     .clk, .rst_n, .start, .measure, .power_valid, .image_power,
     .phase_code, .gain_code, .done, .readings
   );
+
+  // A bowl with its floor away from mid-scale, so the search walks off it.
+  real image_db;
+  always @*
+    image_db = -40.0 + 0.7 * ($itor(phase_code) > 24.0 ? $itor(phase_code) - 24.0 : 24.0 - $itor(phase_code))
+                     + 0.5 * ($itor(gain_code) > 11.0 ? $itor(gain_code) - 11.0 : 11.0 - $itor(gain_code));
+
+  power_detector power (.clk, .measure, .image_db, .power_valid, .image_power, .pending);
 
   always #5 clk = ~clk;
 
@@ -33,8 +42,21 @@ module reset_tb;
       if (outputs[k] === 1'bx || outputs[k] === 1'bz) unknown[k] = 1'b1;
   endtask
 
+  // outputs of a search still showing while reset holds or after it, before a new start
+  logic [4:0] survived = '0;
+
+  task automatic check_cleared();
+    if (measure !== 1'b0) survived[4] = 1'b1;
+    if (done !== 1'b0) survived[3] = 1'b1;
+    if (phase_code !== MID) survived[2] = 1'b1;
+    if (gain_code !== MID) survived[1] = 1'b1;
+    if (readings !== 8'd0) survived[0] = 1'b1;
+  endtask
+
+  int cycles;
+
   initial begin
-    // reset asserted between clock edges, checked before the first edge
+    // power-up reset between clock edges, checked before the first edge
     #2 rst_n = 1'b0;
     #1 sample();
     repeat (RESET_CYCLES) begin
@@ -46,8 +68,56 @@ module reset_tb;
       @(negedge clk);
       sample();
     end
+
+    // a search under way, reset with a reading pending and the codes off mid-scale
+    @(negedge clk) start = 1'b1;
+    @(negedge clk) start = 1'b0;
+    cycles = 0;
+    while (!(pending && readings > 8'd2 && (phase_code != MID || gain_code != MID))
+           && cycles < SEARCH_CYCLES) begin
+      @(negedge clk);
+      sample();
+      cycles++;
+    end
+    if (cycles == SEARCH_CYCLES) $fatal(1, "the search never left mid-scale with a reading pending");
+    $display("reset after %0d cycles at codes %0d %0d, %0d readings, a reading pending",
+             cycles, phase_code, gain_code, readings);
+
+    #3 rst_n = 1'b0;
+    #1 begin
+      sample();
+      check_cleared();
+    end
+    repeat (RESET_CYCLES) begin
+      @(negedge clk);
+      sample();
+      check_cleared();
+    end
+
+    // the stale reading comes back after reset and must be ignored
+    rst_n = 1'b1;
+    repeat (IDLE_CYCLES) begin
+      @(negedge clk);
+      sample();
+      check_cleared();
+    end
+
+    // a new start runs a whole search again
+    @(negedge clk) start = 1'b1;
+    @(negedge clk) start = 1'b0;
+    cycles = 0;
+    while (!done && cycles < SEARCH_CYCLES) begin
+      @(negedge clk);
+      sample();
+      cycles++;
+    end
+    if (!done) $fatal(1, "no done within %0d cycles of the start after reset", SEARCH_CYCLES);
+    $display("search after reset: codes %0d %0d in %0d readings", phase_code, gain_code, readings);
+
     $display("unknown output bits: %b (measure, done, phase_code, gain_code, readings)", unknown);
+    $display("surviving outputs: %b (measure, done, phase_code, gain_code, readings)", survived);
     $display("unknown_outputs = %0d", $countones(unknown));
+    $display("surviving_outputs = %0d", $countones(survived));
     $finish(0);
   end
 

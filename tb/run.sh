@@ -53,10 +53,11 @@ search() {
 
   simulate "$out/search_tb" -I "$out" rtl/trim_search.sv "$model" \
     tb/power_detector.sv tb/search_case.sv tb/search_tb.sv
-  simulate "$out/reset_tb" rtl/trim_search.sv tb/reset_tb.sv
+  simulate "$out/reset_tb" rtl/trim_search.sv tb/power_detector.sv tb/reset_tb.sv
   cat "$out/search_tb.log" "$out/reset_tb.log"
   require failures "$out/search_tb.log"
   require unknown_outputs "$out/reset_tb.log"
+  require surviving_outputs "$out/reset_tb.log"
 }
 
 run() {
