@@ -4,9 +4,9 @@
 // on from the lowest one that is better. It stops when the diagonals bring nothing or after
 // READING_LIMIT readings, and holds the best codes read with done asserted.
 module trim_search #(
-  // The IF output settles 70 dB under the wanted tone 13 ns after the widest code step (16 to
-  // 15 at tt), so 40 ns leaves room for the slow corner's longer time constants.
-  parameter int SETTLE_CYCLES = 4,
+  // The IF output settles 70 dB under the wanted tone 16 ns after the widest code step (16 to
+  // 15 at the slow corner), and two cycles are the first whole count past that.
+  parameter int SETTLE_CYCLES = 2,
   parameter int READING_LIMIT = 128
 ) (
   input  logic        clk,

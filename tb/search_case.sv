@@ -32,6 +32,11 @@ module search_case import search_tally::*; import detector::*; #(
   localparam int MID = 16;
   localparam int HOLD_CYCLES = 32;
 
+  // Shortest wait from a code change to the rise of measure. The code_step bench at slow on the
+  // schematic (16 to 15, every phase bit) found the image output 70 dB under the wanted tone over
+  // an IF period that starts 16 ns after the step.
+  localparam real MIN_WAIT_NS = 16.0;
+
   // the search's own limits
   int limit, settle, cycle_budget;
   initial begin
@@ -86,11 +91,11 @@ module search_case import search_tally::*; import detector::*; #(
   // what the bench saw of the readings
   int measures = 0;
   int returned = 0;
-  int since_change = 0;
   logic [4:0] last_phase = 5'(MID), last_gain = 5'(MID);
   logic [4:0] read_phase, read_gain;
   logic [4:0] best_phase, best_gain;
   logic [15:0] start_power, best_power;
+  realtime code_time = 0.0;
   bit [CODES*CODES-1:0] visited = '0;
   bit unknown_seen = 1'b0;
   bit checking = 1'b0;
@@ -108,26 +113,27 @@ module search_case import search_tally::*; import detector::*; #(
     return near;
   endfunction
 
+  always @(phase_code, gain_code) code_time = $realtime;
+
+  always @(posedge measure)
+    if (checking && $realtime - code_time < MIN_WAIT_NS)
+      fail($sformatf("measure raised %.1f ns after a code change, under %.1f ns",
+                     $realtime - code_time, MIN_WAIT_NS));
+
   always @(posedge clk) if (checking) begin
     // Icarus 13 gives $isunknown of a concatenation as 1 whatever its bits
     if ((^{measure, done, phase_code, gain_code, readings}) === 1'bx) begin
       if (!unknown_seen) fail("an output is unknown");
       unknown_seen = 1'b1;
     end else begin
-      if (phase_code != last_phase || gain_code != last_gain) begin
-        if (pending) fail($sformatf("codes moved to %0d %0d during a reading", phase_code, gain_code));
-        since_change = 0;
-      end else begin
-        since_change++;
-      end
+      if ((phase_code != last_phase || gain_code != last_gain) && pending)
+        fail($sformatf("codes moved to %0d %0d during a reading", phase_code, gain_code));
       last_phase = phase_code;
       last_gain = gain_code;
 
       if (measure) begin
         if (pending) fail("measure raised while a reading is pending");
         if (done) fail("measure raised with done asserted");
-        if (since_change < settle)
-          fail($sformatf("measure raised %0d cycles after a code change", since_change));
         if (measures == 0 && (phase_code != MID || gain_code != MID))
           fail($sformatf("first reading at %0d %0d, not mid-scale", phase_code, gain_code));
         if (measures > 0 && !near_visited(phase_code, gain_code))
