@@ -88,24 +88,56 @@ BOLTZMANN = 1.380649e-23
 T0 = 290.0
 
 
-def noise_figure_dsb_db(front_total, front_source, back_total, gain, source_ohm, temp_c):
-    """Double-sideband noise figure pieced together from two .noise runs and a transient.
+def sideband_share(phase, transfer):
+    """Share of a source's noise, folded over the LO cycle, that lands in one first sideband.
 
-    front_total and front_source are the noise at the cell's tank near the RF (V^2/Hz), all of
-    it and the source resistors' share, at the simulation temperature. back_total is the output
-    noise near the IF from everything behind the tank. gain is |V_IF / V_source| of the wanted
-    tone, the source being its open-circuit voltage. Square-wave switching folds the white
-    front noise of every LO harmonic into the IF, which is pi^2/8 of the two first sidebands.
+    transfer is the source's complex gain to the cell's output near the RF with the LO frozen at
+    each phase (radians, evenly spread over one cycle). A hard switch gives 4/pi^2, a sine 1/2.
     """
-    if front_source <= 0 or front_total < front_source:
-        raise MeasurementError(
-            f"front noise {front_total:.4g} V^2/Hz with a source share of {front_source:.4g}")
-    if back_total < 0 or gain <= 0 or source_ohm <= 0:
-        raise MeasurementError("output noise, gain and source resistance must be positive")
+    phase = np.asarray(phase, dtype=float)
+    transfer = np.asarray(transfer, dtype=complex)
+    if phase.shape != transfer.shape or len(phase) < 2:
+        raise MeasurementError("one transfer is needed at each of two or more LO phases")
+    power = np.mean(np.abs(transfer) ** 2)
+    if not power > 0:
+        raise MeasurementError("the source reaches the cell's output at no LO phase")
+    upper = np.mean(transfer * np.exp(-1j * phase))
+    lower = np.mean(transfer * np.exp(1j * phase))
+    return float((abs(upper) ** 2 + abs(lower) ** 2) / 2 / power)
 
-    # the source's share referred to T0, as a noise factor is defined
-    source_t0 = front_source * T0 / (temp_c + 273.15)
-    factor_front = 1.0 + (front_total - front_source) / source_t0
-    source_dsb = 2.0 * gain ** 2 * 4.0 * BOLTZMANN * T0 * source_ohm
-    factor = factor_front * math.pi ** 2 / 8.0 + back_total / source_dsb
+
+def noise_parts(front, back, share, gain, source_ohm, temp_c, source="source"):
+    """Each group's part of the double-sideband noise factor, as (front end, IF side).
+
+    front maps groups ahead of the IF to their noise at one cell's output near the RF (V^2/Hz,
+    averaged over the LO cycle, the source resistors under the key source). back maps groups to
+    their noise at the IF pins near the IF. share is sideband_share of the source, gain is
+    |V_IF / V_source| of the wanted tone, the source being its open-circuit voltage.
+
+    The cell's own factor counts the source at T0 in its two first sidebands. The I and Q
+    cells' noise adds in power at the summer while their signal adds in amplitude, so the
+    cell's factor counts half against the mixer's two sidebands at the wanted gain.
+    """
+    if source not in front or not front[source] > 0:
+        raise MeasurementError("no source noise at the cell's output")
+    if not 0 < share <= 0.5 + 1e-9:
+        raise MeasurementError(f"sideband share {share:.6g} outside (0, 0.5]")
+    if gain <= 0 or source_ohm <= 0:
+        raise MeasurementError("gain and source resistance must be positive")
+    if any(value < 0 for value in list(front.values()) + list(back.values())):
+        raise MeasurementError("negative noise")
+
+    source_t0 = front[source] * T0 / (temp_c + 273.15)
+    front_scale = 2.0 * share * source_t0
+    back_scale = 2.0 * gain ** 2 * 4.0 * BOLTZMANN * T0 * source_ohm
+    parts = {}
+    for group in list(front) + [name for name in back if name not in front]:
+        own = 1.0 / (2.0 * share) if group == source else front.get(group, 0.0) / front_scale
+        parts[group] = (own / 2.0, back.get(group, 0.0) / back_scale)
+    return parts
+
+
+def noise_figure_db(factor):
+    if not factor > 0:
+        raise MeasurementError(f"noise factor {factor:.6g} is not positive")
     return 10.0 * math.log10(factor)

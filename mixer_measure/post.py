@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import figures
+from . import noise as noise_raw
 from .waveform import MeasurementError, phasor, read_wrdata, tone_window
 
 F_RF = 24.1e9
@@ -17,6 +18,10 @@ F_IMAGE = 23.9e9
 F_IF = 100e6
 
 DEVICE_NAME = re.compile(r"[A-Za-z0-9_]+")
+
+# The noise bench's frozen LO: fewest phases a cycle, and how far a held base may sit from its aim
+LEAST_LO_PHASES = 8
+HOLD_TOLERANCE = 2e-3
 
 
 def print_figure(name, value):
@@ -107,24 +112,82 @@ def trim(folder, options):
     print_figure("imbalance_deg", phase_deg)
 
 
+def read_lo(folder):
+    """Frozen LO phases with the base voltages aimed at and held, and the RF source's transfer."""
+    lo = noise_raw.read_raw(folder / "lo.raw")
+    phase = lo["phase"]
+    count = len(phase)
+    if count < LEAST_LO_PHASES:
+        raise MeasurementError(f"lo.raw: {count} LO phases, at least {LEAST_LO_PHASES} needed")
+    even = 2 * math.pi * (np.arange(count) + 0.5) / count
+    if not np.allclose(phase, even, rtol=0, atol=1e-9):
+        raise MeasurementError("lo.raw: the LO phases are not spread evenly over one cycle")
+
+    error = max(float(np.max(np.abs(lo[f"held_{side}"] - lo[f"target_{side}"])))
+                for side in ("i", "q"))
+    if error > HOLD_TOLERANCE:
+        raise MeasurementError(
+            f"lo.raw: the bases sit up to {error * 1e3:.3g} mV from the frozen LO")
+    return lo, error
+
+
 def noise(folder, options):
     gain = read_wrdata(folder / "gain.dat", ("rfs", "if"))
-    front = read_wrdata(folder / "front.dat", ("total", "source"), "frequency", 1)
-    back = read_wrdata(folder / "back.dat", ("total",), "frequency", 1)
-
     window = tone_window(gain.time, options.f_if, options.periods, options.t_stop)
     source = phasor(gain.time, gain["rfs"], options.f_rf, *window)
     output = phasor(gain.time, gain["if"], options.f_if, *window)
-    voltage_gain = abs(output / source) if source else 0.0
+    if source == 0:
+        raise MeasurementError("gain.dat: no RF tone at the source")
+    voltage_gain = abs(output / source)
 
-    nf = figures.noise_figure_dsb_db(
-        front["total"][0], front["source"][0], back["total"][0], voltage_gain,
-        options.source_ohm, options.temp)
+    netlist = options.netlist or folder / "cells.spice"
+    if not Path(netlist).is_file():
+        raise MeasurementError(f"{netlist}: netlist not found")
+    roles = noise_raw.core_roles(Path(netlist).read_text())
+
+    # each group averaged over the LO cycle, evenly weighted
+    lo, hold_error = read_lo(folder)
+    count = len(lo["phase"])
+    front = dict.fromkeys(noise_raw.FRONT_GROUPS, 0.0)
+    back = dict.fromkeys(noise_raw.GROUPS, 0.0)
+    for index in range(count):
+        at_rf = noise_raw.group_noise(
+            noise_raw.read_raw(folder / f"front_{index}.raw"), options.f_rf, roles)
+        at_if = noise_raw.group_noise(
+            noise_raw.read_raw(folder / f"back_{index}.raw"), options.f_if, roles)
+        for group in front:
+            front[group] += at_rf[group] / count
+        for group in back:
+            back[group] += at_if[group] / count
+
+    share = figures.sideband_share(lo["phase"], lo["cell_re"] + 1j * lo["cell_im"])
+    parts = figures.noise_parts(front, back, share, voltage_gain, options.source_ohm, options.temp)
+    front_factor = 2 * sum(part[0] for part in parts.values())
+    if_factor = sum(part[1] for part in parts.values())
+    factor = front_factor / 2 + if_factor
+    nf = figures.noise_figure_db(factor)
 
     print_figure("gain_source_db", figures.magnitude_db(voltage_gain))
-    print_figure("front_factor", front["total"][0] / front["source"][0])
+    print_figure("lo_phases", count)
+    # peak differential LO at the quad bases, from its even samples
+    for side in ("i", "q"):
+        print_figure(f"lo_base_{side}_mv", 1e3 * math.sqrt(2 * np.mean(lo[f"target_{side}"] ** 2)))
+    print_figure("lo_hold_error_mv", 1e3 * hold_error)
+    print_figure("sideband_share", share)
+    print_figure("front_factor", front_factor)
+    print_figure("if_factor", if_factor)
     print_figure("nf_dsb_db", nf)
-    print("* nf_dsb_db is an estimate from .noise, not a periodic noise analysis")
+
+    front_total = sum(front.values())
+    back_total = sum(back.values())
+    for group in noise_raw.GROUPS:
+        print_figure(f"share_{group}_pct", 100 * sum(parts[group]) / factor)
+    for group in noise_raw.FRONT_GROUPS:
+        print_figure(f"front_{group}_pct", 100 * front[group] / front_total)
+    for group in noise_raw.GROUPS:
+        print_figure(f"if_{group}_pct", 100 * back[group] / back_total)
+    print("* nf_dsb_db is an estimate from .noise over frozen LO phases, "
+          "not a periodic noise analysis")
 
 
 def settling(folder, options):
@@ -189,6 +252,8 @@ def parse_arguments(argv):
                              "(default the last time point)")
     parser.add_argument("--source-ohm", type=float, default=100.0,
                         help="differential source resistance of the noise bench")
+    parser.add_argument("--netlist", type=Path,
+                        help="cell netlists of the noise run (default cells.spice in the run folder)")
     parser.add_argument("--temp", type=float, default=float(os.environ.get("SIGNOFF_TEMP", 27)),
                         help="simulation temperature in C (default $SIGNOFF_TEMP, else 27)")
     parser.add_argument("--residue-db", type=float, default=-70.0,

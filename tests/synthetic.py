@@ -24,3 +24,21 @@ def write_wrdata(path, columns):
 
 def tone(time, amplitude, frequency, phase=0.0):
     return amplitude * np.cos(2 * math.pi * frequency * time + phase)
+
+
+def write_raw(path, plot, columns, kinds=None):
+    # ngspice's ASCII raw layout: the first column is the scale, names may hold spaces
+    names = list(columns)
+    points = len(np.atleast_1d(columns[names[0]]))
+    lines = ["Title: synthetic", f"Plotname: {plot}", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{(kinds or {}).get(name, 'notype')}"
+              for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(points):
+        values = [float(np.atleast_1d(columns[name])[point]) for name in names]
+        lines.append(f" {point}\t{values[0]:.15e}")
+        lines += [f"\t{value:.15e}" for value in values[1:]]
+        lines.append("")
+    path.write_text("\n".join(lines) + "\n")
+    return path

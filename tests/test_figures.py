@@ -200,29 +200,72 @@ def test_zero_input_refused():
         figures.iq_imbalance(0j, 1e-5)
 
 
-def test_noise_figure_of_noiseless_mixer_is_harmonic_folding():
-    # only the source makes noise: the square-wave switch alone costs pi^2/8
-    nf = figures.noise_figure_dsb_db(1e-18, 1e-18, 0.0, 3.0, 100.0, 290.0 - 273.15)
-    assert nf == pytest.approx(10 * math.log10(math.pi ** 2 / 8), abs=1e-9)
+LO_PHASES = 2 * math.pi * (np.arange(32) + 0.5) / 32
 
 
-def test_noise_figure_counts_output_noise_against_both_sidebands():
+def test_sideband_share_of_hard_and_soft_switches():
+    hard = np.sign(np.cos(LO_PHASES)) * 0.2
+    assert figures.sideband_share(LO_PHASES, hard) == pytest.approx(4 / math.pi ** 2, rel=5e-3)
+    assert figures.sideband_share(LO_PHASES, np.cos(LO_PHASES)) == pytest.approx(0.5, rel=1e-9)
+
+    # the sign, a fixed phase and the LO's own phase do not matter
+    shifted = -0.3j * np.cos(LO_PHASES - 1.1)
+    assert figures.sideband_share(LO_PHASES, shifted) == pytest.approx(0.5, rel=1e-9)
+
+    # a cell that does not switch converts nothing
+    assert figures.sideband_share(LO_PHASES, np.full(32, 0.2)) == pytest.approx(0, abs=1e-12)
+
+
+def test_sideband_share_refuses_silence_and_mismatched_lengths():
+    with pytest.raises(MeasurementError):
+        figures.sideband_share(LO_PHASES, np.zeros(32))
+    with pytest.raises(MeasurementError):
+        figures.sideband_share(LO_PHASES, np.ones(31))
+
+
+def test_noiseless_mixer_counts_the_source_alone():
+    # hard switch: the source folds pi^2/8 into the cell, and the two cells halve it
+    parts = figures.noise_parts({"source": 1e-18}, {}, 4 / math.pi ** 2, 3.0, 100.0, 16.85)
+    assert parts == {"source": (pytest.approx(math.pi ** 2 / 16), 0.0)}
+
+
+def test_noise_parts_known_answer():
     gain = 3.0
     source_dsb = 2 * gain ** 2 * 4 * figures.BOLTZMANN * figures.T0 * 100.0
-    nf = figures.noise_figure_dsb_db(1e-18, 1e-18, source_dsb, gain, 100.0, 16.85)
-    assert nf == pytest.approx(10 * math.log10(math.pi ** 2 / 8 + 1), abs=1e-9)
+    front = {"source": 1e-18, "gm": 3e-18, "quad": 1e-18}
+    back = {"summer": 2 * source_dsb, "quad": source_dsb}
+    parts = figures.noise_parts(front, back, 0.5, gain, 100.0, 16.85)
 
-    # a factor of 2 more output noise must show
-    worse = figures.noise_figure_dsb_db(1e-18, 1e-18, 2 * source_dsb, gain, 100.0, 16.85)
-    assert worse - nf > 1.0
+    assert parts["source"] == (pytest.approx(0.5), 0.0)
+    assert parts["gm"] == (pytest.approx(1.5), 0.0)
+    assert parts["quad"] == (pytest.approx(0.5), pytest.approx(1.0))
+    assert parts["summer"] == (0.0, pytest.approx(2.0))
+    factor = sum(sum(part) for part in parts.values())
+    assert figures.noise_figure_db(factor) == pytest.approx(10 * math.log10(5.5), abs=1e-9)
+
+    # the source simulated at 300 K is taken at T0, so the devices count more
+    warm = figures.noise_parts(front, {}, 0.5, gain, 100.0, 26.85)
+    assert warm["gm"][0] == pytest.approx(1.5 * 300 / 290)
+
+    # a factor of 2 more IF noise must show
+    worse = figures.noise_parts(front, {"summer": 4 * source_dsb, "quad": source_dsb}, 0.5,
+                                gain, 100.0, 16.85)
+    assert sum(sum(part) for part in worse.values()) - factor == pytest.approx(2.0)
 
 
-@pytest.mark.parametrize("front_total, front_source, back_total, gain", [
-    (1e-18, 0.0, 1e-18, 3.0),
-    (1e-18, 2e-18, 1e-18, 3.0),
-    (1e-18, 1e-18, -1e-18, 3.0),
-    (1e-18, 1e-18, 1e-18, 0.0),
+@pytest.mark.parametrize("front, back, share, gain", [
+    ({"gm": 1e-18}, {}, 0.5, 3.0),
+    ({"source": 0.0}, {}, 0.5, 3.0),
+    ({"source": 1e-18}, {"summer": -1e-18}, 0.5, 3.0),
+    ({"source": 1e-18}, {}, 0.0, 3.0),
+    ({"source": 1e-18}, {}, 0.6, 3.0),
+    ({"source": 1e-18}, {}, 0.5, 0.0),
 ])
-def test_noise_figure_refuses_impossible_inputs(front_total, front_source, back_total, gain):
+def test_noise_parts_refuse_impossible_inputs(front, back, share, gain):
     with pytest.raises(MeasurementError):
-        figures.noise_figure_dsb_db(front_total, front_source, back_total, gain, 100.0, 27.0)
+        figures.noise_parts(front, back, share, gain, 100.0, 27.0)
+
+
+def test_noise_figure_of_no_noise_fails():
+    with pytest.raises(MeasurementError):
+        figures.noise_figure_db(0.0)

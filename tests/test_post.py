@@ -9,8 +9,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from mixer_measure import post
-from synthetic import simulator_grid, tone, write_wrdata
+from mixer_measure import noise, post
+from synthetic import simulator_grid, tone, write_raw, write_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -282,3 +282,118 @@ def test_unsettled_run_fails(tmp_path, capsys):
     status, out, err = run(tmp_path, "settling", capsys=capsys)
     assert status == 1
     assert "still above" in err
+
+
+NOISE_CORE = """\
+.subckt gilbert_core vdd gnd rf_p rf_n lo_p lo_n vb_bleed tank_p tank_n if_p if_n
+XQ1 tank_p rf_p emit_p gnd npn13G2 Nx=1
+XR1 emit_p gnd gnd rppd w=4e-6 l=0.73e-6 m=1 b=0
+XQ3 if_n lo_p tank_p gnd npn13G2 Nx=1
+XR5 vdd if_p gnd rppd w=2e-6 l=10.915e-6 m=1 b=0
+.ends
+"""
+
+# both sidebands of a 100 ohm source at T0 through a gain of 2
+NOISE_SOURCE_DSB = 2 * 2.0 ** 2 * 4 * 1.380649e-23 * 290 * 100
+
+
+def noise_summary(devices, frequency):
+    columns = {"frequency": frequency}
+    for device, value in devices.items():
+        columns[f"onoise_{device}"] = value
+        columns[f"onoise_{device}_thermal"] = value
+    columns["onoise_spectrum"] = sum(devices.values())
+    return columns
+
+
+def write_noise(folder, phases=8, quad=1.0, hold_error=(0.0, 0.0), cell_sign=1.0, skip=None,
+                stray=None):
+    # one cell switching as a sine, so half its folded source noise lands in each first sideband
+    time = simulator_grid(T_STOP, seed=5, shortest=0.3e-12)
+    write_wrdata(folder / "gain.dat", {"time": time, "rfs": tone(time, 1e-3, F_RF, 0.4),
+                                       "if": tone(time, 2e-3, F_IF, -1.0)})
+    (folder / "cells.spice").write_text(NOISE_CORE)
+    theta = 2 * math.pi * (np.arange(phases) + 0.5) / phases
+    write_raw(folder / "lo.raw", "constants", {
+        "yes": np.ones(phases), "phase": theta,
+        "target_i": 0.29 * np.cos(theta), "held_i": 0.29 * np.cos(theta) + hold_error[0],
+        "target_q": 0.27 * np.sin(theta), "held_q": 0.27 * np.sin(theta) + hold_error[1],
+        "cell_re": cell_sign * 0.2 * np.cos(theta), "cell_im": np.zeros(phases)})
+
+    for index, angle in enumerate(theta):
+        front = {"rrf_p": 0.5e-19, "rrf_n": 0.5e-19, "q.xdut.xi.xcore.xq1.qnpn13g2": 3e-19,
+                 "q.xdut.xi.xcore.xq3.qnpn13g2": quad * 1e-19 * (1 + math.cos(angle) ** 2),
+                 "n.xdut.xsum.xri_p.nr1": 5e-19}
+        back = {"rrf_p": 0.0, "n.xdut.xsum.xri_p.nr1": 2 * NOISE_SOURCE_DSB,
+                "q.xdut.xq.xcore.xq3.qnpn13g2": NOISE_SOURCE_DSB}
+        if stray:
+            back[stray] = 1e-20
+        if skip != f"front_{index}.raw":
+            write_raw(folder / f"front_{index}.raw", "noise", noise_summary(front, F_RF))
+        if skip != f"back_{index}.raw":
+            write_raw(folder / f"back_{index}.raw", "noise", noise_summary(back, F_IF))
+
+
+def test_noise_known_answer(tmp_path, capsys):
+    # front: source 1/2, gm 3/2, quad 3/4 of the mixer's factor; IF side: summer 2, quad 1
+    write_noise(tmp_path)
+    status, out, err = run(tmp_path, "noise", "--temp", "16.85", capsys=capsys)
+    assert status == 0, err
+    values = figures_of(out)
+    assert values["gain_source_db"] == pytest.approx(20 * math.log10(2), abs=1e-3)
+    assert values["sideband_share"] == pytest.approx(0.5, abs=1e-9)
+    assert values["front_factor"] == pytest.approx(5.5, rel=1e-6)
+    assert values["if_factor"] == pytest.approx(3.0, rel=1e-3)
+    assert values["nf_dsb_db"] == pytest.approx(10 * math.log10(5.75), abs=2e-3)
+    assert values["lo_phases"] == 8
+    assert values["lo_base_i_mv"] == pytest.approx(290, rel=1e-9)
+    assert values["lo_base_q_mv"] == pytest.approx(270, rel=1e-9)
+
+    assert values["share_quad_pct"] == pytest.approx(100 * 1.75 / 5.75, abs=0.05)
+    assert values["share_summer_pct"] == pytest.approx(100 * 2 / 5.75, abs=0.05)
+    assert values["front_quad_pct"] == pytest.approx(100 * 1.5 / 5.5, abs=1e-3)
+    assert values["front_gm_pct"] == pytest.approx(100 * 3 / 5.5, abs=1e-3)
+    assert values["if_summer_pct"] == pytest.approx(100 * 2 / 3, abs=1e-3)
+    assert "front_summer_pct" not in values
+    assert sum(values[f"share_{group}_pct"] for group in noise.GROUPS) == pytest.approx(100)
+    assert "estimate from .noise" in out
+
+
+def test_noise_follows_the_quad_and_ignores_the_sign(tmp_path, capsys):
+    write_noise(tmp_path, quad=2.0, cell_sign=-1.0)
+    status, out, err = run(tmp_path, "noise", "--temp", "16.85", capsys=capsys)
+    assert status == 0, err
+    assert figures_of(out)["nf_dsb_db"] == pytest.approx(10 * math.log10(6.5), abs=2e-3)
+
+
+@pytest.mark.parametrize("options, message", [
+    ({"skip": "back_3.raw"}, "back_3.raw: file not found"),
+    ({"skip": "front_7.raw"}, "front_7.raw: file not found"),
+    ({"hold_error": (3e-3, 0.0)}, "from the frozen LO"),
+    ({"hold_error": (0.0, -3e-3)}, "from the frozen LO"),
+    ({"phases": 4}, "at least 8"),
+    ({"stray": "n.xdut.xdet.xr1.nr1"}, "no group"),
+])
+def test_noise_bad_run_fails(tmp_path, capsys, options, message):
+    write_noise(tmp_path, **options)
+    status, out, err = run(tmp_path, "noise", capsys=capsys)
+    assert status == 1 and message in err and out == ""
+
+
+def test_noise_garbled_files_fail(tmp_path, capsys):
+    write_noise(tmp_path)
+    (tmp_path / "cells.spice").unlink()
+    status, out, err = run(tmp_path, "noise", capsys=capsys)
+    assert status == 1 and "netlist not found" in err
+
+    write_noise(tmp_path)
+    path = tmp_path / "front_2.raw"
+    path.write_text(path.read_text().replace("e-19", "x-19", 1))
+    status, out, err = run(tmp_path, "noise", capsys=capsys)
+    assert status == 1 and "front_2.raw: non-numeric" in err
+
+    write_noise(tmp_path)
+    lo = tmp_path / "lo.raw"
+    lo.write_text(lo.read_text().replace("No. Points: 8", "No. Points: 9"))
+    status, out, err = run(tmp_path, "noise", capsys=capsys)
+    assert status == 1 and "lo.raw" in err
