@@ -394,6 +394,17 @@ def row_source(run, row):
     return ", ".join(labels)
 
 
+def noise_note(run):
+    if not any(row.bench == "noise" for row in run.rows):
+        return []
+    return [paragraph(
+        "The noise figure is an estimate from .noise, because ngspice has no periodic noise",
+        "analysis and its devices are silent in transient. The noise bench averages .noise runs",
+        "with the LO frozen at evenly spaced phases of one cycle, and refers the noise at the IF",
+        "pins to a 290 K source in both sidebands at the wanted gain. Stretch rows are printed",
+        "and gate nothing.")]
+
+
 def rows_table(run, rows=None):
     header = ["Row", "Bench", "Figure", "Limit", *(corner.name for corner in run.corners), "Unit",
               "Source", "Status"]
@@ -826,11 +837,7 @@ def render(found, out):
     notes = run_notes(run)
     if notes:
         lines += ["The run also notes:", "", *(f"- {note}" for note in notes), ""]
-    if any(row.bench == "noise" for row in run.rows):
-        lines.append(paragraph(
-            "The noise figure is an estimate from .noise, because ngspice has no periodic noise",
-            "analysis and its devices are silent in transient. Stretch rows are printed and gate",
-            "nothing."))
+    lines += noise_note(run)
 
     lines += [
         "## Trim",

@@ -144,6 +144,15 @@ def test_row_table_lines(run):
     ]
 
 
+def test_noise_note_says_how_the_estimate_is_made(run):
+    note = " ".join(" ".join(datasheet.noise_note(run)).split())
+    assert "estimate from .noise" in note and "frozen at evenly spaced phases" in note
+    assert "both sidebands" in note
+
+    run.rows = [row for row in run.rows if row.bench != "noise"]
+    assert datasheet.noise_note(run) == []
+
+
 def test_worst_follows_the_limit_in_either_order(tmp_path):
     row_min = datasheet.Row("a", "trim.irr_db", minimum=30)
     row_max = datasheet.Row("b", "noise.nf_db", maximum=12)
