@@ -326,11 +326,9 @@ with 11.07 dB at tt and the 23.9 GHz image with -29.3 dB (trim bench), so the cr
 summer select the wanted sideband. With the Q IF uncrossed (the planted fault `q_if_not_crossed`)
 the gain row fails.
 
-The double-sideband noise figure is an estimate (17.4 to 18.0 dB, noise bench, extracted core). It
-adds the front end's noise factor at the tank near 24.1 GHz, scaled by pi^2/8 for the harmonic
-folding of a square-wave switch, to the IF side's output noise at 100 MHz referred to both sidebands
-through the measured conversion gain. Both .noise runs take the LO at rest, which leaves the quad at
-its balanced and noisiest point and counts its noise in both parts, so the estimate errs high.
+The double-sideband noise figure is an estimate from .noise over frozen LO phases (15.4 to
+16.1 dB, noise bench, extracted core). The section Noise estimate over the LO cycle below explains
+how it is made and which blocks make the noise.
 
 One trim-bench transient of 35 ns at a 1 ps maximum step takes 185 to 203 s of analysis time at tt,
 with about 39,000 time points, where the conversion bench's 25 ns take 134 s (ngspice's own counts in
@@ -583,3 +581,157 @@ far inside its row.
 
 The corners sit 4 to 6 degrees from mid-scale rather than the 2 the plan aimed at, and the drawn
 core's RF and LO feeds are not mirror images. Both are listed in `signoff/pending`.
+
+## Noise estimate over the LO cycle
+
+ngspice has no periodic noise analysis and its devices make no noise in a transient, so the
+double-sideband noise figure is an estimate pieced together from .noise runs. The noise bench
+(`benches/noise.sp`, post step `python3 -m mixer_measure.post noise`) freezes the LO at 32 phases
+spread evenly over one cycle, half a step off the zero crossings, and runs three small analyses at
+each phase:
+
+- an AC run from the RF source to the I cell's output (`if_i_p`, `if_i_n`) at 24.1 GHz, which
+  shows how the cell switches the signal at that phase;
+- .noise at the same node at 24.1 GHz, which gives every device's noise after the quad;
+- .noise at the IF pins at 100 MHz, which gives the IF side's own noise.
+
+A 25 ns transient then gives the conversion gain from the source's open-circuit voltage to the IF
+pins, as before.
+
+### Holding the LO
+
+The LO input is coupled through on-chip capacitors, so a DC level on the LO pins never reaches the
+quad. The bench therefore pulls the cores' LO nets (`loi_p`, `loi_n`, `loq_p`, `loq_n`) with
+noiseless current sources. They add no admittance, so the small-signal circuit stays as it is and
+only the operating point moves. One calibration operating point gives the base volts per ampere,
+and an AC run gives the LO input's divider at 24 GHz. Each phase then puts the bases where the
+fixture's LO would put them, I and Q with 93 degrees and 0.5 dB between them. At tt the bases
+swing 293 mV (I) and 277 mV (Q) peak differential, and the held bases sit within 0.09 mV of that
+aim at every corner. The post step fails a run whose bases sit more than 2 mV off.
+
+### Putting the figure together
+
+The post step sums each run's device noise by block and averages it over the phases with equal
+weight. It then builds the noise factor from two parts.
+
+The cell's front factor is the noise of everything up to the quad at the cell's output, over the
+source's noise in the cell's two first sidebands, with the source taken at 290 K. The share of the
+source's folded noise that lands in one first sideband comes from the AC runs as the first LO
+harmonic of the cell's transfer over the cycle. It is 0.456 at tt, between a hard switch (4/pi^2,
+0.405) and a sine (0.5). The IF side's part is the noise at the IF pins over a 290 K source in both
+sidebands at the measured gain.
+
+In the image-reject sum the I and Q cells' own noise adds in power while their signal adds in
+amplitude, and the noise of the source and the termination, which the cells share, adds in the
+wanted sideband and cancels in the image. Against the mixer's two sidebands at the wanted gain the
+cell's front factor therefore counts half, so F = front / 2 + IF side. The single-sideband figure
+of the same run, referred to the wanted sideband alone, is 3.01 dB higher.
+
+`signoff sim signoff/mixer.toml noise --corner tt` (and slow, fast), extracted core:
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Gain from the source's open-circuit voltage (dB) | 4.90 | 4.97 | 4.61 |
+| Sideband share of the source | 0.456 | 0.449 | 0.464 |
+| Front factor of the I cell | 18.37 | 15.29 | 21.41 |
+| IF side's factor | 28.59 | 26.81 | 30.29 |
+| Double-sideband noise figure, estimate (dB) | 15.77 | 15.37 | 16.13 |
+
+### Where the noise comes from
+
+Each block's share of the noise factor at tt, with its share of the cell's front noise and of the
+noise at the IF pins (same run). The blocks below 0.01% (LO input, bias, the bench's LO source and
+code resistors, and the core's dummies) are left out.
+
+| Block | Share of F | Share of the front noise | Share of the IF pins' noise |
+|---|---|---|---|
+| Summer (summing resistors and gain units) | 34.5% | | 45.6% |
+| Switching quad | 30.9% | 17.8% | 35.1% |
+| gm pair and its degeneration | 15.5% | 63.5% | 0.1% |
+| Buffer | 8.4% | | 11.1% |
+| Quadrature network | 4.0% | | 5.3% |
+| On-chip 50 ohm termination | 1.5% | 6.2% | 0.05% |
+| Source | 1.5% | 6.2% | |
+| Core loads and their IF filter | 1.3% | | 1.7% |
+| Tank inductor's loss | 1.2% | 1.6% | 1.1% |
+| Bleeders and their isolation resistors | 1.2% | 4.8% | 0.03% |
+
+The slow and fast corners rank the blocks the same way (summer 33% and 34%, quad 33% and 30%, gm
+pair 14% and 16%, buffer 10% and 6%).
+
+Most of the quad's share is on the IF side. While the LO holds one quad device on each side of a
+cell conducting, the tank inductor ties their emitters together at low frequency, so the quad's
+base resistance and shot noise reach the IF pins at every phase, not only around the zero
+crossings. In a trial run with 1 pF in series with the inductor (tt, one frozen phase, a
+development copy outside the committed design) the quad's noise at the IF pins halved. In the
+summer the two I summing resistors alone make 29% of the noise at the IF pins, the Q summing
+resistors 7% and the gain units 10%. They sit at the summing node, behind the network's 6.7 dB of
+loss, where their noise meets the signal at its smallest. The bleeders, which a hand estimate
+once blamed, make about 1%.
+
+Two parts of the estimate err high. The power average at 24.1 GHz also counts each quad device's
+mean transfer, which maps the RF to itself and reaches no sideband, so the quad's front share is
+an upper bound. The frozen runs also pass a little of the front end's low-frequency noise to the
+IF pins (0.2% of the IF side), which real switching would move to the LO harmonics. The estimate
+takes the circuit as quasi-static at the LO rate and the two sidebands as alike.
+
+### Against the estimate with the LO at rest
+
+The bench before this change read the I cell's tank with the LO at rest and gave 17.65 dB at tt
+(`signoff sim signoff/mixer.toml noise --corner tt` on commit 86dbe88, same extraction). Three
+things moved the figure:
+
+- The tank does not switch. The RF source's transfer to the tank has no first LO harmonic, and a
+  conducting quad device acts as an emitter follower that puts its base noise on the tank in full
+  while passing only a small part of it on. Read at the tank the quad made 44% of the noise at rest
+  and about 47% averaged over the cycle (a development copy of the deck that read the tank, 16
+  phases, tt), so weighting the balanced quad by its conduction time alone would not have lowered
+  the figure. At the cell's output the front factor is 18.4 against the tank's 29.3 (23.8 times
+  pi^2/8).
+- With the measured sideband share in place of the square-wave folding, the source's own folding
+  costs 1.096 rather than pi^2/8 (1.234).
+- The image-reject sum halves the cell's part, as above. With the cell's factor counted in full,
+  as the old bench did, the same run gives 16.72 dB at tt (16.24 at slow, 17.13 at fast).
+
+The IF side's factor hardly moves with the phase (28.59 averaged, 27.8 at rest).
+
+### Simulation time
+
+The whole deck takes 129 CPU-s at tt, run alone with `/usr/bin/time ngspice -b` in a copy of the
+sign-off run's folder. The 32 phases with their operating points, AC runs and .noise runs take
+6.3 CPU-s of that (the same copy without the transient), and the rest is the 25 ns transient that
+the bench already ran for its gain. Through `signoff sim`, with the core's extraction, the bench
+took 145 CPU-s at tt, 256 CPU-s at slow and 216 CPU-s at fast, on a machine loaded by other runs.
+
+Fewer and more phases were tried on development copies of the deck with the same analyses at tt.
+With 8 and 16 phases the front factor comes out 6% and 1.5% low, and 32, 64 and 128 phases agree
+within 0.01%.
+
+### Where the network's phase spread comes from
+
+The IF chain alone at mid-scale (`make block BENCH=benches/blocks/if_imbalance.sp CORNER=...`,
+schematic, the exact figure with the summing node shorted) reads as follows. The third column
+reran the slow deck with the rhigh gain units made to track rppd: rhigh's sheet resistance moved by
+rppd's corner ratio (1360 to 1496 ohm/sq) and its temperature coefficients replaced by rppd's, in
+a copy of the kit's resistor models in the build folder, not committed.
+
+| Figure | tt | slow | slow, rhigh tracking rppd |
+|---|---|---|---|
+| Q over I phase against quadrature | +6.77 deg | +5.09 deg | +6.59 deg |
+| Q over I amplitude | +0.03 dB | +0.80 dB | +1.77 dB |
+
+The network's own phase moves 1.68 degrees from tt to slow, and with rhigh tracking only 0.17
+degrees, so 90% of that shift comes from the rhigh gain units. rhigh moves -25% and +25% at its
+corners and by -2300 ppm/K, against rppd's ±10% and +170 ppm/K, so at slow and cold the gain units rise by
+about 45% while every rppd rises by about 9%. It also hides about 1 dB of the RC-CR's own
+amplitude spread at slow. Gain units in rppd, in a structure whose quadrature holds over the RC
+spread, are work for the network's redesign. Each run takes under 1 CPU-s.
+
+### Design failures of this work
+
+| What was seen | Cause | Fix |
+|---|---|---|
+| A DC level on the LO pins left the quad balanced at every phase | the LO input couples through on-chip capacitors, which are open at the operating point | noiseless bench current sources on the cores' LO nets, sized from a calibration operating point |
+| `wrdata` refused the table of phases ("Option 'singlescale' not possible") | the constant plot's vectors have no common scale | the table is written as an ASCII raw file, as the noise runs are |
+| 16 phases that landed on the zero crossings gave a front factor 1.5% high | the balanced quad's noise peak is narrower than the phase step | phases half a step off the crossings, 32 of them |
+| The at-rest estimate blamed the quad at the tank | the tank does not switch, and the on quad device puts its base noise on the tank in full | the front noise is read at the cell's output, where the signal is switched |
