@@ -28,6 +28,11 @@ def print_figure(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def print_percent(name, value):
+    # fixed decimals, so that a block with no share reads 0.000 rather than 1e-14
+    print(f"{name} = {value:.3f}")
+
+
 def gain_db(waveform, f_rf, options):
     window = tone_window(waveform.time, options.f_if, options.periods, options.t_stop)
     rf = phasor(waveform.time, waveform["rf"], f_rf, *window)
@@ -181,11 +186,11 @@ def noise(folder, options):
     front_total = sum(front.values())
     back_total = sum(back.values())
     for group in noise_raw.GROUPS:
-        print_figure(f"share_{group}_pct", 100 * sum(parts[group]) / factor)
+        print_percent(f"share_{group}_pct", 100 * sum(parts[group]) / factor)
     for group in noise_raw.FRONT_GROUPS:
-        print_figure(f"front_{group}_pct", 100 * front[group] / front_total)
+        print_percent(f"front_{group}_pct", 100 * front[group] / front_total)
     for group in noise_raw.GROUPS:
-        print_figure(f"if_{group}_pct", 100 * back[group] / back_total)
+        print_percent(f"if_{group}_pct", 100 * back[group] / back_total)
     print("* nf_dsb_db is an estimate from .noise over frozen LO phases, "
           "not a periodic noise analysis")
 

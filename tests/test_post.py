@@ -355,7 +355,7 @@ def test_noise_known_answer(tmp_path, capsys):
     assert values["front_gm_pct"] == pytest.approx(100 * 3 / 5.5, abs=1e-3)
     assert values["if_summer_pct"] == pytest.approx(100 * 2 / 3, abs=1e-3)
     assert "front_summer_pct" not in values
-    assert sum(values[f"share_{group}_pct"] for group in noise.GROUPS) == pytest.approx(100)
+    assert sum(values[f"share_{group}_pct"] for group in noise.GROUPS) == pytest.approx(100, abs=0.01)
     assert "estimate from .noise" in out
 
 
