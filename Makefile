@@ -102,7 +102,7 @@ build/layout/gilbert_core.gds: layout/draw.sh layout/gilbert_core.tcl layout/pce
 layout: $(NETLISTS) build/layout/gilbert_core.gds
 	signoff run signoff/gilbert_core.toml
 
-test: $(VENV)/ready
+test: $(VENV)/ready $(NETLISTS)
 	$(PYTHON) -m pytest -q tests
 
 # Datasheet from the last sign-off runs of the mixer and the drawn core
