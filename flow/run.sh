@@ -41,6 +41,7 @@ antenna=$(metric "$logs/5_2_route.json" detailedroute__antenna__violating__nets)
 echo "route_violations = $((drc + antenna))"
 
 # one session for each corner, with only that corner's Liberty
+electrical=0
 for corner in slow fast; do
   case $corner in
     slow) lib=$libs/sg13g2_stdcell_slow_1p08V_125C.lib ;;
@@ -54,7 +55,15 @@ for corner in slow fast; do
     grep -E "^${check}_slack_${corner}_ns = -?[0-9.]+$" "$out/timing/$corner.log" ||
       { cat "$out/timing/$corner.log"; die "no $check slack at $corner"; }
   done
+  [ -f "$out/timing/electrical_$corner.rpt" ] || die "no electrical report at $corner"
+  for check in slew capacitance fanout; do
+    line=$(grep -E "^${check}_violators_${corner} = [0-9]+$" "$out/timing/$corner.log") ||
+      { cat "$out/timing/$corner.log"; die "no $check violators at $corner"; }
+    echo "$line"
+    electrical=$((electrical + ${line##* }))
+  done
 done
+echo "electrical_violators = $electrical"
 
 # standard cells without fill
 area=$(metric "$logs/6_report.json" finish__design__instance__area__stdcell)

@@ -18,3 +18,8 @@ if {[llength [all_registers]] == 0} {
 }
 puts "setup_slack_${corner}_ns = [sta::format_time [sta::worst_slack_cmd max] 3]"
 puts "hold_slack_${corner}_ns = [sta::format_time [sta::worst_slack_cmd min] 3]"
+
+# electrical violators against the corner's Liberty limits
+puts "slew_violators_${corner} = [sta::max_slew_violation_count]"
+puts "capacitance_violators_${corner} = [sta::max_capacitance_violation_count]"
+puts "fanout_violators_${corner} = [sta::max_fanout_violation_count]"
