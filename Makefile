@@ -92,15 +92,22 @@ verify-trim: $(VENV)/ready
 	@test -f $(TRIM_DIR)/codes || { echo "no codes for $(CORNER): run make trim CORNER=$(CORNER)"; exit 2; }
 	$(TRIM_ENV) $(PYTHON) -m mixer_measure.command verify
 
-# Drawn Gilbert core: kit PCells and Magic's drawing
-gds: build/layout/gilbert_core.gds
-
-build/layout/gilbert_core.gds: layout/draw.sh layout/gilbert_core.tcl layout/pcell.py layout/pcells.txt
+# Drawn Gilbert core: kit PCells and Magic's drawing. It is drawn afresh every time, because
+# signoff reads whatever GDS it finds and a GDS left from an older script would pass unnoticed.
+gds:
 	sh layout/draw.sh
 
-# the core's DRC, LVS, extraction and gain row
-layout: $(NETLISTS) build/layout/gilbert_core.gds
+# the core's DRC, LVS, extraction, matching and gain rows
+layout: $(NETLISTS) gds
 	signoff run signoff/gilbert_core.toml
+
+# every sign-off configuration, on a core drawn from the present script
+.PHONY: signoff
+signoff: build
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "== signoff run $$config"; signoff run $$config || status=1; \
+	done; exit $$status
 
 test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
@@ -141,7 +148,7 @@ doc/gilbert_core_schematic.png: xschem/gilbert_core.sch
 	python3 -c "$$INLINE_SVG_STYLES" build/pictures/gilbert_core.svg
 	convert -density 60 -font DejaVu-Sans build/pictures/gilbert_core.svg -background white -flatten $@
 
-doc/gilbert_core_layout.png: build/layout/gilbert_core.gds layout/picture.py
+doc/gilbert_core_layout.png: gds layout/picture.py
 	KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz -r layout/picture.py
 
 clean:
