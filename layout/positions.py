@@ -13,6 +13,10 @@ gds, out = names["gds"], names["out"]
 # Routing layers (GDS layer, drawing and pin datatypes) and the via layers between them
 metals = [("Metal1", 8), ("Metal2", 10), ("Metal3", 30), ("Metal4", 50), ("Metal5", 67), ("TopMetal1", 126)]
 vias = [("Via1", 19), ("Via2", 29), ("Via3", 49), ("Via4", 66), ("TopVia1", 125)]
+
+# Half the largest gap (nm) between cuts of one array: Via1 to Via4 cuts sit 0.22 or 0.29 um apart
+# and cuts of two nets at least 0.42 um; TopVia1 cuts sit 0.42 um apart
+JOIN = {"Via1": 180, "Via2": 180, "Via3": 180, "Via4": 180, "TopVia1": 300}
 TEXT = 25
 
 # A kit cell's device, told by its marker layer: emitter window, poly resistor, MIM, gate poly
@@ -85,20 +89,25 @@ for number, subcircuit in enumerate(circuit.each_subcircuit()):
         continue
     lines.append(f"device {number} {cell.name} {kind_of(cell)} {centre.x:.4f} {centre.y:.4f} {','.join(nets)}")
 
-# Via arrays drawn in the top cell: cuts closer than 0.5 um form one array
+# Via arrays drawn in the top cell; every cut of an array must sit on one net
 for name, number in vias:
     cuts = pya.Region(top.shapes(index(number, 0)))
     if cuts.is_empty():
         continue
-    for group in cuts.sized(250).merged().each():
+    for group in cuts.sized(JOIN[name]).merged().each():
         members = cuts.interacting(pya.Region(group))
-        first = next(iter(members.each())).bbox().center()
-        net = extractor.probe_net(regions[name], pya.DPoint(first.x * layout.dbu, first.y * layout.dbu))
-        if net is None:
-            raise SystemExit(f"positions.py: no net under the {name} cut at {first}")
+        nets = set()
+        for cut in members.each():
+            centre = cut.bbox().center()
+            net = extractor.probe_net(regions[name], pya.DPoint(centre.x * layout.dbu, centre.y * layout.dbu))
+            if net is None:
+                raise SystemExit(f"positions.py: no net under the {name} cut at {centre}")
+            nets.add(net_name(net))
+        if len(nets) != 1:
+            raise SystemExit(f"positions.py: one {name} array on several nets {sorted(nets)}")
         centre = members.bbox().center()
         lines.append(f"via {name} {centre.x * layout.dbu:.3f} {centre.y * layout.dbu:.3f} "
-                     f"{members.count()} {net_name(net)}")
+                     f"{members.count()} {nets.pop()}")
 
 with open(out, "w") as handle:
     handle.write("\n".join(lines) + "\n")
