@@ -364,15 +364,15 @@ foreach side {-1 1} {
         rect metal1 [expr {[strip $k] - 0.25}] [expr {$top - 0.1}] [expr {[strip $k] + 0.25}] [expr {$top + 0.8}]
     }
     set well [expr {$side * 25.6}]
-    rect metal1 [expr {$well + $inward * 0.4}] [expr {$top + 0.8}] [expr {[strip 8] + $inward * 0.25}] [expr {$top + 2.0}]
+    rect metal1 [expr {$well + $inward * 0.4}] [expr {$top + 0.8}] [expr {[strip 8] + $inward * 0.25}] [expr {$top + 2.4}]
 
     # bulk: n tap beside the thick-oxide marker, tied to the source bar and up to vdd; the
     # column also carries the bleeder's supply current
     rect nwell [expr {$well + $side * 0.2}] [expr {$pmos_y - 0.62}] [expr {$first + $inward * 0.5}] [expr {$top + 0.62}]
     rect ntap [expr {$well + $inward * 0.5}] [expr {$pmos_y + 1.0}] [expr {$well + $inward * 1.3}] [expr {$top - 1.0}]
     rect ntapc [expr {$well + $inward * 0.65}] [expr {$pmos_y + 1.15}] [expr {$well + $inward * 1.15}] [expr {$top - 1.15}]
-    rect metal1 [expr {$well + $inward * 0.3}] [expr {$pmos_y + 0.9}] [expr {$well + $inward * 1.6}] [mid vdd]
-    via 1 3 [expr {$well + $inward * 0.95}] [mid vdd] 2 3
+    rect metal1 [expr {$well + $inward * 0.3}] [expr {$pmos_y + 0.9}] [expr {$well + $inward * 1.9}] [mid vdd]
+    via 1 3 [expr {$well + $inward * 1.1}] [mid vdd] 2 3
 
     # isolation resistor across, bleed end under the drain bar, tank end to the quad's trunk
     set rx [expr {$side * 17.2}]
@@ -381,7 +381,7 @@ foreach side {-1 1} {
     set bleed_end [expr {$rx + $side * 0.28}]
     set tank_end [expr {$rx - $side * 7.725}]
     set bleed_via [expr {$bleed_end + $side * 0.45}]
-    rect metal1 [expr {$bleed_end - $side * 0.15}] [expr {$ry - 1.98}] [expr {$bleed_end + $side * 1.05}] [expr {$drain_low + 0.5}]
+    rect metal1 [expr {$bleed_end - $side * 0.15}] [expr {$ry - 1.98}] [expr {$bleed_end + $side * 1.45}] [expr {$drain_low + 0.5}]
     via 1 2 $bleed_via [expr {$drain_low + 0.5}]
     set tank_via [expr {$tank_end - $side * 0.25}]
     via 1 2 $tank_via [expr {$ry - 1.0}]
