@@ -181,3 +181,42 @@ that covers it.
        that the phase code turns below mid-scale there.
      - Now: the trim bench at tt with the other sign, outside CI (61.2 dB trimmed, design notes),
        the search bench's other-sign case at every corner, and the project row ``phase_reach``.
+   * - 30
+     - Every DC path of the drawn core passed through a single 0.19 um via cut: each
+       degeneration top and quad trunk at about 1.5 mA, each bleeder supply and isolation
+       resistor end at 1.1 mA, against 0.4 mA a cut. The bleeder source stubs were 0.16 um of
+       Metal1.
+     - reliability
+     - The via helper takes a cut count; every array in the core is at least 2 by 2 (9 cuts as
+       Magic's grid falls) and the 1.5 mA paths 3 by 2 (12 cuts), with risers, straps, stubs and
+       the bleeder supply widened to the kit's current densities.
+     - Now: the project row ``via_cuts`` (fewest cuts on any DC net, at least 4; 9 measured) of
+       the matching bench, and the sizing table in the design notes.
+   * - 31
+     - The rf and emitter tracks ran stacked across the core, so rf_p coupled 3.35 fF to emit_n
+       against 0.63 fF from rf_n to emit_p, more than the whole rf_p to rf_n difference.
+     - balance, LO leakage, IIP2
+     - Mirrored lanes with one crossover on the axis and a grounded track between the RF and
+       emitter pairs; mirrored LO feeds.
+     - Now: the matching bench prints each pair's extracted capacitance; rf 0.01%, lo 1.07%,
+       tank 0.24%, if 1.09% and emit 0.15% apart.
+   * - 32
+     - The HBTs had no local substrate ties: the quad sat about 26 um from the nearest tie.
+     - latch-up and substrate noise
+     - Tie columns in every gap of the gm row, ties round the quad and on its axis, all on ground.
+     - Now: DRC, LVS and the layout picture (extraction ties the substrate ideally, so no bench
+       sees them).
+   * - 33
+     - Sign-off could not see the matching (the gm order broken to p p n n p p n n still passed
+       LVS), and an edited layout script extracted the old GDS without notice.
+     - matching unguarded
+     - A command bench measures the centroids and mirror errors from the drawn layout, checked
+       against the extracted netlist; every make target and CI draws the GDS before sign-off.
+     - Now: the matching bench's six rows under 0.1 um and the planted fault ``gm_order_broken``,
+       caught by ``gm_centroid`` at 15 um.
+   * - 34
+     - The bleeders sit 46 um apart and each carries three times the quad's current, so their
+       mismatch reaches the quad pairs three times larger.
+     - not measured
+     - Measured: the LO feedthrough at the IF over the mismatch run (design notes).
+     - Now: the LO feedthrough run at tt over eight samples, outside CI.

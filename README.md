@@ -64,12 +64,16 @@ a clean clone ended SIGNOFF PASS for both configurations and took 2833 s (commit
 corner and sample. `doc/datasheet.md`
 holds every row at every corner with its source, the trim of each sample and the plots, and
 `doc/design_notes.md` explains how each figure was reached. `signoff/pending` lists what is still
-short: the two stretch rows (untrimmed rejection and noise figure), and three aims of the plan that
+short: the two stretch rows (untrimmed rejection and noise figure), and two aims of the plan that
 gate nothing.
 
-The drawn core (`make layout`, `signoff run signoff/gilbert_core.toml`) is 63.2 by 63.6 um, clean
+The drawn core (`make layout`, `signoff run signoff/gilbert_core.toml`) is 63.2 by 65.6 um, clean
 in the kit's DRC deck and matched in LVS. Alone with its 1.9 nH tank and a fixed IF load it
-converts with 11.33 dB at tt, 11.23 dB at slow and 11.33 dB at fast (core_gain bench, extracted).
+converts with 11.27 dB at tt, 11.16 dB at slow and 11.28 dB at fast (core_gain bench, extracted).
+Every via array on a DC path of the core has at least 9 cuts, and its `matching` bench measures
+the layout: the two sides' gm centroids and the quad's diagonals coincide, the mirrored loads,
+degeneration, isolation resistors and bleeders are exact mirror images (0 um against a 0.1 um
+project row), and every differential pair's wiring capacitance is within 1.1% (extracted).
 
 ## Set-up
 
@@ -89,7 +93,8 @@ the untrimmed image rejection and the I/Q imbalance at mid-scale. A run folder u
 |---|---|
 | `make trim CORNER=tt` | fits the model at the corner (three ngspice runs of the whole mixer on the leaf schematics), runs the search on it in Icarus, and prints the codes and the rejection the model predicts; `LO_PHASE_ERROR=-3` turns the LO's error the other way |
 | `make verify-trim CORNER=tt` | runs those codes on transistors and prints the measured rejection |
-| `make layout` | draws the core, then its DRC, LVS, extraction and gain row (`signoff run signoff/gilbert_core.toml`) |
+| `make layout` | draws the core, then its DRC, LVS, extraction, matching and gain rows (`signoff run signoff/gilbert_core.toml`) |
+| `make signoff` | builds everything, draws the core afresh and runs `signoff run` on each configuration |
 | `make datasheet` | writes `doc/datasheet.md` and its plots from the last sign-off runs |
 | `make block BENCH=benches/blocks/NAME.sp CORNER=tt` | one block bench |
 
@@ -124,7 +129,7 @@ the core's layout, runs `make test` and then `signoff run` on each configuration
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells, one block a schematic |
-| `layout/` | the drawn Gilbert core: Magic script, PCell table, picture script |
+| `layout/` | the drawn Gilbert core: Magic script, PCell table, picture script, and the device table of the matching bench |
 | `spice/` | the levels above: tank inductor, mixer path, top `mixer` |
 | `benches/` | ngspice benches of the whole mixer (`conversion`, `compression`, the mid-scale image pair `trim.sp` for `make sim`, `noise`), the core's `core_gain`, the shared fixture and the corner headers (the three sign-off corners and four crossings) |
 | `benches/blocks/` | block benches used while designing (`make block BENCH=... CORNER=...`) |
@@ -132,7 +137,7 @@ the core's layout, runs `make test` and then `signoff run` on each configuration
 | `rtl/` | the trim search |
 | `tb/` | the search's testbench, reset test and single-search top, with their script |
 | `flow/` | the search through the kit's stock OpenROAD flow |
-| `mixer_measure/` | phasor extraction and figures run after each bench, the model's fit, the model and trim benches, the datasheet generator |
+| `mixer_measure/` | phasor extraction and figures run after each bench, the model's fit, the model and trim benches, the drawn core's matching figures, the datasheet generator |
 | `tests/` | tests of the measurement code, the fit, the model and the datasheet; the planted faults; fitted parameter files as search cases |
 | `signoff/` | sign-off configuration, the locked limits, the pending list |
 | `doc/` | datasheet, design review, design notes, pictures |

@@ -289,7 +289,7 @@ crossover on the axis. Every port reaches the cell edge: RF and LO at the bottom
 the top on Metal5, the tank pins on the two sides where the inductor sits, vdd and gnd as full-width
 Metal3 straps.
 
-| Figure | Value |
+| Figure, first drawing | Value |
 |---|---|
 | Size | 63.2 by 63.6 um (4020 um2) |
 | DRC, the kit's KLayout deck | no errors (density and antenna rules not run on this cell) |
@@ -305,8 +305,9 @@ The size, DRC, LVS and gain come from `signoff run signoff/gilbert_core.toml` (t
 schematic figures from `signoff sim ... --schematic`), the capacitances from the netlist that
 `signoff extract signoff/gilbert_core.toml` writes. The planted fault
 `quad_lower_collectors_crossed` swaps the lower quad collectors in the script, and LVS catches it.
-The RF and LO feeds are not yet mirror images, which is listed. `doc/gilbert_core_layout.png` is the
-drawing and `doc/gilbert_core_schematic.png` the schematic it is checked against (`make pictures`).
+The RF and LO feeds of this first drawing were not mirror images; the reliability rework at the end
+of these notes redrew the wiring. `doc/gilbert_core_layout.png` is the present drawing and
+`doc/gilbert_core_schematic.png` the schematic it is checked against (`make pictures`).
 
 ## Whole mixer
 
@@ -581,5 +582,146 @@ The bias draws 0.99 mA with iref, against 0.6 mA in the plan's budget, because t
 at the gm pair's own current density (0.375 mA) and the buffer replica at 0.25 mA. Power is still
 far inside its row.
 
-The corners sit 4 to 6 degrees from mid-scale rather than the 2 the plan aimed at, and the drawn
-core's RF and LO feeds are not mirror images. Both are listed in `signoff/pending`.
+The corners sit 4 to 6 degrees from mid-scale rather than the 2 the plan aimed at, which is listed
+in `signoff/pending`.
+
+## Drawn core, reliability rework
+
+The second drawing of `gilbert_core` keeps the first one's placement (the gm row A B B A B A A B,
+the quad's diagonals, mirrored bleeders, resistors between shorted dummies) and changes how it is
+wired: every path that carries DC gets via arrays and metal sized to its current, every
+differential pair runs in mirrored lanes, the HBTs get substrate ties, and a bench measures the
+matching from the drawn layout instead of leaving it to the eye. The cell is now 63.2 by 65.6 um,
+2 um taller than before, to fit the RF and emitter lanes with a ground track between them.
+
+### Via arrays and metal widths
+
+We size against the SG13G2 Process Specification (Rev. 1.2, section 2.15, Maximum Current
+Densities, given for 11 years at 105 C): 1 mA per um of Metal1 wider than 0.36 um (0.36 mA for a
+narrower line), 2 mA per um of Metal2 to Metal5, 0.4 mA per Via1 to Via4 cut, 1.4 mA per TopVia1
+cut and 0.3 mA per contact.
+
+The via helper of `layout/gilbert_core.tcl` takes a cut count in x and y. Magic cuts a via area into
+0.19 um squares on a fixed grid (0.41 um pitch, 0.48 um once the area is 1.42 um square), so the
+helper draws an area that holds the asked count wherever the grid falls. Nothing in the core asks
+for fewer than 2 by 2. The 1.02 um area of a 2 by 2 request comes out as 3 by 3 on Magic's grid,
+so the smallest array in the core has 9 cuts, 3.6 mA. The currents below are the operating point
+at tt (gm side 1.50 mA, bleeder 1.12 mA, each quad device 0.19 mA); at fast the gm side reaches
+1.53 mA.
+
+| Path | Current | Metal (was) | Via cuts drawn (was) |
+|---|---|---|---|
+| gm emitter riser to its emitter lane | 0.38 mA | Metal2 0.8 um | 9 (1) |
+| Emitter lane into the degeneration | up to 1.5 mA | Metal3 1.0 um (0.8) | |
+| Degeneration riser and stack to the emitter lane | 1.5 mA | Metal1 1.6 um (0.8) | 12 a level, 3 by 2 asked (1) |
+| Degeneration foot to the ground strap | 1.5 mA | Metal1 3.6 um, two stacks under each resistor | 9 each (1, one stack) |
+| gm collector to its tank lane | 0.38 mA | Metal1 0.8 um | 9 (1) |
+| Tank lanes and their crossover | up to 1.1 mA, 0.75 mA across | Metal3 0.8 um, Metal4 1.0 to 1.2 um | 9 (1) |
+| Quad trunk from the tank lane | 1.5 mA | Metal2 1.0 um (0.6) | 12, 3 by 2 asked (1) |
+| Isolation resistor, tank end | 1.12 mA | Metal2 strap 1.2 um (0.8) | 9 (1) |
+| Isolation resistor, bleed end | 1.12 mA | Metal1 1.6 um (0.3) | 9 (1) |
+| Bleeder drains | 0.22 mA a strip, 1.12 mA in the bar | Metal2 bar 1.0 um (0.6) | 47 a strip |
+| Bleeder source stubs | 0.22 mA each | Metal1 0.5 um (0.16) | |
+| Bleeder source bar and supply column to vdd | 1.12 mA | Metal1 1.6 um (0.6 and 1.0) | 12, 2 by 3 asked (1) |
+| Loads to vdd and to the IF lanes | 0.38 mA | Metal1 0.8 um | 9 (1) |
+| Quad emitter straps, collectors, IF lanes and crossover | 0.19 mA | Metal2 1.0 um, Metal1 0.8 um | 9 (1) |
+| Supply and ground straps | about 3 mA | Metal3 2.0 um | 9 a stack, 14 stacks to ground |
+
+Inside the kit's own cells the paths are the kit's: the npn13G2 cell brings its emitter up to
+Metal2 through its own Via1, and the PMOS cell's 0.16 um source strips carry at most 0.22 mA each
+at their top end, under the 0.36 mA of a narrow Metal1 line. The bench counts only the arrays
+drawn in the core's own cell. The base and LO feeds carry only base current and
+get 2 by 2 arrays all the same.
+
+### Balance
+
+The RF and emitter pairs now run like the tank and IF pairs: two lanes a pair, each net in the
+upper lane on its own half, with one crossover on the axis (p steps over on Metal4, n turns on
+Metal3). A grounded Metal3 track runs between the RF lanes and the emitter lanes, tied to the side
+ties at both ends. Before, the four tracks were stacked emit_p, emit_n, rf_p, rf_n across the whole
+cell, so rf_p lay 55 um beside emit_n (3.35 fF) while rf_n saw emit_p only through rf_p (0.63 fF).
+That, not the Metal5 feeds, was the cause of the rf imbalance that `signoff/pending` listed as
+`core_rf_balance`; the item is gone.
+
+The LO feeds are mirror images: each climbs at x = 5 um on its own side, turns in to the axis
+below the quad and runs up beside it past both LO tracks, landing on its own track. The collector
+channels of the lower quad pair pass under the lo_p track, so they are carried on below the lo_n
+track as well, and the vb_bleed bar crosses the quad between the two LO tracks, 1.7 um nearer
+lo_n. With the bar midway, lo_p was still 6.3% above lo_n; the bar's offset was set from three
+extractions to bring them to 1.1%.
+
+Wiring capacitance of each pair, the sum of every extracted capacitor on the net, before (the first
+drawing, commit 86dbe88, netlist from `signoff extract signoff/gilbert_core.toml`) and after (the
+matching bench in `signoff run signoff/gilbert_core.toml`, extracted layout):
+
+| Pair | Before, p and n (fF) | Imbalance | After, p and n (fF) | Imbalance |
+|---|---|---|---|---|
+| rf | 14.03, 12.06 | 15.2% | 12.86, 12.85 | 0.01% |
+| lo | 5.59, 4.30 | 26.0% | 6.68, 6.61 | 1.07% |
+| tank | 11.95, 11.88 | 0.56% | 13.71, 13.74 | 0.24% |
+| if | 9.74, 9.68 | 0.70% | 11.36, 11.24 | 1.09% |
+| emit | 16.77, 17.96 | 6.87% | 16.47, 16.49 | 0.15% |
+
+Every pair is now within the 2% aimed at. The tank and IF nets gained about 1.8 and 1.6 fF a side,
+from the larger via pads and the ties next to them.
+
+### Substrate ties
+
+Besides the bottom row and the two side columns of the first drawing, a p tap column now sits in
+each of the seven gaps of the gm row (0.3 um from the npn13G2 cells' active ring), joined on
+Metal2 to the ground track below. The quad has ties on its two outer sides, below it and on the
+axis between its columns, reached from the gm row's axis tie on Metal2. Every tie ends on the
+ground track or the side columns, which reach the ground strap on Metal3. Extraction ties the
+substrate to ground ideally, so no simulation sees the ties; DRC, LVS and the layout picture cover
+them.
+
+### Matching bench
+
+`matching` in `signoff/gilbert_core.toml` is a command bench (`layout/matching.sh`). KLayout reads
+the GDS that the run checks and extracts the connectivity of the metal stack alone with the top
+cell's labels as net names (`layout/positions.py`), so every terminal of a kit cell is a net of its
+own. Each kit cell instance becomes a device at its cell box's centre, with its kind taken from its
+marker layer (emitter window, poly resistor, MIM or gate poly) and the nets it touches, and every
+via array drawn in the top cell is listed with its cut count and net.
+`mixer_measure/placement.py` then finds the groups from those nets alone: the gm units by their
+base net, the quad's diagonals by their collector net, the emitter nets as the one unlabelled net
+that each side's units share, the degeneration on it, the isolation resistor on each tank net and
+the bleeder on its far end, and the load between vdd and each IF net. It checks every group's count
+against the extracted netlist that signoff passes in, and fails on a missing or unreadable table,
+netlist or group.
+
+A common-centroid group reports the distance between the two sides' centroids (a group's own
+centroid taken from the axis reads zero for every mirrored group), and a mirrored pair the p
+device's distance from the n device's mirror image about the cell box's vertical axis. The bench
+also prints the wiring capacitance of each pair from the same netlist. Seven project rows hold the
+distances and errors under 0.1 um and the fewest cuts on any DC net at 4 or more.
+
+| Figure | First drawing | Now |
+|---|---|---|
+| gm centroids, p against n | 0 um | 0 um |
+| Quad diagonals, if_p against if_n | 0 um | 0 um |
+| Loads, degeneration, isolation resistors, bleeders: mirror error | 0 um each | 0 um each |
+| Fewest via cuts on a DC net | 1 (every array but two) | 9 |
+
+Both columns come from the bench's code, on the first drawing's GDS and `signoff extract` netlist
+(commit 86dbe88) and in the sign-off run. The planted fault `gm_order_broken` places the gm units
+p p n n p p n n; LVS still matches and the bench reads 15 um, so `gm_centroid` fails and the fault
+is caught. The tests in `tests/test_placement.py` cover a known placement, a swapped gm pair
+(1.0 um), a swapped quad pair (4.0 um), a mirror error of 0.5 um on either side, an axis off
+x = 0, the fewest cuts in both orders, a capacitor that must not be taken for a load, a netlist that
+disagrees with the table, and missing, garbled and truncated inputs. The bench takes about 6 CPU-s
+(KLayout and Python, `signoff sim signoff/gilbert_core.toml matching`).
+
+A GDS left from an older script can no longer be signed off by the make targets or CI: `make gds`
+draws the core every time, `make build`, `make layout` and the new `make signoff` go through it, and
+`.ci/run` runs `make build` before its sign-off loop.
+
+### Runs on the new extraction
+
+`signoff run signoff/gilbert_core.toml`, whole, ended SIGNOFF PASS: DRC clean, LVS matched, every
+row met and both planted faults caught (`quad_lower_collectors_crossed` by LVS,
+`gm_order_broken` by `gm_centroid` at 15 um). It took 182 CPU-s and 189 s of wall time with `-j 1`.
+
+| Figure (extracted core) | tt | slow | fast |
+|---|---|---|---|
+| `core_gain`, now (first drawing) | 11.27 (11.33) dB | 11.16 (11.23) dB | 11.28 (11.33) dB |
