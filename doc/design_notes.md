@@ -603,8 +603,9 @@ cut and 0.3 mA per contact.
 
 The via helper of `layout/gilbert_core.tcl` takes a cut count in x and y. Magic cuts a via area into
 0.19 um squares on a fixed grid (0.41 um pitch, 0.48 um once the area is 1.42 um square), so the
-helper draws an area that holds the asked count wherever the grid falls. Nothing in the core asks
-for fewer than 2 by 2. The 1.02 um area of a 2 by 2 request comes out as 3 by 3 on Magic's grid,
+helper draws an area that holds the asked count wherever the grid falls: 1.02 um square for
+2 by 2 and 1.43 by 1.02 um for 3 by 2, each inside metal pads 0.1 um larger on every side. Nothing
+in the core asks for fewer than 2 by 2. The 1.02 um area of a 2 by 2 request comes out as 3 by 3 on Magic's grid,
 so the smallest array in the core has 9 cuts, 3.6 mA. The currents below are the operating point
 at tt (gm side 1.50 mA, bleeder 1.12 mA, each quad device 0.19 mA); at fast the gm side reaches
 1.53 mA.
