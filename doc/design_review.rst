@@ -218,5 +218,7 @@ that covers it.
      - The bleeders sit 46 um apart and each carries three times the quad's current, so their
        mismatch reaches the quad pairs three times larger.
      - not measured
-     - Measured: the LO feedthrough at the IF over the mismatch run (design notes).
-     - Now: the LO feedthrough run at tt over eight samples, outside CI.
+     - Measured, and no change: the LO at the cores' outputs rises from 0.1 mV to at most 5.5 mV
+       over eight samples, driven by the quad devices' own mismatch; the bleeders' split (0.45%
+       sigma) is a fifth of the gm pair's and does not follow it, so they stay as drawn.
+     - Now: ``benches/lo_feedthrough.sp`` at tt over eight samples, outside CI (design notes).

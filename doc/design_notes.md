@@ -726,3 +726,58 @@ row met and both planted faults caught (`quad_lower_collectors_crossed` by LVS,
 | Figure (extracted core) | tt | slow | fast |
 |---|---|---|---|
 | `core_gain`, now (first drawing) | 11.27 (11.33) dB | 11.16 (11.23) dB | 11.28 (11.33) dB |
+
+The whole mixer on the new extraction (`signoff sim signoff/mixer.toml conversion compression
+--corner tt,slow,fast`, both cores extracted, other blocks schematic), against the sign-off figures
+of the first drawing:
+
+| Figure (extracted core) | tt | slow | fast |
+|---|---|---|---|
+| Conversion gain, now (first drawing) | 11.00 (11.08) dB | 10.85 (10.94) dB | 11.00 (11.05) dB |
+| Compression at -20 dBm, now (first drawing) | 0.031 (0.029) dB | 0.029 (0.025) dB | 0.030 (0.028) dB |
+| Power | 22.4 mW | 21.1 mW | 24.0 mW |
+| Largest npn Vce | 1.22 V | 1.31 V | 1.41 V |
+
+Every row of `signoff/mixer.toml` that these benches feed is met. The drawn core's extra tank
+capacitance costs 0.05 to 0.09 dB of gain. The nine transients took 1339 CPU-s (12 minutes on two
+cores); ngspice's own analysis time for one 25 ns conversion transient was 117 s at tt, 149 s at
+slow and 136 s at fast, with about 27,900 time points. The trim and model benches were not rerun
+here.
+
+### LO feedthrough over the mismatch run
+
+The bleeders sit 46 um apart at the core's edges, and each carries three times its quad pair's
+current, so a bleeder mismatch reaches the quad's tail three times larger. `benches/lo_feedthrough.sp`
+drives the whole mixer with the LO alone (the RF source at -300 dBm, mid-scale codes, both cores
+extracted) for 12 ns and takes the 24 GHz phasor of the differential voltage at each core's IF
+outputs and at the IF pins over the last 2 ns. It also prints how each half of the I core splits its
+DC: the gm current as the two degeneration drops (emit_p against emit_n) and the bleeder current as
+the two isolation resistor drops. It was run once at tt and over the eight fixed-seed mismatch
+samples, outside CI, from a scratch configuration under `build/` that includes
+`signoff/mixer.toml` and adds this bench with a stretch row of eight samples
+(`signoff sim CONFIG lo_feedthrough --corner tt --samples 8`).
+
+| Run | LO at I core outputs (mV) | LO at Q core outputs (mV) | LO at IF pins (uV) | gm split (%) | bleeder split (%) |
+|---|---|---|---|---|---|
+| tt, no mismatch | 0.10 | 0.07 | 0.07 | 0.00 | 0.00 |
+| sample 1 | 5.52 | 0.36 | 0.20 | -0.84 | -1.00 |
+| sample 2 | 4.40 | 0.13 | 0.56 | -0.23 | 0.01 |
+| sample 3 | 0.83 | 1.75 | 0.95 | 0.44 | -0.34 |
+| sample 4 | 0.85 | 0.65 | 4.03 | 1.76 | -0.50 |
+| sample 5 | 2.29 | 0.44 | 5.99 | 0.38 | -0.18 |
+| sample 6 | 2.58 | 2.00 | 1.81 | -2.54 | 0.31 |
+| sample 7 | 2.69 | 2.18 | 1.53 | 1.26 | 0.27 |
+| sample 8 | 2.36 | 0.41 | 3.17 | -3.72 | -0.62 |
+
+Mismatch raises the LO at the cores' outputs from 0.1 mV to between 0.13 and 5.5 mV, and the
+IF network and the 1 pF loads leave at most 6 uV of it at the pins. The bleeders' split (0.45%
+sigma, about 5 uA of 1.12 mA, and this reading includes the isolation resistors' own mismatch) is
+about a fifth of the gm pair's (1.87% sigma, about 28 uA of 1.5 mA), and neither follows the
+feedthrough: sample 1 has the largest feedthrough with tails within a few uA of each other, while
+sample 8 has the largest gm split and an average feedthrough. The feedthrough comes from the quad
+devices' own mismatch, so the bleeders' mismatch does not matter here and they are not
+interdigitated. Note also that the kit's mismatch model draws each device on its own and has no
+gradient, so interdigitating the bleeders (a guard against gradients) could not show in this run.
+
+The eight samples took 511 CPU-s (4.4 minutes on two cores), each transient 55 to 74 s of
+ngspice's analysis time; the run without mismatch took 70 CPU-s.
