@@ -781,3 +781,14 @@ gradient, so interdigitating the bleeders (a guard against gradients) could not 
 
 The eight samples took 511 CPU-s (4.4 minutes on two cores), each transient 55 to 74 s of
 ngspice's analysis time; the run without mismatch took 70 CPU-s.
+
+### Design failures of the rework
+
+| What was seen | Cause | Fix |
+|---|---|---|
+| M1.b at both bleeder gate vias (0.16 um against 0.18 um) | the 2 by 2 pad of the vb_bleed stack reached toward the PMOS cell's outer source strip | stack moved 0.2 um further out |
+| M4.b notches at the RF crossover | at the RF lanes' 1.2 um pitch the 1.22 um via pads stood 0.09 um off the 1.0 um Metal4 legs | legs drawn as wide as the pads |
+| lo_p 6.3% above lo_n with mirrored feeds and the vb_bleed bar centred between the LO tracks | the lower quad pair's collector channels cross under the lo_p track only (0.5 fF more to the IF nets) | channels carried on under the lo_n track and the bar moved 1.7 um toward it: 1.07% |
+| The device table named the degeneration resistors `pmos_bleed` | KLayout's netlist extraction keeps its own copy of the layout, whose cell indices differ from the GDS as read | cells looked up by their circuit's name |
+| The emitter lane's degeneration stack and a gm emitter stack were counted as one array of 21 cuts, and each TopVia1 cut as an array of one | one joining distance (0.5 um) for every via layer, against Via2 arrays 0.35 um apart and TopVia1 cuts 0.42 um apart | a joining distance for each layer from its cut spacing, and every cut of an array must sit on one net |
+| An IF capacitor would have been taken for a load | a capacitor and a load both touch only vdd and one IF net | each device carries its kind from its marker layer, and the load must be a resistor |
