@@ -96,8 +96,8 @@ def read_table(path):
     return Table(box, devices, vias)
 
 
-def touching(devices, net, exclude=()):
-    return [device for device in devices if net in device.nets and device not in exclude]
+def touching(devices, net):
+    return [device for device in devices if net in device.nets]
 
 
 def only(found, what):
