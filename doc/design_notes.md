@@ -721,7 +721,8 @@ draws the core every time, `make build`, `make layout` and the new `make signoff
 
 `signoff run signoff/gilbert_core.toml`, whole, ended SIGNOFF PASS: DRC clean, LVS matched, every
 row met and both planted faults caught (`quad_lower_collectors_crossed` by LVS,
-`gm_order_broken` by `gm_centroid` at 15 um). It took 182 CPU-s and 189 s of wall time with `-j 1`.
+`gm_order_broken` by `gm_centroid` at 15 um). The last run, on the final drawing, took 171 CPU-s
+and 101 s of wall time with `-j 2`.
 
 | Figure (extracted core) | tt | slow | fast |
 |---|---|---|---|
