@@ -121,8 +121,10 @@ The project needs these tools, which it does not build:
 also over eight fixed-seed mismatch samples at tt, and holds each figure to the specification. Only
 a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed
 in `signoff/pending`, which CI prints. `signoff/gilbert_core.toml` holds the drawn core to zero DRC
-errors, an LVS match and its own gain row. `.ci/run` installs what it needs, builds the netlists and
-the core's layout, runs `make test` and then `signoff run` on each configuration in `signoff/`.
+errors, an LVS match, its own gain row and the matching bench's rows (centroids, mirror images, via
+cuts). `.ci/run` installs what it needs, builds the netlists, draws the core's layout afresh, runs
+`make test` and then `signoff run` on each configuration in `signoff/` (`make signoff` does the
+same locally).
 
 ## Layout of the tree
 
