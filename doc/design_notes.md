@@ -694,7 +694,7 @@ netlist or group.
 A common-centroid group reports the distance between the two sides' centroids (a group's own
 centroid taken from the axis reads zero for every mirrored group), and a mirrored pair the p
 device's distance from the n device's mirror image about the cell box's vertical axis. The bench
-also prints the wiring capacitance of each pair from the same netlist. Seven project rows hold the
+also prints the wiring capacitance of each pair from the same netlist; those figures gate nothing. Seven project rows hold the
 distances and errors under 0.1 um and the fewest cuts on any DC net at 4 or more.
 
 | Figure | First drawing | Now |
