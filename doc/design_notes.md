@@ -289,7 +289,7 @@ crossover on the axis. Every port reaches the cell edge: RF and LO at the bottom
 the top on Metal5, the tank pins on the two sides where the inductor sits, vdd and gnd as full-width
 Metal3 straps.
 
-| Figure | Value |
+| Figure, first drawing | Value |
 |---|---|
 | Size | 63.2 by 63.6 um (4020 um2) |
 | DRC, the kit's KLayout deck | no errors (density and antenna rules not run on this cell) |
@@ -305,8 +305,9 @@ The size, DRC, LVS and gain come from `signoff run signoff/gilbert_core.toml` (t
 schematic figures from `signoff sim ... --schematic`), the capacitances from the netlist that
 `signoff extract signoff/gilbert_core.toml` writes. The planted fault
 `quad_lower_collectors_crossed` swaps the lower quad collectors in the script, and LVS catches it.
-The RF and LO feeds are not yet mirror images, which is listed. `doc/gilbert_core_layout.png` is the
-drawing and `doc/gilbert_core_schematic.png` the schematic it is checked against (`make pictures`).
+The RF and LO feeds of this first drawing were not mirror images; the reliability rework at the end
+of these notes redrew the wiring. `doc/gilbert_core_layout.png` is the present drawing and
+`doc/gilbert_core_schematic.png` the schematic it is checked against (`make pictures`).
 
 ## Whole mixer
 
@@ -735,3 +736,215 @@ spread, are work for the network's redesign. Each run takes under 1 CPU-s.
 | `wrdata` refused the table of phases ("Option 'singlescale' not possible") | the constant plot's vectors have no common scale | the table is written as an ASCII raw file, as the noise runs are |
 | 16 phases that landed on the zero crossings gave a front factor 1.5% high | the balanced quad's noise peak is narrower than the phase step | phases half a step off the crossings, 32 of them |
 | The at-rest estimate blamed the quad at the tank | the tank does not switch, and the on quad device puts its base noise on the tank in full | the front noise is read at the cell's output, where the signal is switched |
+
+The corners sit 4 to 6 degrees from mid-scale rather than the 2 the plan aimed at, which is listed
+in `signoff/pending`.
+
+## Drawn core, reliability rework
+
+The second drawing of `gilbert_core` keeps the first one's placement (the gm row A B B A B A A B,
+the quad's diagonals, mirrored bleeders, resistors between shorted dummies) and changes how it is
+wired: every path that carries DC gets via arrays and metal sized to its current, every
+differential pair runs in mirrored lanes, the HBTs get substrate ties, and a bench measures the
+matching from the drawn layout instead of leaving it to the eye. The cell is now 63.2 by 65.6 um,
+2 um taller than before, to fit the RF and emitter lanes with a ground track between them.
+
+### Via arrays and metal widths
+
+We size against the SG13G2 Process Specification (Rev. 1.2, section 2.15, Maximum Current
+Densities, given for 11 years at 105 C): 1 mA per um of Metal1 wider than 0.36 um (0.36 mA for a
+narrower line), 2 mA per um of Metal2 to Metal5, 0.4 mA per Via1 to Via4 cut, 1.4 mA per TopVia1
+cut and 0.3 mA per contact.
+
+The via helper of `layout/gilbert_core.tcl` takes a cut count in x and y. Magic cuts a via area into
+0.19 um squares on a fixed grid (0.41 um pitch, 0.48 um once the area is 1.42 um square), so the
+helper draws an area that holds the asked count wherever the grid falls: 1.02 um square for
+2 by 2 and 1.43 by 1.02 um for 3 by 2, each inside metal pads 0.1 um larger on every side. Nothing
+in the core asks for fewer than 2 by 2. The 1.02 um area of a 2 by 2 request comes out as 3 by 3 on Magic's grid,
+so the smallest array in the core has 9 cuts, 3.6 mA. The currents below are the operating point
+at tt (gm side 1.50 mA, bleeder 1.12 mA, each quad device 0.19 mA); at fast the gm side reaches
+1.53 mA.
+
+| Path | Current | Metal (was) | Via cuts drawn (was) |
+|---|---|---|---|
+| gm emitter riser to its emitter lane | 0.38 mA | Metal2 0.8 um | 9 (1) |
+| Emitter lane into the degeneration | up to 1.5 mA | Metal3 1.0 um (0.8) | |
+| Degeneration riser and stack to the emitter lane | 1.5 mA | Metal1 1.6 um (0.8) | 12 a level, 3 by 2 asked (1) |
+| Degeneration foot to the ground strap | 1.5 mA | Metal1 3.6 um, two stacks under each resistor | 9 each (1, one stack) |
+| gm collector to its tank lane | 0.38 mA | Metal1 0.8 um | 9 (1) |
+| Tank lanes and their crossover | up to 1.1 mA, 0.75 mA across | Metal3 0.8 um, Metal4 1.0 to 1.2 um | 9 (1) |
+| Quad trunk from the tank lane | 1.5 mA | Metal2 1.0 um (0.6) | 12, 3 by 2 asked (1) |
+| Isolation resistor, tank end | 1.12 mA | Metal2 strap 1.2 um (0.8) | 9 (1) |
+| Isolation resistor, bleed end | 1.12 mA | Metal1 1.6 um (0.3) | 9 (1) |
+| Bleeder drains | 0.22 mA a strip, 1.12 mA in the bar | Metal2 bar 1.0 um (0.6) | 47 a strip |
+| Bleeder source stubs | 0.22 mA each | Metal1 0.5 um (0.16) | |
+| Bleeder source bar and supply column to vdd | 1.12 mA | Metal1 1.6 um (0.6 and 1.0) | 12, 2 by 3 asked (1) |
+| Loads to vdd and to the IF lanes | 0.38 mA | Metal1 0.8 um | 9 (1) |
+| Quad emitter straps, collectors, IF lanes and crossover | 0.19 mA | Metal2 1.0 um, Metal1 0.8 um | 9 (1) |
+| Supply and ground straps | about 3 mA | Metal3 2.0 um | 9 a stack, 14 stacks to ground |
+
+Inside the kit's own cells the paths are the kit's: the npn13G2 cell brings its emitter up to
+Metal2 through its own Via1, and the PMOS cell's 0.16 um source strips carry at most 0.22 mA each
+at their top end, under the 0.36 mA of a narrow Metal1 line. The bench counts only the arrays
+drawn in the core's own cell. The base and LO feeds carry only base current and
+get 2 by 2 arrays all the same.
+
+### Balance
+
+The RF and emitter pairs now run like the tank and IF pairs: two lanes a pair, each net in the
+upper lane on its own half, with one crossover on the axis (p steps over on Metal4, n turns on
+Metal3). A grounded Metal3 track runs between the RF lanes and the emitter lanes, tied to the side
+ties at both ends. Before, the four tracks were stacked emit_p, emit_n, rf_p, rf_n across the whole
+cell, so rf_p lay 55 um beside emit_n (3.35 fF) while rf_n saw emit_p only through rf_p (0.63 fF).
+That, not the Metal5 feeds, was the cause of the rf imbalance that `signoff/pending` listed as
+`core_rf_balance`; the item is gone.
+
+The LO feeds are mirror images: each climbs at x = 5 um on its own side, turns in to the axis
+below the quad and runs up beside it past both LO tracks, landing on its own track. The collector
+channels of the lower quad pair pass under the lo_p track, so they are carried on below the lo_n
+track as well, and the vb_bleed bar crosses the quad between the two LO tracks, 1.7 um nearer
+lo_n. With the bar midway, lo_p was still 6.3% above lo_n; the bar's offset was set from three
+extractions to bring them to 1.1%.
+
+Wiring capacitance of each pair, the sum of every extracted capacitor on the net, before (the first
+drawing, commit 86dbe88, netlist from `signoff extract signoff/gilbert_core.toml`) and after (the
+matching bench in `signoff run signoff/gilbert_core.toml`, extracted layout):
+
+| Pair | Before, p and n (fF) | Imbalance | After, p and n (fF) | Imbalance |
+|---|---|---|---|---|
+| rf | 14.03, 12.06 | 15.2% | 12.86, 12.85 | 0.01% |
+| lo | 5.59, 4.30 | 26.0% | 6.68, 6.61 | 1.07% |
+| tank | 11.95, 11.88 | 0.56% | 13.71, 13.74 | 0.24% |
+| if | 9.74, 9.68 | 0.70% | 11.36, 11.24 | 1.09% |
+| emit | 16.77, 17.96 | 6.87% | 16.47, 16.49 | 0.15% |
+
+Every pair is now within the 2% aimed at. The tank and IF nets gained about 1.8 and 1.6 fF a side,
+from the larger via pads and the ties next to them.
+
+### Substrate ties
+
+Besides the bottom row and the two side columns of the first drawing, a p tap column now sits in
+each of the seven gaps of the gm row (0.3 um from the npn13G2 cells' active ring), joined on
+Metal2 to the ground track below. The quad has ties on its two outer sides, below it and on the
+axis between its columns, reached from the gm row's axis tie on Metal2. Every tie ends on the
+ground track or the side columns, which reach the ground strap on Metal3. Extraction ties the
+substrate to ground ideally, so no simulation sees the ties; DRC, LVS and the layout picture cover
+them.
+
+### Matching bench
+
+`matching` in `signoff/gilbert_core.toml` is a command bench (`layout/matching.sh`). KLayout reads
+the GDS that the run checks and extracts the connectivity of the metal stack alone with the top
+cell's labels as net names (`layout/positions.py`), so every terminal of a kit cell is a net of its
+own. Each kit cell instance becomes a device at its cell box's centre, with its kind taken from its
+marker layer (emitter window, poly resistor, MIM or gate poly) and the nets it touches, and every
+via array drawn in the top cell is listed with its cut count and net.
+`mixer_measure/placement.py` then finds the groups from those nets alone: the gm units by their
+base net, the quad's diagonals by their collector net, the emitter nets as the one unlabelled net
+that each side's units share, the degeneration on it, the isolation resistor on each tank net and
+the bleeder on its far end, and the load between vdd and each IF net. It checks every group's count
+against the extracted netlist that signoff passes in, and fails on a missing or unreadable table,
+netlist or group.
+
+A common-centroid group reports the distance between the two sides' centroids (a group's own
+centroid taken from the axis reads zero for every mirrored group), and a mirrored pair the p
+device's distance from the n device's mirror image about the cell box's vertical axis. The bench
+also prints the wiring capacitance of each pair from the same netlist; those figures gate nothing. Seven project rows hold the
+distances and errors under 0.1 um and the fewest cuts on any DC net at 4 or more.
+
+| Figure | First drawing | Now |
+|---|---|---|
+| gm centroids, p against n | 0 um | 0 um |
+| Quad diagonals, if_p against if_n | 0 um | 0 um |
+| Loads, degeneration, isolation resistors, bleeders: mirror error | 0 um each | 0 um each |
+| Fewest via cuts on a DC net | 1 (every array but two) | 9 |
+
+Both columns come from the bench's code, on the first drawing's GDS and `signoff extract` netlist
+(commit 86dbe88) and in the sign-off run. The planted fault `gm_order_broken` places the gm units
+p p n n p p n n; LVS still matches and the bench reads 15 um, so `gm_centroid` fails and the fault
+is caught. The tests in `tests/test_placement.py` cover a known placement, a swapped gm pair
+(1.0 um), a swapped quad pair (4.0 um), a mirror error of 0.5 um on either side, an axis off
+x = 0, the fewest cuts in both orders, a capacitor that must not be taken for a load, a netlist that
+disagrees with the table, and missing, garbled and truncated inputs. The bench takes about 6 CPU-s
+(KLayout and Python, `signoff sim signoff/gilbert_core.toml matching`).
+
+A GDS left from an older script can no longer be signed off by the make targets or CI: `make gds`
+draws the core every time, `make build`, `make layout` and the new `make signoff` go through it, and
+`.ci/run` runs `make build` before its sign-off loop.
+
+### Runs on the new extraction
+
+`signoff run signoff/gilbert_core.toml`, whole, ended SIGNOFF PASS: DRC clean, LVS matched, every
+row met and both planted faults caught (`quad_lower_collectors_crossed` by LVS,
+`gm_order_broken` by `gm_centroid` at 15 um). The last run, on the final drawing, took 171 CPU-s
+and 101 s of wall time with `-j 2`.
+
+| Figure (extracted core) | tt | slow | fast |
+|---|---|---|---|
+| `core_gain`, now (first drawing) | 11.27 (11.33) dB | 11.16 (11.23) dB | 11.28 (11.33) dB |
+
+The whole mixer on the new extraction (`signoff sim signoff/mixer.toml conversion compression
+--corner tt,slow,fast`, both cores extracted, other blocks schematic), against the sign-off figures
+of the first drawing:
+
+| Figure (extracted core) | tt | slow | fast |
+|---|---|---|---|
+| Conversion gain, now (first drawing) | 11.00 (11.08) dB | 10.85 (10.94) dB | 11.00 (11.05) dB |
+| Compression at -20 dBm, now (first drawing) | 0.031 (0.029) dB | 0.029 (0.025) dB | 0.030 (0.028) dB |
+| Power | 22.4 mW | 21.1 mW | 24.0 mW |
+| Largest npn Vce | 1.22 V | 1.31 V | 1.41 V |
+
+Every row of `signoff/mixer.toml` that these benches feed is met. The drawn core's extra tank
+capacitance costs 0.05 to 0.09 dB of gain. The nine transients took 1339 CPU-s (12 minutes on two
+cores); ngspice's own analysis time for one 25 ns conversion transient was 117 s at tt, 149 s at
+slow and 136 s at fast, with about 27,900 time points. The trim and model benches were not rerun
+here.
+
+### LO feedthrough over the mismatch run
+
+The bleeders sit 46 um apart at the core's edges, and each carries three times its quad pair's
+current, so a bleeder mismatch reaches the quad's tail three times larger. `benches/lo_feedthrough.sp`
+drives the whole mixer with the LO alone (the RF source at -300 dBm, mid-scale codes, both cores
+extracted) for 12 ns and takes the 24 GHz phasor of the differential voltage at each core's IF
+outputs and at the IF pins over the last 2 ns. It also prints how each half of the I core splits its
+DC: the gm current as the two degeneration drops (emit_p against emit_n) and the bleeder current as
+the two isolation resistor drops. It was run once at tt and over the eight fixed-seed mismatch
+samples, outside CI, from a scratch configuration under `build/` that includes
+`signoff/mixer.toml` and adds this bench with a stretch row of eight samples
+(`signoff sim CONFIG lo_feedthrough --corner tt --samples 8`).
+
+| Run | LO at I core outputs (mV) | LO at Q core outputs (mV) | LO at IF pins (uV) | gm split (%) | bleeder split (%) |
+|---|---|---|---|---|---|
+| tt, no mismatch | 0.10 | 0.07 | 0.07 | 0.00 | 0.00 |
+| sample 1 | 5.52 | 0.36 | 0.20 | -0.84 | -1.00 |
+| sample 2 | 4.40 | 0.13 | 0.56 | -0.23 | 0.01 |
+| sample 3 | 0.83 | 1.75 | 0.95 | 0.44 | -0.34 |
+| sample 4 | 0.85 | 0.65 | 4.03 | 1.76 | -0.50 |
+| sample 5 | 2.29 | 0.44 | 5.99 | 0.38 | -0.18 |
+| sample 6 | 2.58 | 2.00 | 1.81 | -2.54 | 0.31 |
+| sample 7 | 2.69 | 2.18 | 1.53 | 1.26 | 0.27 |
+| sample 8 | 2.36 | 0.41 | 3.17 | -3.72 | -0.62 |
+
+Mismatch raises the LO at the cores' outputs from 0.1 mV to between 0.13 and 5.5 mV, and the
+IF network and the 1 pF loads leave at most 6 uV of it at the pins. The bleeders' split (0.45%
+sigma, about 5 uA of 1.12 mA, and this reading includes the isolation resistors' own mismatch) is
+about a fifth of the gm pair's (1.87% sigma, about 28 uA of 1.5 mA), and neither follows the
+feedthrough: sample 1 has the largest feedthrough with tails within a few uA of each other, while
+sample 8 has the largest gm split and an average feedthrough. The feedthrough comes from the quad
+devices' own mismatch, so the bleeders' mismatch does not matter here and they are not
+interdigitated. Note also that the kit's mismatch model draws each device on its own and has no
+gradient, so interdigitating the bleeders (a guard against gradients) could not show in this run.
+
+The eight samples took 511 CPU-s (4.4 minutes on two cores), each transient 55 to 74 s of
+ngspice's analysis time; the run without mismatch took 70 CPU-s.
+
+### Design failures of the rework
+
+| What was seen | Cause | Fix |
+|---|---|---|
+| M1.b at both bleeder gate vias (0.16 um against 0.18 um) | the 2 by 2 pad of the vb_bleed stack reached toward the PMOS cell's outer source strip | stack moved 0.2 um further out |
+| M4.b notches at the RF crossover | at the RF lanes' 1.2 um pitch the 1.22 um via pads stood 0.09 um off the 1.0 um Metal4 legs | legs drawn as wide as the pads |
+| lo_p 6.3% above lo_n with mirrored feeds and the vb_bleed bar centred between the LO tracks | the lower quad pair's collector channels cross under the lo_p track only (0.5 fF more to the IF nets) | channels carried on under the lo_n track and the bar moved 1.7 um toward it: 1.07% |
+| The device table named the degeneration resistors `pmos_bleed` | KLayout's netlist extraction keeps its own copy of the layout, whose cell indices differ from the GDS as read | cells looked up by their circuit's name |
+| The emitter lane's degeneration stack and a gm emitter stack were counted as one array of 21 cuts, and each TopVia1 cut as an array of one | one joining distance (0.5 um) for every via layer, against Via2 arrays 0.35 um apart and TopVia1 cuts 0.42 um apart | a joining distance for each layer from its cut spacing, and every cut of an array must sit on one net |
+| An IF capacitor would have been taken for a load | a capacitor and a load both touch only vdd and one IF net | each device carries its kind from its marker layer, and the load must be a resistor |
