@@ -580,8 +580,8 @@ The bias draws 0.99 mA with iref, against 0.6 mA in the plan's budget, because t
 at the gm pair's own current density (0.375 mA) and the buffer replica at 0.25 mA. Power is still
 far inside its row.
 
-The corners sit 4 to 6 degrees from mid-scale rather than the 2 the plan aimed at, and the drawn
-core's RF and LO feeds are not mirror images. Both are listed in `signoff/pending`.
+The corners sit 4 to 6 degrees from mid-scale rather than the 2 the plan aimed at, which is listed
+in `signoff/pending`.
 
 ## Noise estimate over the LO cycle
 
@@ -736,9 +736,6 @@ spread, are work for the network's redesign. Each run takes under 1 CPU-s.
 | `wrdata` refused the table of phases ("Option 'singlescale' not possible") | the constant plot's vectors have no common scale | the table is written as an ASCII raw file, as the noise runs are |
 | 16 phases that landed on the zero crossings gave a front factor 1.5% high | the balanced quad's noise peak is narrower than the phase step | phases half a step off the crossings, 32 of them |
 | The at-rest estimate blamed the quad at the tank | the tank does not switch, and the on quad device puts its base noise on the tank in full | the front noise is read at the cell's output, where the signal is switched |
-
-The corners sit 4 to 6 degrees from mid-scale rather than the 2 the plan aimed at, which is listed
-in `signoff/pending`.
 
 ## Drawn core, reliability rework
 
