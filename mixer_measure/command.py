@@ -1,10 +1,14 @@
 """The model and trim benches: fit the phasor model on the whole mixer, search, and check."""
 
 import argparse
+import fcntl
 import os
 import re
 import subprocess
 import sys
+import tempfile
+import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -16,7 +20,11 @@ ROOT = Path(__file__).resolve().parent.parent
 F_RF = 24.1e9
 F_IMAGE = 23.9e9
 F_IF = 100e6
-STOP_NS = 35
+SCHEDULE = fit.SCHEDULE
+
+# every command bench on the machine takes this lock to count ngspice runs and start one
+START_LOCK = Path(tempfile.gettempdir()) / "mixer_measure_ngspice.lock"
+START_POLL_S = 1.0
 
 MODEL_SOURCES = ("model/mixer_model.sv", "model/model_point.sv")
 
@@ -95,12 +103,18 @@ def lo_error():
     return f"alterparam lo_phase_error={value}\n" if value else ""
 
 
-def tone_control(name, frequency, phase_code, gain_code):
-    return f"""{SAVES}alterparam frf={frequency:.6g}
+def tone_control(name, phase_code, gain_code):
+    """One transient: the image tone, then the wanted tone, under the fixture's envelopes."""
+    return f"""{SAVES}alterparam tone_shape=1
+alterparam fimage={F_IMAGE:.6g}
+alterparam frf={F_RF:.6g}
+alterparam tone_rise={SCHEDULE.rise:.6g}
+alterparam tone_switch={SCHEDULE.switch:.6g}
+alterparam tone_cross={SCHEDULE.cross:.6g}
 {lo_error()}alterparam phase_code={phase_code}
 alterparam gain_code={gain_code}
 reset
-tran 1p {STOP_NS}n 0 1p
+tran 1p {SCHEDULE.stop:.6g} 0 1p
 rusage tranpoints trantime
 let rf = v(rf_p) - v(rf_n)
 {VECTORS}wrdata {name}.dat rf if arm_i arm_q summing current_i current_q core_i network_i core_q network_q
@@ -127,14 +141,73 @@ def ac_control(vdd):
     return "".join(lines)
 
 
+def cores():
+    return len(os.sched_getaffinity(0))
+
+
+def running_ngspice():
+    """ngspice processes now running on the machine, whoever started them."""
+    count = 0
+    for entry in Path("/proc").iterdir():
+        if not entry.name.isdigit():
+            continue
+        try:
+            stat = (entry / "stat").read_text()
+        except OSError:
+            continue
+        name, state = stat[stat.find("(") + 1:stat.rfind(")")], stat[stat.rfind(")") + 2:][:1]
+        if name == "ngspice" and state != "Z":
+            count += 1
+    return count
+
+
+class Starter:
+    """Starts a bench's ngspice runs while the machine has a core free for each.
+
+    signoff counts a command bench as one job, so its first run always starts. Every further
+    run waits until fewer ngspice processes run on the whole machine than it has cores. A file
+    lock makes the count and the start one step for all benches side by side.
+    """
+
+    def __init__(self):
+        self.own = 0
+        self.guard = threading.Lock()
+
+    def start(self, command, **options):
+        while True:
+            with open(START_LOCK, "a") as lock:
+                fcntl.flock(lock, fcntl.LOCK_EX)
+                with self.guard:
+                    if self.own == 0 or running_ngspice() < cores():
+                        process = subprocess.Popen(command, **options)
+                        self.own += 1
+                        return process
+            time.sleep(START_POLL_S)
+
+    def finish(self, process):
+        """Wait for the run; its exit status and CPU-seconds."""
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            with self.guard:
+                self.own -= 1
+        process.returncode = os.waitstatus_to_exitcode(status)
+        return process.returncode, usage.ru_utime + usage.ru_stime
+
+
+STARTER = Starter()
+
+
 def run_ngspice(folder, text):
     """One deck in its own folder, one thread; a failed run or an ngspice error fails."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
     (folder / "run.sp").write_text(text)
     with open(folder / "run.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT).returncode
+        process = STARTER.start(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT)
+        status, cpu_s = STARTER.finish(process)
+    print(f"* {folder.name}: ngspice took {cpu_s:.1f} CPU-s")
     output = (folder / "run.log").read_text()
     errors = [line for line in output.splitlines()
               if re.match(r"\s*(Error|ERROR)\b|.*\berror:|.*simulation\(s\) aborted", line)]
@@ -150,15 +223,18 @@ def run_parallel(jobs):
         return [future.result() for future in futures]
 
 
-def tone_jobs(base, env, phase_code, gain_code, title):
-    return [(base / name, deck(f"{title}: {name} tone, codes {phase_code} {gain_code}", env,
-                               tone_control(name, frequency, phase_code, gain_code)))
-            for name, frequency in (("wanted", F_RF), ("image", F_IMAGE))]
+def tone_job(folder, env, phase_code, gain_code, title):
+    return (folder, deck(f"{title}: image then wanted tone, codes {phase_code} {gain_code}", env,
+                         tone_control("tones", phase_code, gain_code)))
 
 
-def read_tones(base):
-    return {name: fit.tone_phasors(base / name / f"{name}.dat", frequency, F_IF, STOP_NS * 1e-9)
-            for name, frequency in (("wanted", F_RF), ("image", F_IMAGE))}
+def ac_job(base, env, title):
+    return (base / "ac", deck(f"{title}: AC runs of every code bit", env,
+                              ac_control(float(env["SIGNOFF_VDD"]))))
+
+
+def read_tones(folder):
+    return fit.switched_tone_phasors(folder / "tones.dat", F_IMAGE, F_RF, F_IF, SCHEDULE)
 
 
 def read_ac(folder):
@@ -218,12 +294,9 @@ def model_point(folder, params, phase_code, gain_code):
 
 
 def fit_model(base, env, title):
-    """Mid-scale tones and the AC runs in three processes, then the fitted parameter file."""
-    jobs = tone_jobs(base, env, fit.MID, fit.MID, title)
-    jobs.append((base / "ac", deck(f"{title}: AC runs of every code bit", env,
-                                   ac_control(float(env["SIGNOFF_VDD"])))))
-    run_parallel(jobs)
-    tones = read_tones(base)
+    """The mid-scale tones and the AC runs side by side, then the fitted parameter file."""
+    run_parallel([tone_job(base / "tones", env, fit.MID, fit.MID, title), ac_job(base, env, title)])
+    tones = read_tones(base / "tones")
     values = fit.fit(read_ac(base / "ac"), tones["wanted"], tones["image"], F_IF)
     params = base / "model.params"
     corner = os.environ.get("SIGNOFF_CORNER", "?")
@@ -247,9 +320,34 @@ def model_bench(env):
     for name in ("best_phase_code", "best_gain_code", "best_rejection_db"):
         print_figure(f"model_{name}", model[name])
 
-    # the phase code's reach each way from mid-scale, on the model
-    ends = [model_point(base / "model", params, code, fit.MID)["imbalance_deg"] for code in (0, 31)]
-    turns = [end - model["imbalance_deg"] for end in ends]
+
+def network_values(ac):
+    return {"if_frequency": F_IF, **fit.balanced_sources(ac), **fit.network(ac)}
+
+
+def phase_turns(folder, params):
+    """The model's imbalance at mid-scale, then at phase codes 0 and 31."""
+    mid = model_point(folder, params, fit.MID, fit.MID)
+    return [mid, *(model_point(folder, params, code, fit.MID)["imbalance_deg"] for code in (0, 31))]
+
+
+def reach_bench(env):
+    """The phase code's turn each way from mid-scale, on the model of the network alone.
+
+    The network comes from the AC runs, and the cores' sources are those that cancel the image
+    at mid-scale, so no transient is needed.
+    """
+    base = Path(env["SIGNOFF_DIR"])
+    run_ngspice(*ac_job(base, env, "reach"))
+    params = base / "network.params"
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    fit.write_params(params, network_values(read_ac(base / "ac")),
+                     f"network fitted at {corner} from AC runs, with balanced sources")
+
+    mid, *ends = phase_turns(base / "model", params)
+    turns = [end - mid["imbalance_deg"] for end in ends]
+    print_figure("mid_imbalance_db", mid["imbalance_db"])
+    print_figure("mid_imbalance_deg", mid["imbalance_deg"])
     print_figure("phase_turn_code0_deg", turns[0])
     print_figure("phase_turn_code31_deg", turns[1])
     print_figure("phase_reach_deg", min(abs(turn) for turn in turns))
@@ -272,6 +370,11 @@ def search(folder, params):
     return values
 
 
+def end_codes(phase_code, gain_code):
+    """How many of the two chosen codes sit at an end of their range, where the search ran out."""
+    return sum(code in (0, 2 ** fit.BITS - 1) for code in (phase_code, gain_code))
+
+
 def print_search(chosen):
     print_figure("phase_code", chosen["phase_code"])
     print_figure("gain_code", chosen["gain_code"])
@@ -288,7 +391,7 @@ def trim_bench(env):
     phase_code, gain_code = int(chosen["phase_code"]), int(chosen["gain_code"])
 
     trimmed_folder = base / "trimmed"
-    run_parallel(tone_jobs(trimmed_folder, env, phase_code, gain_code, "trim at the chosen codes"))
+    run_ngspice(*tone_job(trimmed_folder, env, phase_code, gain_code, "trim at the chosen codes"))
     trimmed = transistor_figures(read_tones(trimmed_folder))
     model = model_point(base / "model", params, phase_code, gain_code)
 
@@ -298,8 +401,10 @@ def trim_bench(env):
     print_figure("gain_db", trimmed["gain_db"])
     print_figure("trimmed_imbalance_db", trimmed["imbalance_db"])
     print_figure("trimmed_imbalance_deg", trimmed["imbalance_deg"])
+    print_figure("trimmed_gain_error_db", abs(model["gain_db"] - trimmed["gain_db"]))
     print_figure("trimmed_amplitude_error_db", abs(model["imbalance_db"] - trimmed["imbalance_db"]))
     print_figure("trimmed_phase_error_deg", abs(model["imbalance_deg"] - trimmed["imbalance_deg"]))
+    print_figure("end_codes", end_codes(phase_code, gain_code))
 
 
 def codes_target(env):
@@ -318,7 +423,7 @@ def verify_target(env):
         phase_code, gain_code = (int(value) for value in (base / "codes").read_text().split())
     except (OSError, ValueError):
         raise BenchError(f"no codes in {base / 'codes'}: run make trim first") from None
-    run_parallel(tone_jobs(base / "verify", env, phase_code, gain_code, "verify-trim"))
+    run_ngspice(*tone_job(base / "verify", env, phase_code, gain_code, "verify-trim"))
     measured = transistor_figures(read_tones(base / "verify"))
     print_figure("phase_code", phase_code)
     print_figure("gain_code", gain_code)
@@ -328,13 +433,14 @@ def verify_target(env):
     print_figure("imbalance_deg", measured["imbalance_deg"])
 
 
-BENCHES = {"model": model_bench, "trim": trim_bench, "codes": codes_target, "verify": verify_target}
+BENCHES = {"model": model_bench, "reach": reach_bench, "trim": trim_bench, "codes": codes_target,
+           "verify": verify_target}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m mixer_measure.command",
-        description="Run the model or trim bench under signoff and print its figures.")
+        description="Run the model, reach or trim bench under signoff and print its figures.")
     parser.add_argument("bench", choices=sorted(BENCHES))
     options = parser.parse_args(argv)
     try:

@@ -26,7 +26,8 @@ SWEEP_SOURCES = ("model/mixer_model.sv", "model/model_sweep.sv")
 SWEEP_POINTS = 47
 
 TRIM_FIGURES = ("irr_db", "irr_untrimmed_db", "phase_code", "gain_code", "predicted_irr_db",
-                "gain_db")
+                "gain_db", "trimmed_gain_error_db", "trimmed_amplitude_error_db",
+                "trimmed_phase_error_deg")
 MODEL_FIGURES = ("gain_error_db", "amplitude_error_db", "phase_error_deg",
                  "transistor_gain_db", "model_gain_db", "transistor_imbalance_db",
                  "model_imbalance_db", "transistor_imbalance_deg", "model_imbalance_deg")
@@ -339,6 +340,8 @@ class Run:
         if row.bench == "flow":
             return "routed search logic"
         label = source_of(self.run_folder(row.bench, point))
+        if row.bench == "reach":
+            return f"model of the IF network from AC runs ({label})"
         return f"model against {label}" if row.bench == "model" else label
 
     def item(self, name):
@@ -455,10 +458,14 @@ def inputs(run, core):
 
 def trim_table(points):
     return table(["Point", "Phase code", "Gain code", "Predicted by the model (dB)",
-                  "Measured after trim (dB)", "Untrimmed (dB)", "Gain after trim (dB)", "Source"],
+                  "Measured after trim (dB)", "Untrimmed (dB)", "Gain after trim (dB)",
+                  "Model error at the codes: gain, amplitude, phase", "Source"],
                  [[str(trim.point), int(trim.figures["phase_code"]), int(trim.figures["gain_code"]),
                    f"{trim.figures['predicted_irr_db']:.2f}", f"{trim.figures['irr_db']:.2f}",
                    f"{trim.figures['irr_untrimmed_db']:.2f}", f"{trim.figures['gain_db']:.2f}",
+                   f"{trim.figures['trimmed_gain_error_db']:.3f} dB, "
+                   f"{trim.figures['trimmed_amplitude_error_db']:.3f} dB, "
+                   f"{trim.figures['trimmed_phase_error_deg']:.3f} deg",
                    trim.source]
                   for trim in points])
 
@@ -839,7 +846,8 @@ def render(found, out):
                   f"model to the mixer on transistors ({trim_source}), runs the search on that",
                   "model and simulates the chosen codes on transistors. The predicted rejection",
                   "is the model's at the chosen codes, and the untrimmed rejection is the",
-                  "transistors' at mid-scale."),
+                  "transistors' at mid-scale. The model's errors at the chosen codes are its",
+                  "real test, because those transistor runs take no part in its fit."),
         *trim_table(found.trims),
         "",
     ]
@@ -854,7 +862,9 @@ def render(found, out):
         paragraph(f"The model bench of `{run.command}` compares the fitted model with the",
                   "transistors at mid-scale codes. The errors are magnitudes of model minus",
                   "transistors, and the imbalance is the Q path against the I path at the image",
-                  "tone."),
+                  "tone. These rows are a closure check only: the cores' sources are fitted on",
+                  "the same mid-scale runs, so the rows cannot see a change of circuit that moves",
+                  "model and transistors alike."),
         *model_table(found.models),
         "",
         "## Plots",

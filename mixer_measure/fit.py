@@ -6,7 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .waveform import MeasurementError, NUMBER, phasor, read_wrdata, tone_window
+from .waveform import (MeasurementError, NUMBER, ToneSchedule, phasor, read_wrdata,
+                       switched_windows, tone_window)
 
 # differential voltages, and currents into the network or the summing node (p minus n)
 AC_COLUMNS = ("core_i", "network_i", "arm_i", "current_i",
@@ -26,6 +27,10 @@ INJECTIONS = ("i", "q")
 
 # differential current that each AC run injects at one core's output
 INJECTION = 1e-3
+
+# Tone schedule of every transient that measures rejection or fits the model, from the settling
+# bench at the slow corner. benches/trim.sp repeats it for make sim.
+SCHEDULE = ToneSchedule(rise=4e-9, switch=30e-9, cross=3e-9, stop=45e-9)
 
 
 def read_ac(path, frequency):
@@ -72,6 +77,35 @@ def tone_phasors(path, f_rf, f_if, t_stop=None):
             for name in TONE_COLUMNS if name != "rf"}
     tone["rf"] = phasor(waveform.time, waveform["rf"], f_rf, *window)
     return differential(tone)
+
+
+def switched_tone_phasors(path, f_image, f_rf, f_if, schedule=SCHEDULE):
+    """Phasors of every column for the image tone and for the wanted tone of one transient."""
+    waveform = read_wrdata(path, TONE_COLUMNS)
+    windows = switched_windows(waveform.time, f_if, schedule)
+    tones = {}
+    for name, frequency, window in (("image", f_image, windows[0]), ("wanted", f_rf, windows[1])):
+        tone = {column: phasor(waveform.time, waveform[column], f_if, *window)
+                for column in TONE_COLUMNS if column != "rf"}
+        tone["rf"] = phasor(waveform.time, waveform["rf"], frequency, *window)
+        tones[name] = differential(tone)
+    return tones
+
+
+def balanced_sources(ac):
+    """Core sources, per volt of RF, that cancel the image exactly at mid-scale.
+
+    The I core's image source is one AC injection, and the Q core's is the multiple of it that
+    leaves no voltage on the summing node. The wanted sources turn the Q source over, so that
+    they add. The phase code's turns about these sources are the network's alone.
+    """
+    mid = ac["mid"]
+    if mid["q"]["summing"] == 0:
+        raise MeasurementError("the Q injection puts no voltage on the summing node")
+    ratio = -mid["i"]["summing"] / mid["q"]["summing"]
+    return {"rf_amplitude": 1.0,
+            "core_i_wanted": INJECTION, "core_i_image": INJECTION,
+            "core_q_wanted": -ratio * INJECTION, "core_q_image": ratio * INJECTION}
 
 
 def core_admittance(own, side):

@@ -3,6 +3,7 @@
 import io
 import math
 import re
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -121,6 +122,43 @@ def tone_window(time, f_if, periods=1, t_stop=None):
     t_start = t_stop - periods / f_if
     check_cover(time, t_start, t_stop)
     return t_start, t_stop
+
+
+@dataclass(frozen=True)
+class ToneSchedule:
+    """One transient for both tones: the image rises from t = 0 over rise, and at switch it fades
+    out over cross while the wanted tone fades in. The run ends at stop (all in s)."""
+
+    rise: float
+    switch: float
+    cross: float
+    stop: float
+
+    def windows(self, f_if, periods=1):
+        """Windows of whole IF periods for the image, ending at the switch, and the wanted tone,
+        ending at the stop."""
+        if f_if <= 0:
+            raise MeasurementError(f"IF frequency must be positive, got {f_if}")
+        if periods < 1 or int(periods) != periods:
+            raise MeasurementError(f"window must be a whole number of IF periods, got {periods}")
+        length = periods / f_if
+        image = (self.switch - length, self.switch)
+        wanted = (self.stop - length, self.stop)
+        if image[0] < self.rise:
+            raise MeasurementError(f"the image window starts at {image[0]:.6g} s, while the tone "
+                                   f"still rises until {self.rise:.6g} s")
+        if wanted[0] < self.switch + self.cross:
+            raise MeasurementError(f"the wanted window starts at {wanted[0]:.6g} s, inside the "
+                                   f"switch that ends at {self.switch + self.cross:.6g} s")
+        return image, wanted
+
+
+def switched_windows(time, f_if, schedule, periods=1):
+    """The schedule's image and wanted windows, both covered by the waveform."""
+    image, wanted = schedule.windows(f_if, periods)
+    check_cover(time, *image)
+    check_cover(time, *wanted)
+    return image, wanted
 
 
 def check_cover(time, t_start, t_stop):

@@ -268,3 +268,22 @@ def test_sweep_meets_the_model_at_its_own_if(tmp_path):
     assert lattice[16, 16] == pytest.approx(40.215233, abs=1e-4)
     assert band[100e6][1] == pytest.approx(lattice[15, 17], abs=1e-4)
     assert band[50e6][1] < band[100e6][1] - 10
+
+
+def test_reach_row_names_the_network_model(run):
+    row = datasheet.Row("phase_reach", "reach.phase_reach_deg", minimum=10)
+    folder = run.run_folder("reach", datasheet.Point("tt"))
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text(EXTRACTED)
+    assert run.source(row, datasheet.Point("tt")) == \
+        "model of the IF network from AC runs (extracted core)"
+
+
+def test_trim_table_shows_the_model_error_at_the_codes(tmp_path):
+    figures = {"irr_db": 45.7, "irr_untrimmed_db": 25.7, "phase_code": 18, "gain_code": 19,
+               "predicted_irr_db": 46.0, "gain_db": 10.84, "trimmed_gain_error_db": 0.0123,
+               "trimmed_amplitude_error_db": 0.003, "trimmed_phase_error_deg": 0.0081}
+    point = datasheet.TrimPoint(datasheet.Point("slow"), figures, tmp_path, "extracted core")
+    assert datasheet.trim_table([point])[2] == (
+        "| slow | 18 | 19 | 46.00 | 45.70 | 25.70 | 10.84 | 0.012 dB, 0.003 dB, 0.008 deg "
+        "| extracted core |")

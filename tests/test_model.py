@@ -100,3 +100,23 @@ def test_garbled_parameter_fails(tmp_path):
     params.write_text(params.read_text().replace("rc_series ", "rc_series x"))
     with pytest.raises(command.BenchError):
         command.model_point(tmp_path / "run", params, 16, 16)
+
+
+def test_phase_turns_of_the_network_alone(tmp_path):
+    # the reach bench's chain: AC states, fitted network, balanced sources, the model
+    states = {state: {side: fit.differential(network.as_printed(point))
+                      for side, point in sides.items()}
+              for state, sides in network.ac_states().items()}
+    params = tmp_path / "network.params"
+    fit.write_params(params, command.network_values(states), "made-up network")
+    mid, *ends = command.phase_turns(tmp_path / "run", params)
+    assert mid["imbalance_db"] == pytest.approx(0.0, abs=1e-6)
+    assert mid["imbalance_deg"] == pytest.approx(0.0, abs=1e-5)
+
+    sources = fit.balanced_sources(states)
+    for code, end in zip((0, 31), ends):
+        point = network.solve(network.elements_at(code, fit.MID), sources["core_i_image"],
+                              sources["core_q_image"])
+        assert end == pytest.approx(network.imbalance(point)[1], abs=1e-4)
+    # the two ends turn the Q arm in opposite directions
+    assert ends[0] * ends[1] < 0

@@ -4,7 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from mixer_measure.waveform import MeasurementError, phasor, read_wrdata, tone_window
+from mixer_measure.waveform import (MeasurementError, ToneSchedule, phasor, read_wrdata,
+                                    switched_windows, tone_window)
 from synthetic import simulator_grid, tone, write_wrdata
 
 CASES = Path(__file__).parent / "cases"
@@ -115,3 +116,27 @@ def test_good_text_reads(tmp_path):
     path.write_text(GOOD + "\n")
     waveform = read_wrdata(path)
     assert list(waveform["v"]) == [1.0, 2.0, 3.0]
+
+
+def test_schedule_windows():
+    schedule = ToneSchedule(rise=4e-9, switch=30e-9, cross=3e-9, stop=45e-9)
+    image, wanted = schedule.windows(F_IF)
+    assert image == pytest.approx((20e-9, 30e-9))
+    assert wanted == pytest.approx((35e-9, 45e-9))
+
+
+@pytest.mark.parametrize("schedule, message", [
+    (ToneSchedule(rise=4e-9, switch=12e-9, cross=3e-9, stop=45e-9), "still rises"),
+    (ToneSchedule(rise=4e-9, switch=30e-9, cross=3e-9, stop=42e-9), "inside the switch"),
+])
+def test_schedule_windows_clear_of_the_envelopes(schedule, message):
+    with pytest.raises(MeasurementError, match=message):
+        schedule.windows(F_IF)
+
+
+def test_switched_windows_of_a_truncated_run():
+    schedule = ToneSchedule(rise=4e-9, switch=30e-9, cross=3e-9, stop=45e-9)
+    time = simulator_grid(44e-9)
+    with pytest.raises(MeasurementError, match="truncated"):
+        switched_windows(time, F_IF, schedule)
+    assert switched_windows(simulator_grid(45e-9), F_IF, schedule)[1] == pytest.approx((35e-9, 45e-9))
