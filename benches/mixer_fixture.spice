@@ -19,7 +19,7 @@ Rref vdd iref 10Meg
 * Shaped tones (tone_shape=1): the image at fimage rises under a raised cosine of tone_rise,
 * then at tone_switch it fades out over tone_cross while the wanted tone at frf fades in. The LO
 * then settles once for both tones. With tone_shape=0 the plain sine at frf starts at t = 0.
-.param tone_shape=0 fimage=23.9e9 tone_rise=4n tone_switch=30n tone_cross=3n
+.param tone_shape=0 fimage=23.9e9 tone_rise=4n tone_switch=25n tone_cross=3n
 .func ramp(u) {0.5 - 0.5*cos(pi*min(max(u, 0), 1))}
 
 * RF, differential, 50 ohm a side

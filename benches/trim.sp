@@ -17,10 +17,10 @@ alterparam tone_shape=1
 alterparam fimage=23.9e9
 alterparam frf=24.1e9
 alterparam tone_rise=4n
-alterparam tone_switch=30n
+alterparam tone_switch=25n
 alterparam tone_cross=3n
 reset
-tran 1p 45n 0 1p
+tran 1p 48n 0 1p
 rusage tranpoints trantime
 let rf = v(rf_p) - v(rf_n)
 let if = v(if_p) - v(if_n)

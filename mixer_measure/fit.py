@@ -30,7 +30,7 @@ INJECTION = 1e-3
 
 # Tone schedule of every transient that measures rejection or fits the model, from the settling
 # bench at the slow corner. benches/trim.sp repeats it for make sim.
-SCHEDULE = ToneSchedule(rise=4e-9, switch=30e-9, cross=3e-9, stop=45e-9)
+SCHEDULE = ToneSchedule(rise=4e-9, switch=25e-9, cross=3e-9, stop=48e-9)
 
 
 def read_ac(path, frequency):

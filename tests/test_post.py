@@ -344,7 +344,7 @@ def test_tone_settling_of_known_residues(tmp_path, capsys):
     assert values["image_residue_db_25ns"] < values["image_residue_db_20ns"]
     assert values["image_residue_db_35ns"] < -100
     assert values["gain_wanted_db"] - values["gain_image_db"] == pytest.approx(40.0, abs=0.01)
-    # the trim schedule's image window ends at its switch, 30 ns, where 2 ns of residue remain
+    # the trim schedule's image window ends at its switch, 25 ns, and still holds the residue
     assert values["image_residue_at_switch_db"] > -70
 
 
