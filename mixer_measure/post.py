@@ -10,8 +10,9 @@ from pathlib import Path
 import numpy as np
 
 from . import figures
-from .fit import SCHEDULE
-from .waveform import MeasurementError, phasor, read_wrdata, switched_windows, tone_window
+from .fit import FEEDTHROUGH, SCHEDULE
+from .waveform import (MeasurementError, detrended_phasor, phasor, read_wrdata, switched_windows,
+                       tone_window)
 
 F_RF = 24.1e9
 F_IMAGE = 23.9e9
@@ -24,9 +25,8 @@ def print_figure(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def gain_db(waveform, f_rf, options, window=None):
-    if window is None:
-        window = tone_window(waveform.time, options.f_if, options.periods, options.t_stop)
+def gain_db(waveform, f_rf, options):
+    window = tone_window(waveform.time, options.f_if, options.periods, options.t_stop)
     rf = phasor(waveform.time, waveform["rf"], f_rf, *window)
     output = phasor(waveform.time, waveform["if"], options.f_if, *window)
     return figures.conversion_gain_db(rf, output)
@@ -86,23 +86,28 @@ def compression(folder, options):
 IMAGE_COLUMNS = ("rf", "if", "arm_i", "arm_q", "summing", "current_i", "current_q")
 
 
-def imbalance(waveform, options, window):
+def imbalance(tone):
     """I/Q imbalance of the image tone from each arm's short-circuit current."""
-    tone = {name: phasor(waveform.time, waveform[name], options.f_if, *window)
-            for name in IMAGE_COLUMNS[2:]}
     short_i = figures.arm_short_circuit_current(tone["current_i"], tone["arm_i"], tone["summing"])
     short_q = figures.arm_short_circuit_current(tone["current_q"], tone["arm_q"], tone["summing"])
     return figures.iq_imbalance(short_i, short_q)
 
 
 def trim(folder, options):
-    """The image tone, then the wanted tone, of one transient on the trim bench's schedule."""
+    """The image tone, then the wanted tone, of one transient on the trim bench's schedule. The
+    IF columns are fitted with their start-up drift, as the trim bench reads them."""
     tones = read_wrdata(folder / "tones.dat", IMAGE_COLUMNS)
-    image_window, wanted_window = switched_windows(tones.time, options.f_if, SCHEDULE,
-                                                   options.periods)
-    gain_wanted = gain_db(tones, options.f_rf, options, wanted_window)
-    gain_image = gain_db(tones, options.f_image, options, image_window)
-    amplitude_db, phase_deg = imbalance(tones, options, image_window)
+    windows = switched_windows(tones.time, options.f_if, SCHEDULE, options.periods)
+    found = {}
+    for name, frequency, window in (("image", options.f_image, windows[0]),
+                                    ("wanted", options.f_rf, windows[1])):
+        found[name] = {column: detrended_phasor(tones.time, tones[column], options.f_if, *window,
+                                                others=FEEDTHROUGH)
+                       for column in IMAGE_COLUMNS[1:]}
+        found[name]["rf"] = phasor(tones.time, tones["rf"], frequency, *window)
+    gain_wanted = figures.conversion_gain_db(found["wanted"]["rf"], found["wanted"]["if"])
+    gain_image = figures.conversion_gain_db(found["image"]["rf"], found["image"]["if"])
+    amplitude_db, phase_deg = imbalance(found["image"])
 
     print_figure("gain_wanted_db", gain_wanted)
     print_figure("gain_image_db", gain_image)

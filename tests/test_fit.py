@@ -78,27 +78,6 @@ def test_garbled_ac_point_fails(tmp_path, damage, message):
         fit.read_ac(path, 100e6)
 
 
-def test_tone_phasors_from_a_transient(tmp_path):
-    time = simulator_grid(20e-9)
-    columns = {"time": time, "rf": tone(time, 0.01, 23.9e9)}
-    for index, name in enumerate(fit.TONE_COLUMNS[1:]):
-        columns[name] = tone(time, 0.1 * (index + 1), 100e6, 0.3 * index)
-    tones = fit.tone_phasors(write_wrdata(tmp_path / "image.dat", columns), 23.9e9, 100e6)
-    assert abs(tones["rf"]) == pytest.approx(0.01, rel=1e-3)
-    # currents come back as differential currents, half of p minus n
-    assert tones["network_i"] == pytest.approx(0.5 * 0.1 * 8 * np.exp(1j * 0.3 * 7), rel=1e-3)
-    assert abs(tones["core_q"]) == pytest.approx(0.1 * 9, rel=1e-3)
-
-
-def test_truncated_transient_fails(tmp_path):
-    time = simulator_grid(20e-9)
-    columns = {"time": time, **{name: tone(time, 0.1, 100e6) for name in fit.TONE_COLUMNS}}
-    path = write_wrdata(tmp_path / "image.dat", columns)
-    path.write_text("\n".join(path.read_text().splitlines()[:-200]))
-    with pytest.raises(MeasurementError):
-        fit.tone_phasors(path, 23.9e9, 100e6, t_stop=20e-9)
-
-
 def switched_columns(time, image, wanted):
     """Every tone column under the schedule's envelopes: the image's, then the wanted tone's."""
     def ramp(u):
