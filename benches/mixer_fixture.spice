@@ -16,19 +16,9 @@ Vdd vdd 0 {vdd}
 Iref vdd iref 100u
 Rref vdd iref 10Meg
 
-* Shaped tones (tone_shape=1): the image at fimage rises under a raised cosine of tone_rise,
-* then at tone_switch it fades out over tone_cross while the wanted tone at frf fades in. The LO
-* then settles once for both tones. With tone_shape=0 the plain sine at frf starts at t = 0.
-.param tone_shape=0 fimage=23.9e9 tone_rise=4n tone_switch=25n tone_cross=3n
-.func ramp(u) {0.5 - 0.5*cos(pi*min(max(u, 0), 1))}
-
 * RF, differential, 50 ohm a side
-Vrf_p rfs_p rfe_p dc 0 ac 1 sin(0 {(1 - tone_shape)*vrf/2} {frf} 0 0 0)
-Vrf_n rfs_n rfe_n sin(0 {(1 - tone_shape)*vrf/2} {frf} 0 0 180)
-Brf_p rfe_p 0 v = {tone_shape*vrf/2}*(ramp(time/{tone_rise})*(1 - ramp((time - {tone_switch})/{tone_cross}))
-+ *sin(2*pi*{fimage}*time) + ramp((time - {tone_switch})/{tone_cross})*sin(2*pi*{frf}*time))
-Brf_n rfe_n 0 v = -{tone_shape*vrf/2}*(ramp(time/{tone_rise})*(1 - ramp((time - {tone_switch})/{tone_cross}))
-+ *sin(2*pi*{fimage}*time) + ramp((time - {tone_switch})/{tone_cross})*sin(2*pi*{frf}*time))
+Vrf_p rfs_p 0 dc 0 ac 1 sin(0 {vrf/2} {frf} 0 0 0)
+Vrf_n rfs_n 0 sin(0 {vrf/2} {frf} 0 0 180)
 Rrf_p rfs_p rf_p {rs}
 Rrf_n rfs_n rf_n {rs}
 

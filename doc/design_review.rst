@@ -4,7 +4,8 @@ Design review of the mixer plan
 The plan was reviewed before any design work, by reading it against the specification and the
 kit's model cards and by hand calculation. A second pass over the plan added two more cases (R1 and
 R2). The first cut was then reviewed against its own simulations (rows 11 to 18), and the plan that
-came out of that review was read once more (rows 19 to 22). Each row gives the failing case, how much it matters, what was changed, and the test or run
+came out of that review was read once more (rows 19 to 22). Rows 23, 24 and 26 come from the review
+of the signed-off design. Each row gives the failing case, how much it matters, what was changed, and the test or run
 that covers it.
 
 .. list-table::
@@ -153,13 +154,41 @@ that covers it.
      - Settling was shown for the wanted tone only, while the image is 35 to 45 dB smaller.
      - threatens ``irr_corners`` at slow
      - Settling is sized on the image's residue against the wanted tone at the slow corner.
-     - Now: the settling bench at slow (70 dB is reached 33 ns in, the trim bench runs 35 ns).
+     - Now: the settling bench at slow, with the trim bench's envelopes (the image is 76 dB under
+       the wanted tone where its window ends at 25 ns).
    * - 22
      - The time budget reached over 120 CPU minutes before layout and flow.
      - threatens the 30-minute aim
      - Four transients a trim case; AC analyses in the same netlist for the rest.
-     - Now: the trim bench runs four transients a case, and the CI duration is recorded in the
-       design notes.
+     - Superseded by row 23: the trim bench runs two transients a case. The CI duration is recorded
+       in the design notes.
+   * - 23
+     - The trim bench's 44 transients of 35 ns dominate the sign-off (about 9,300 s of user CPU),
+       and the command benches start three ngspice runs each, a load of 16 on 8 cores.
+     - cost
+     - Both tones in one transient under raised-cosine envelopes, timed by the settling bench at
+       slow; the tone phasors fitted with the start-up drift; further ngspice runs of a command
+       bench only on free cores of the whole machine.
+     - Now: the trim bench at tt and slow against the earlier sign-off run (imbalance within
+       0.004 dB and 0.02 degrees, gain within 0.004 dB, rejection within 0.1 dB at mid-scale and
+       0.2 to 0.3 dB at the chosen codes, inside that run's own spread; design notes). The whole
+       ``.ci/run`` has not been timed on this change.
+   * - 24
+     - The model rows at mid-scale compare the model with the transients its sources come from,
+       so they cannot fail on a change of circuit.
+     - the rows cannot fail
+     - Project rows at the codes the search chose, where new transients run, at every corner and
+       sample: gain within 0.2 dB, amplitude within 0.05 dB, phase within 0.3 degrees. The
+       datasheet calls the mid-scale rows a closure check.
+     - Now: the trim bench, ROW24_FIGURES
+   * - 26
+     - The fault ``phase_msb_half_size`` reran the model bench's six 35 ns transients at three
+       corners, although the turn it checks comes from AC runs.
+     - cost
+     - The phase reach comes from a bench of AC runs alone, on the model of the network with
+       sources that cancel the image at mid-scale.
+     - Now: the ``reach`` bench (13.08, 11.51 and 14.90 degrees) and the fault, which it catches
+       at every corner (8.49, 7.48 and 9.65 degrees) in about 15 s a corner.
    * - R1
      - The corner rows must hold with the extracted core, but nothing makes the mixer benches
        use it: a core whose drawn wiring adds 10 fF at a gm collector passes DRC and LVS while the

@@ -20,7 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 F_RF = 24.1e9
 F_IMAGE = 23.9e9
 F_IF = 100e6
-SCHEDULE = fit.SCHEDULE
+STOP_NS = 35
 
 # every command bench on the machine takes this lock to count ngspice runs and start one
 START_LOCK = Path(tempfile.gettempdir()) / "mixer_measure_ngspice.lock"
@@ -103,18 +103,12 @@ def lo_error():
     return f"alterparam lo_phase_error={value}\n" if value else ""
 
 
-def tone_control(name, phase_code, gain_code):
-    """One transient: the image tone, then the wanted tone, under the fixture's envelopes."""
-    return f"""{SAVES}alterparam tone_shape=1
-alterparam fimage={F_IMAGE:.6g}
-alterparam frf={F_RF:.6g}
-alterparam tone_rise={SCHEDULE.rise:.6g}
-alterparam tone_switch={SCHEDULE.switch:.6g}
-alterparam tone_cross={SCHEDULE.cross:.6g}
+def tone_control(name, frequency, phase_code, gain_code):
+    return f"""{SAVES}alterparam frf={frequency:.6g}
 {lo_error()}alterparam phase_code={phase_code}
 alterparam gain_code={gain_code}
 reset
-tran 1p {SCHEDULE.stop:.6g} 0 1p
+tran 1p {STOP_NS}n 0 1p
 rusage tranpoints trantime
 let rf = v(rf_p) - v(rf_n)
 {VECTORS}wrdata {name}.dat rf if arm_i arm_q summing current_i current_q core_i network_i core_q network_q
@@ -223,9 +217,10 @@ def run_parallel(jobs):
         return [future.result() for future in futures]
 
 
-def tone_job(folder, env, phase_code, gain_code, title):
-    return (folder, deck(f"{title}: image then wanted tone, codes {phase_code} {gain_code}", env,
-                         tone_control("tones", phase_code, gain_code)))
+def tone_jobs(base, env, phase_code, gain_code, title):
+    return [(base / name, deck(f"{title}: {name} tone, codes {phase_code} {gain_code}", env,
+                               tone_control(name, frequency, phase_code, gain_code)))
+            for name, frequency in (("wanted", F_RF), ("image", F_IMAGE))]
 
 
 def ac_job(base, env, title):
@@ -233,8 +228,9 @@ def ac_job(base, env, title):
                               ac_control(float(env["SIGNOFF_VDD"]))))
 
 
-def read_tones(folder):
-    return fit.switched_tone_phasors(folder / "tones.dat", F_IMAGE, F_RF, F_IF, SCHEDULE)
+def read_tones(base):
+    return {name: fit.tone_phasors(base / name / f"{name}.dat", frequency, F_IF, STOP_NS * 1e-9)
+            for name, frequency in (("wanted", F_RF), ("image", F_IMAGE))}
 
 
 def read_ac(folder):
@@ -295,8 +291,8 @@ def model_point(folder, params, phase_code, gain_code):
 
 def fit_model(base, env, title):
     """The mid-scale tones and the AC runs side by side, then the fitted parameter file."""
-    run_parallel([tone_job(base / "tones", env, fit.MID, fit.MID, title), ac_job(base, env, title)])
-    tones = read_tones(base / "tones")
+    run_parallel([*tone_jobs(base, env, fit.MID, fit.MID, title), ac_job(base, env, title)])
+    tones = read_tones(base)
     values = fit.fit(read_ac(base / "ac"), tones["wanted"], tones["image"], F_IF)
     params = base / "model.params"
     corner = os.environ.get("SIGNOFF_CORNER", "?")
@@ -391,7 +387,7 @@ def trim_bench(env):
     phase_code, gain_code = int(chosen["phase_code"]), int(chosen["gain_code"])
 
     trimmed_folder = base / "trimmed"
-    run_ngspice(*tone_job(trimmed_folder, env, phase_code, gain_code, "trim at the chosen codes"))
+    run_parallel(tone_jobs(trimmed_folder, env, phase_code, gain_code, "trim at the chosen codes"))
     trimmed = transistor_figures(read_tones(trimmed_folder))
     model = model_point(base / "model", params, phase_code, gain_code)
 
@@ -423,7 +419,7 @@ def verify_target(env):
         phase_code, gain_code = (int(value) for value in (base / "codes").read_text().split())
     except (OSError, ValueError):
         raise BenchError(f"no codes in {base / 'codes'}: run make trim first") from None
-    run_ngspice(*tone_job(base / "verify", env, phase_code, gain_code, "verify-trim"))
+    run_parallel(tone_jobs(base / "verify", env, phase_code, gain_code, "verify-trim"))
     measured = transistor_figures(read_tones(base / "verify"))
     print_figure("phase_code", phase_code)
     print_figure("gain_code", gain_code)

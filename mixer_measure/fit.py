@@ -6,8 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .waveform import (MeasurementError, NUMBER, ToneSchedule, detrended_phasor, phasor,
-                       read_wrdata, switched_windows)
+from .waveform import MeasurementError, NUMBER, phasor, read_wrdata, tone_window
 
 # differential voltages, and currents into the network or the summing node (p minus n)
 AC_COLUMNS = ("core_i", "network_i", "arm_i", "current_i",
@@ -27,13 +26,6 @@ INJECTIONS = ("i", "q")
 
 # differential current that each AC run injects at one core's output
 INJECTION = 1e-3
-
-# Tone schedule of every transient that measures rejection or fits the model, from the settling
-# bench at the slow corner. benches/trim.sp repeats it for make sim.
-SCHEDULE = ToneSchedule(rise=4e-9, switch=25e-9, cross=3e-9, stop=48e-9)
-
-# LO and RF feedthrough on the IF nodes, fitted beside the IF tone and its trend
-FEEDTHROUGH = (23.9e9, 24.0e9, 24.1e9, 47.9e9, 48.0e9, 48.1e9)
 
 
 def read_ac(path, frequency):
@@ -72,18 +64,14 @@ def differential(point):
             for name, value in point.items()}
 
 
-def switched_tone_phasors(path, f_image, f_rf, f_if, schedule=SCHEDULE):
-    """Phasors of every column for the image tone and for the wanted tone of one transient."""
+def tone_phasors(path, f_rf, f_if, t_stop=None):
+    """IF phasors of every column of a tone transient, over the IF period that ends at t_stop."""
     waveform = read_wrdata(path, TONE_COLUMNS)
-    windows = switched_windows(waveform.time, f_if, schedule)
-    tones = {}
-    for name, frequency, window in (("image", f_image, windows[0]), ("wanted", f_rf, windows[1])):
-        tone = {column: detrended_phasor(waveform.time, waveform[column], f_if, *window,
-                                         others=FEEDTHROUGH)
-                for column in TONE_COLUMNS if column != "rf"}
-        tone["rf"] = phasor(waveform.time, waveform["rf"], frequency, *window)
-        tones[name] = differential(tone)
-    return tones
+    window = tone_window(waveform.time, f_if, t_stop=t_stop)
+    tone = {name: phasor(waveform.time, waveform[name], f_if, *window)
+            for name in TONE_COLUMNS if name != "rf"}
+    tone["rf"] = phasor(waveform.time, waveform["rf"], f_rf, *window)
+    return differential(tone)
 
 
 def balanced_sources(ac):

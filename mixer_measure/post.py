@@ -10,9 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import figures
-from .fit import FEEDTHROUGH, SCHEDULE
-from .waveform import (MeasurementError, detrended_phasor, phasor, read_wrdata, switched_windows,
-                       tone_window)
+from .waveform import MeasurementError, phasor, read_wrdata, tone_window
 
 F_RF = 24.1e9
 F_IMAGE = 23.9e9
@@ -86,28 +84,21 @@ def compression(folder, options):
 IMAGE_COLUMNS = ("rf", "if", "arm_i", "arm_q", "summing", "current_i", "current_q")
 
 
-def imbalance(tone):
+def imbalance(waveform, options):
     """I/Q imbalance of the image tone from each arm's short-circuit current."""
+    window = tone_window(waveform.time, options.f_if, options.periods, options.t_stop)
+    tone = {name: phasor(waveform.time, waveform[name], options.f_if, *window)
+            for name in IMAGE_COLUMNS[2:]}
     short_i = figures.arm_short_circuit_current(tone["current_i"], tone["arm_i"], tone["summing"])
     short_q = figures.arm_short_circuit_current(tone["current_q"], tone["arm_q"], tone["summing"])
     return figures.iq_imbalance(short_i, short_q)
 
 
 def trim(folder, options):
-    """The image tone, then the wanted tone, of one transient on the trim bench's schedule. The
-    IF columns are fitted with their start-up drift, as the trim bench reads them."""
-    tones = read_wrdata(folder / "tones.dat", IMAGE_COLUMNS)
-    windows = switched_windows(tones.time, options.f_if, SCHEDULE, options.periods)
-    found = {}
-    for name, frequency, window in (("image", options.f_image, windows[0]),
-                                    ("wanted", options.f_rf, windows[1])):
-        found[name] = {column: detrended_phasor(tones.time, tones[column], options.f_if, *window,
-                                                others=FEEDTHROUGH)
-                       for column in IMAGE_COLUMNS[1:]}
-        found[name]["rf"] = phasor(tones.time, tones["rf"], frequency, *window)
-    gain_wanted = figures.conversion_gain_db(found["wanted"]["rf"], found["wanted"]["if"])
-    gain_image = figures.conversion_gain_db(found["image"]["rf"], found["image"]["if"])
-    amplitude_db, phase_deg = imbalance(found["image"])
+    gain_wanted = tone_gain_db(folder / "wanted.dat", options.f_rf, options)
+    image = read_wrdata(folder / "image.dat", IMAGE_COLUMNS)
+    gain_image = gain_db(image, options.f_image, options)
+    amplitude_db, phase_deg = imbalance(image, options)
 
     print_figure("gain_wanted_db", gain_wanted)
     print_figure("gain_image_db", gain_image)
@@ -177,65 +168,8 @@ def settling(folder, options):
         image.time, image["rf"], options.f_image, last - period, last)))
 
 
-def tone_settling(folder, options):
-    """Residues of the image tone and, after the switch, of the wanted tone in one transient.
-
-    Each one-period window is held against the last window of its tone, and both residues are
-    taken against the wanted tone. The bench's own switch comes later than the trim bench's,
-    so the image settles fully before it, and the trim schedule's windows are read off.
-    """
-    waveform = read_wrdata(folder / "tones.dat", ("rf", "if"))
-    period = options.periods / options.f_if
-    switch, stop = options.switch_ns * 1e-9, float(waveform.time[-1])
-    final_image = phasor(waveform.time, waveform["if"], options.f_if, switch - period, switch)
-    final_wanted = phasor(waveform.time, waveform["if"], options.f_if, stop - period, stop)
-    if final_wanted == 0:
-        raise MeasurementError("tones.dat: no wanted tone in the last window")
-
-    def residue_db(final, end):
-        now = phasor(waveform.time, waveform["if"], options.f_if, end - period, end)
-        return figures.magnitude_db((now - final) / final_wanted) if now != final else -math.inf
-
-    def settled(points, bound):
-        # first window end after which the residue stays under the bound
-        ends = [end for index, (end, _) in enumerate(points)
-                if all(value <= bound for _, value in points[index:])]
-        if not ends or ends[0] >= points[-1][0]:
-            raise MeasurementError(f"the residue is still above {bound} dB at the last window")
-        return ends[0]
-
-    nanosecond = 1e-9
-    image_ends = np.arange(math.ceil(period / nanosecond), math.floor(switch / nanosecond) + 1)
-    image = [(end, residue_db(final_image, end * nanosecond)) for end in image_ends]
-    cross = options.cross_ns
-    wanted_ends = np.arange(math.ceil(period / nanosecond + cross),
-                            math.floor((stop - switch) / nanosecond) + 1)
-    wanted = [(end, residue_db(final_wanted, switch + end * nanosecond)) for end in wanted_ends]
-    if len(image) < 2 or len(wanted) < 2:
-        raise MeasurementError(f"{stop:.6g} s of waveform with the switch at {switch:.6g} s "
-                               "holds no settling windows")
-
-    for end, value in image:
-        if end % 5 == 0:
-            print_figure(f"image_residue_db_{end}ns", value)
-    for end, value in wanted:
-        if end % 5 == 0:
-            print_figure(f"wanted_residue_db_{end}ns_after_switch", value)
-    print_figure("image_settle_ns", settled(image, options.residue_db))
-    print_figure("wanted_settle_ns_after_switch", settled(wanted, options.wanted_residue_db))
-
-    # the trim bench's windows: the image's ends at its switch, the wanted one at its stop
-    print_figure("image_residue_at_switch_db", residue_db(final_image, SCHEDULE.switch))
-    print_figure("wanted_residue_at_stop_db",
-                 residue_db(final_wanted, switch + SCHEDULE.stop - SCHEDULE.switch))
-    print_figure("gain_wanted_db", figures.magnitude_db(final_wanted / phasor(
-        waveform.time, waveform["rf"], options.f_rf, stop - period, stop)))
-    print_figure("gain_image_db", figures.magnitude_db(final_image / phasor(
-        waveform.time, waveform["rf"], options.f_image, switch - period, switch)))
-
-
 BENCHES = {"conversion": conversion, "compression": compression, "trim": trim, "noise": noise,
-           "settling": settling, "tone_settling": tone_settling}
+           "settling": settling}
 
 
 def parse_arguments(argv):
@@ -261,12 +195,6 @@ def parse_arguments(argv):
                         help="settling bound of the image residue against the wanted tone")
     parser.add_argument("--step-ns", type=float, default=0.0,
                         help="time of a code step; settling windows start there")
-    parser.add_argument("--switch-ns", type=float, default=50.0,
-                        help="tone_settling: time at which the image fades and the wanted tone rises")
-    parser.add_argument("--cross-ns", type=float, default=SCHEDULE.cross * 1e9,
-                        help="tone_settling: length of that fade")
-    parser.add_argument("--wanted-residue-db", type=float, default=-60.0,
-                        help="tone_settling: settling bound of the wanted tone after the switch")
     parser.add_argument("--figure", choices=("irr_untrimmed_db", "irr_db"),
                         default="irr_untrimmed_db", help="name of the trim bench's rejection")
     return parser.parse_args(argv)

@@ -3,7 +3,6 @@
 import io
 import math
 import re
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -124,43 +123,6 @@ def tone_window(time, f_if, periods=1, t_stop=None):
     return t_start, t_stop
 
 
-@dataclass(frozen=True)
-class ToneSchedule:
-    """One transient for both tones: the image rises from t = 0 over rise, and at switch it fades
-    out over cross while the wanted tone fades in. The run ends at stop (all in s)."""
-
-    rise: float
-    switch: float
-    cross: float
-    stop: float
-
-    def windows(self, f_if, periods=1):
-        """Windows of whole IF periods for the image, ending at the switch, and the wanted tone,
-        ending at the stop."""
-        if f_if <= 0:
-            raise MeasurementError(f"IF frequency must be positive, got {f_if}")
-        if periods < 1 or int(periods) != periods:
-            raise MeasurementError(f"window must be a whole number of IF periods, got {periods}")
-        length = periods / f_if
-        image = (self.switch - length, self.switch)
-        wanted = (self.stop - length, self.stop)
-        if image[0] < self.rise:
-            raise MeasurementError(f"the image window starts at {image[0]:.6g} s, while the tone "
-                                   f"still rises until {self.rise:.6g} s")
-        if wanted[0] < self.switch + self.cross:
-            raise MeasurementError(f"the wanted window starts at {wanted[0]:.6g} s, inside the "
-                                   f"switch that ends at {self.switch + self.cross:.6g} s")
-        return image, wanted
-
-
-def switched_windows(time, f_if, schedule, periods=1):
-    """The schedule's image and wanted windows, both covered by the waveform."""
-    image, wanted = schedule.windows(f_if, periods)
-    check_cover(time, *image)
-    check_cover(time, *wanted)
-    return image, wanted
-
-
 def check_cover(time, t_start, t_stop):
     if not t_stop > t_start:
         raise MeasurementError(f"empty window {t_start:.6g} s to {t_stop:.6g} s")
@@ -196,40 +158,3 @@ def phasor(time, values, frequency, t_start, t_stop):
     t, v = window_samples(time, values, t_start, t_stop)
     rotated = v * np.exp(-2j * math.pi * frequency * t)
     return complex(2.0 / length * trapezoid(rotated, t))
-
-
-def detrended_phasor(time, values, frequency, t_start, t_stop, order=2, harmonics=3, others=()):
-    """Peak complex amplitude of the tone at frequency, fitted by least squares together with a
-    polynomial trend of the given order, the tone's harmonics and other known tones.
-
-    The start-up leaves a slow drift on the IF nodes, which leaks into a plain DFT over one
-    period. Fitting the trend alongside the tone takes it out. The harmonics and the LO and RF
-    feedthrough stay in the fit, since they are not orthogonal to the trend over the window.
-    """
-    length = t_stop - t_start
-    cycles = frequency * length
-    if abs(cycles - round(cycles)) > CYCLE_TOLERANCE:
-        raise MeasurementError(
-            f"{frequency:.6g} Hz makes {cycles:.6g} cycles in the {length:.6g} s window, "
-            "not a whole number")
-    t, v = window_samples(time, values, t_start, t_stop)
-    tones = [harmonic * frequency for harmonic in range(1, harmonics + 1)] + list(others)
-    if len(t) < 4 * (order + 1 + 2 * len(tones)):
-        raise MeasurementError(f"{len(t)} points in the window, too few for the fit")
-
-    # trapezoid weights, so that an uneven grid counts by time
-    steps = np.diff(t)
-    weight = np.zeros_like(t)
-    weight[:-1] += steps / 2
-    weight[1:] += steps / 2
-    position = 2 * (t - t_start) / length - 1
-    columns = [np.polynomial.legendre.legval(position, [0] * k + [1]) for k in range(order + 1)]
-    for tone in tones:
-        angle = 2 * math.pi * tone * t
-        columns += [np.cos(angle), np.sin(angle)]
-    matrix = np.column_stack(columns) * np.sqrt(weight)[:, None]
-    solution, _, rank, _ = np.linalg.lstsq(matrix, v * np.sqrt(weight), rcond=None)
-    if rank < matrix.shape[1]:
-        raise MeasurementError("the window does not fix the tone and its trend")
-    cosine, sine = solution[order + 1], solution[order + 2]
-    return complex(cosine, -sine)

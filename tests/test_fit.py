@@ -78,38 +78,25 @@ def test_garbled_ac_point_fails(tmp_path, damage, message):
         fit.read_ac(path, 100e6)
 
 
-def switched_columns(time, image, wanted):
-    """Every tone column under the schedule's envelopes: the image's, then the wanted tone's."""
-    def ramp(u):
-        return 0.5 - 0.5 * np.cos(math.pi * np.clip(u, 0.0, 1.0))
-    fade = ramp((time - fit.SCHEDULE.switch) / fit.SCHEDULE.cross)
-    weight = ramp(time / fit.SCHEDULE.rise) * (1 - fade)
-    columns = {"time": time,
-               "rf": weight * tone(time, 0.01, 23.9e9) + fade * tone(time, 0.01, 24.1e9)}
+def test_tone_phasors_from_a_transient(tmp_path):
+    time = simulator_grid(20e-9)
+    columns = {"time": time, "rf": tone(time, 0.01, 23.9e9)}
     for index, name in enumerate(fit.TONE_COLUMNS[1:]):
-        columns[name] = (weight * tone(time, image * (index + 1), 100e6, 0.3 * index)
-                         + fade * tone(time, wanted * (index + 1), 100e6, -0.2 * index))
-    return columns
+        columns[name] = tone(time, 0.1 * (index + 1), 100e6, 0.3 * index)
+    tones = fit.tone_phasors(write_wrdata(tmp_path / "image.dat", columns), 23.9e9, 100e6)
+    assert abs(tones["rf"]) == pytest.approx(0.01, rel=1e-3)
+    # currents come back as differential currents, half of p minus n
+    assert tones["network_i"] == pytest.approx(0.5 * 0.1 * 8 * np.exp(1j * 0.3 * 7), rel=1e-3)
+    assert abs(tones["core_q"]) == pytest.approx(0.1 * 9, rel=1e-3)
 
 
-def test_switched_tone_phasors(tmp_path):
-    time = simulator_grid(fit.SCHEDULE.stop, shortest=0.7e-12)
-    path = write_wrdata(tmp_path / "tones.dat", switched_columns(time, 1e-3, 0.1))
-    tones = fit.switched_tone_phasors(path, 23.9e9, 24.1e9, 100e6)
-    assert abs(tones["image"]["rf"]) == pytest.approx(0.01, rel=1e-3)
-    assert abs(tones["wanted"]["rf"]) == pytest.approx(0.01, rel=1e-3)
-    assert tones["image"]["core_q"] == pytest.approx(1e-3 * 9 * np.exp(1j * 0.3 * 8), rel=1e-3)
-    assert tones["wanted"]["core_q"] == pytest.approx(0.1 * 9 * np.exp(-1j * 0.2 * 8), rel=1e-3)
-    assert tones["wanted"]["network_i"] == pytest.approx(0.5 * 0.1 * 8 * np.exp(-1j * 0.2 * 7),
-                                                         rel=1e-3)
-
-
-def test_truncated_switched_transient_fails(tmp_path):
-    time = simulator_grid(fit.SCHEDULE.stop, shortest=0.7e-12)
-    path = write_wrdata(tmp_path / "tones.dat", switched_columns(time, 1e-3, 0.1))
-    path.write_text("\n".join(path.read_text().splitlines()[:-2000]))
-    with pytest.raises(MeasurementError, match="truncated"):
-        fit.switched_tone_phasors(path, 23.9e9, 24.1e9, 100e6)
+def test_truncated_transient_fails(tmp_path):
+    time = simulator_grid(20e-9)
+    columns = {"time": time, **{name: tone(time, 0.1, 100e6) for name in fit.TONE_COLUMNS}}
+    path = write_wrdata(tmp_path / "image.dat", columns)
+    path.write_text("\n".join(path.read_text().splitlines()[:-200]))
+    with pytest.raises(MeasurementError):
+        fit.tone_phasors(path, 23.9e9, 100e6, t_stop=20e-9)
 
 
 @pytest.mark.parametrize("phase_code", [0, 16, 31])

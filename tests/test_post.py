@@ -10,7 +10,6 @@ import numpy as np
 import pytest
 
 from mixer_measure import post
-from mixer_measure.fit import SCHEDULE
 from synthetic import simulator_grid, tone, write_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -106,30 +105,16 @@ def arm_columns(time, amplitude_db, phase_deg):
             for name, value in phasors.items()}
 
 
-def shaped(time, image_columns, wanted_columns, schedule=SCHEDULE):
-    """Both tones' columns under the schedule's envelopes, as the shaped fixture gives them."""
-    def ramp(u):
-        return 0.5 - 0.5 * np.cos(math.pi * np.clip(u, 0.0, 1.0))
-    fade = ramp((time - schedule.switch) / schedule.cross)
-    image_weight = ramp(time / schedule.rise) * (1 - fade)
-    return {"time": time} | {name: image_weight * image_columns[name] + fade * wanted_columns[name]
-                             for name in image_columns if name != "time"}
-
-
-def write_trim(folder, crossed=True, imbalance=(0.2, -1.5), drop=None, stop=None):
-    # image at 40 dB below the wanted tone; without the Q crossing the two swap. The wanted
-    # tone's arms carry another imbalance, which the image window must not see.
-    time = simulator_grid(stop or SCHEDULE.stop, seed=5, shortest=0.7e-12)
+def write_trim(folder, crossed=True, imbalance=(0.2, -1.5), drop=None):
+    # image at 40 dB below the wanted tone; without the Q crossing the two swap
+    time = simulator_grid(T_STOP, seed=5, shortest=0.3e-12)
     high, low = 40e-3, 0.4e-3
     wanted, image = (high, low) if crossed else (low, high)
-    image_columns = mixer_columns(time, F_IMAGE, 7.95e-3, image, -2.0)
-    image_columns.update(arm_columns(time, *imbalance))
-    wanted_columns = mixer_columns(time, F_RF, 7.95e-3, wanted, 0.3)
-    wanted_columns.update(arm_columns(time, -3.0, 20.0))
-    columns = shaped(time, image_columns, wanted_columns)
+    columns = write_wanted_and_image_tones(folder, time, wanted, image)
+    columns.update(arm_columns(time, *imbalance))
     if drop:
         del columns[drop]
-    return write_wrdata(folder / "tones.dat", columns)
+    write_wrdata(folder / "image.dat", columns)
 
 
 def test_trim(tmp_path, capsys):
@@ -226,29 +211,10 @@ def test_reversed_supply_current_fails(tmp_path, capsys):
 
 
 def test_missing_file_fails(tmp_path, capsys):
+    time = simulator_grid(T_STOP, seed=5, shortest=0.3e-12)
+    write_wrdata(tmp_path / "wanted.dat", mixer_columns(time, F_RF, 7.95e-3, 40e-3))
     status, out, err = run(tmp_path, "trim", capsys=capsys)
-    assert status == 1 and "tones.dat: file not found" in err and out == ""
-
-
-@pytest.mark.parametrize("stop", [SCHEDULE.stop - 1e-9, SCHEDULE.switch - 1e-9])
-def test_truncated_trim_fails(tmp_path, capsys, stop):
-    # a run that stopped early misses the wanted window, or both
-    write_trim(tmp_path, stop=stop)
-    status, out, err = run(tmp_path, "trim", capsys=capsys)
-    assert status == 1 and "truncated" in err and out == ""
-
-
-def test_trim_deck_follows_the_schedule():
-    deck = (ROOT / "benches/trim.sp").read_text()
-    settings = dict(re.findall(r"^alterparam (\w+)=(\S+)$", deck, re.MULTILINE))
-    seconds = {"n": 1e-9}
-    def value(text):
-        return float(text[:-1]) * seconds[text[-1]] if text[-1] in seconds else float(text)
-    assert value(settings["tone_rise"]) == pytest.approx(SCHEDULE.rise)
-    assert value(settings["tone_switch"]) == pytest.approx(SCHEDULE.switch)
-    assert value(settings["tone_cross"]) == pytest.approx(SCHEDULE.cross)
-    stop = re.search(r"^tran 1p (\S+) 0 1p$", deck, re.MULTILINE)[1]
-    assert value(stop) == pytest.approx(SCHEDULE.stop)
+    assert status == 1 and "image.dat: file not found" in err and out == ""
 
 
 @pytest.mark.parametrize("damage, message", [
@@ -257,12 +223,13 @@ def test_trim_deck_follows_the_schedule():
     (lambda lines: lines.__setitem__(500, lines[498]), "does not increase"),
 ])
 def test_garbled_file_fails(tmp_path, capsys, damage, message):
-    path = write_trim(tmp_path)
+    write_trim(tmp_path)
+    path = tmp_path / "image.dat"
     lines = path.read_text().splitlines()
     damage(lines)
     path.write_text("\n".join(lines) + "\n")
     status, out, err = run(tmp_path, "trim", capsys=capsys)
-    assert status == 1 and "tones.dat line" in err and message in err
+    assert status == 1 and "image.dat line" in err and message in err
 
 
 def test_run_folder_from_environment(tmp_path, monkeypatch, capsys):
@@ -315,40 +282,3 @@ def test_unsettled_run_fails(tmp_path, capsys):
     status, out, err = run(tmp_path, "settling", capsys=capsys)
     assert status == 1
     assert "still above" in err
-
-
-def write_tone_settling(folder, image_residue_until_ns=22, wanted_residue_until_ns=12):
-    # residues on the IF output that stop at the given times, the wanted one counted from the
-    # bench's own switch at 50 ns
-    schedule = type(SCHEDULE)(rise=SCHEDULE.rise, switch=50e-9, cross=SCHEDULE.cross, stop=90e-9)
-    time = simulator_grid(schedule.stop, seed=7, shortest=0.8e-12)
-    image = mixer_columns(time, F_IMAGE, 7.95e-3, 0.4e-3, -2.0)
-    wanted = mixer_columns(time, F_RF, 7.95e-3, 40e-3, 0.3)
-    columns = shaped(time, image, wanted, schedule)
-    columns["if"] = (columns["if"]
-                     + np.where(time < image_residue_until_ns * 1e-9, tone(time, 1e-3, F_IF, 1.0), 0)
-                     + np.where((time > 50e-9) & (time < (50 + wanted_residue_until_ns) * 1e-9),
-                                tone(time, 1e-3, F_IF, -1.0), 0))
-    write_wrdata(folder / "tones.dat", columns)
-
-
-def test_tone_settling_of_known_residues(tmp_path, capsys):
-    write_tone_settling(tmp_path)
-    status, out, err = run(tmp_path, "tone_settling", "--switch-ns", "50", capsys=capsys)
-    assert status == 0, err
-    values = figures_of(out)
-    # windows that end 10 ns after a residue stops are clean
-    assert values["image_settle_ns"] == pytest.approx(32.0)
-    assert values["wanted_settle_ns_after_switch"] == pytest.approx(22.0)
-    assert -70 < values["image_residue_db_30ns"] < -40
-    assert values["image_residue_db_25ns"] < values["image_residue_db_20ns"]
-    assert values["image_residue_db_35ns"] < -100
-    assert values["gain_wanted_db"] - values["gain_image_db"] == pytest.approx(40.0, abs=0.01)
-    # the trim schedule's image window ends at its switch, 25 ns, and still holds the residue
-    assert values["image_residue_at_switch_db"] > -70
-
-
-def test_tone_settling_without_a_settled_image_fails(tmp_path, capsys):
-    write_tone_settling(tmp_path, image_residue_until_ns=45)
-    status, out, err = run(tmp_path, "tone_settling", "--switch-ns", "50", capsys=capsys)
-    assert status == 1 and "still above" in err

@@ -4,8 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from mixer_measure.waveform import (MeasurementError, ToneSchedule, detrended_phasor, phasor,
-                                    read_wrdata, switched_windows, tone_window)
+from mixer_measure.waveform import MeasurementError, phasor, read_wrdata, tone_window
 from synthetic import simulator_grid, tone, write_wrdata
 
 CASES = Path(__file__).parent / "cases"
@@ -116,48 +115,3 @@ def test_good_text_reads(tmp_path):
     path.write_text(GOOD + "\n")
     waveform = read_wrdata(path)
     assert list(waveform["v"]) == [1.0, 2.0, 3.0]
-
-
-def test_schedule_windows():
-    schedule = ToneSchedule(rise=4e-9, switch=30e-9, cross=3e-9, stop=45e-9)
-    image, wanted = schedule.windows(F_IF)
-    assert image == pytest.approx((20e-9, 30e-9))
-    assert wanted == pytest.approx((35e-9, 45e-9))
-
-
-@pytest.mark.parametrize("schedule, message", [
-    (ToneSchedule(rise=4e-9, switch=12e-9, cross=3e-9, stop=45e-9), "still rises"),
-    (ToneSchedule(rise=4e-9, switch=30e-9, cross=3e-9, stop=42e-9), "inside the switch"),
-])
-def test_schedule_windows_clear_of_the_envelopes(schedule, message):
-    with pytest.raises(MeasurementError, match=message):
-        schedule.windows(F_IF)
-
-
-def test_switched_windows_of_a_truncated_run():
-    schedule = ToneSchedule(rise=4e-9, switch=30e-9, cross=3e-9, stop=45e-9)
-    time = simulator_grid(44e-9)
-    with pytest.raises(MeasurementError, match="truncated"):
-        switched_windows(time, F_IF, schedule)
-    assert switched_windows(simulator_grid(45e-9), F_IF, schedule)[1] == pytest.approx((35e-9, 45e-9))
-
-
-def test_detrended_phasor_takes_out_a_drift():
-    time = simulator_grid(45e-9, seed=5, shortest=0.7e-12)
-    wanted = 0.4e-3 * np.exp(0.3j)
-    drift = 0.05 + 2e-3 * (time / 45e-9) - 3e-3 * (time / 45e-9) ** 2
-    values = (tone(time, abs(wanted), F_IF, np.angle(wanted)) + drift + tone(time, 0.01, F_LO)
-              + tone(time, 4e-3, F_RF) + tone(time, 0.01, 3 * F_IF))
-    found = detrended_phasor(time, values, F_IF, 35e-9, 45e-9, others=(F_LO, F_RF))
-    assert abs(found - wanted) < 1e-4 * abs(wanted)
-    # a plain DFT over the same period takes the drift for a tone
-    assert abs(phasor(time, values, F_IF, 35e-9, 45e-9) - wanted) > 0.05 * abs(wanted)
-
-
-def test_detrended_phasor_needs_whole_cycles_and_points():
-    time = simulator_grid(12e-9)
-    with pytest.raises(MeasurementError, match="whole number"):
-        detrended_phasor(time, tone(time, 1.0, F_IF), F_IF, 3e-9, 12e-9)
-    sparse = np.linspace(0, 12e-9, 30)
-    with pytest.raises(MeasurementError, match="too few"):
-        detrended_phasor(sparse, tone(sparse, 1.0, F_IF), F_IF, 2e-9, 12e-9)
