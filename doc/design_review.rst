@@ -149,30 +149,28 @@ that covers it.
        chosen codes lie several steps away.
      - threatens ``irr_corners``
      - The trim bench prints the model's error at the chosen codes.
-     - Now: the trim bench (at most 0.008 dB and 0.016 degrees at the three corners).
+     - Now: project rows on those figures (row 24).
    * - 21
      - Settling was shown for the wanted tone only, while the image is 35 to 45 dB smaller.
      - threatens ``irr_corners`` at slow
      - Settling is sized on the image's residue against the wanted tone at the slow corner.
-     - Now: the settling bench at slow, with the trim bench's envelopes (the image is 76 dB under
-       the wanted tone where its window ends at 25 ns).
+     - Now: the settling bench at slow (70 dB is reached 33 ns in, the trim bench runs 35 ns).
    * - 22
      - The time budget reached over 120 CPU minutes before layout and flow.
      - threatens the 30-minute aim
      - Four transients a trim case; AC analyses in the same netlist for the rest.
-     - Superseded by row 23: the trim bench runs two transients a case. The CI duration is recorded
-       in the design notes.
+     - Now: the trim bench runs four transients a case, and the CI duration is recorded in the
+       design notes.
    * - 23
      - The trim bench's 44 transients of 35 ns dominate the sign-off (about 9,300 s of user CPU),
        and the command benches start three ngspice runs each, a load of 16 on 8 cores.
      - cost
-     - Both tones in one transient under raised-cosine envelopes, timed by the settling bench at
-       slow; the tone phasors fitted with the start-up drift; further ngspice runs of a command
-       bench only on free cores of the whole machine.
-     - Now: the trim bench at tt and slow against the earlier sign-off run (imbalance within
-       0.004 dB and 0.02 degrees, gain within 0.004 dB, rejection within 0.1 dB at mid-scale and
-       0.2 to 0.3 dB at the chosen codes, inside that run's own spread; design notes). The whole
-       ``.ci/run`` has not been timed on this change.
+     - Further ngspice runs of a command bench start only on free cores of the whole machine. Both
+       tones in one transient under raised-cosine envelopes were built and not kept: against the
+       sign-off run they moved the phase imbalance by 0.1 to 0.18 degrees (design notes), so the
+       trim bench keeps its four transients and the 7,000 s goal is not met.
+     - Open: the comparison runs at tt and slow in the design notes. The whole ``.ci/run`` has not
+       been timed on this change.
    * - 24
      - The model rows at mid-scale compare the model with the transients its sources come from,
        so they cannot fail on a change of circuit.
@@ -180,7 +178,8 @@ that covers it.
      - Project rows at the codes the search chose, where new transients run, at every corner and
        sample: gain within 0.2 dB, amplitude within 0.05 dB, phase within 0.3 degrees. The
        datasheet calls the mid-scale rows a closure check.
-     - Now: the trim bench, ROW24_FIGURES
+     - Now: the trim bench's figures at every corner and sample (the sign-off run's files give at
+       most 0.013 dB, 0.012 dB and 0.047 degrees; design notes).
    * - 26
      - The fault ``phase_msb_half_size`` reran the model bench's six 35 ns transients at three
        corners, although the turn it checks comes from AC runs.

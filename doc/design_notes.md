@@ -586,31 +586,68 @@ core's RF and LO feeds are not mirror images. Both are listed in `signoff/pendin
 
 ## Sign-off cost
 
-The trim bench's 44 transients of 35 ns made up most of the sign-off's CPU time. Three changes
-cut them: both tones now share one transient under smooth envelopes, the phase code's reach comes
-from AC runs alone, and the command benches start ngspice runs only on free cores. The sections
-below give the runs behind each change and what they cost.
+The trim bench's 44 transients of 35 ns make up most of the sign-off's CPU time. This work moved
+the phase reach onto AC runs alone, so that its planted fault costs seconds, bounded the ngspice
+runs of the command benches by the machine's free cores, and added the model's rows at the chosen
+codes. A transient carrying both tones under smooth envelopes was built and compared with the
+sign-off runs, and it was not kept (see the last part of this section).
 
-### One transient for both tones
+### Phase reach from AC runs
 
-The bench fixture has a shaped RF source (`tone_shape=1`). The image tone at 23.9 GHz rises from
-t = 0 under a raised cosine of `tone_rise`, and at `tone_switch` it fades out over `tone_cross`
-while the wanted tone at 24.1 GHz fades in. The LO starts once. With `tone_shape=0` the fixture
-gives the plain sine at `frf` from t = 0, so the conversion, compression and noise decks are
-unchanged. The trim and model benches, `make sim`, `make trim` and `make verify-trim` all use the
-schedule in `mixer_measure/fit.py`:
+The `reach` bench runs only the AC injections of the fit (22 AC points of the whole mixer), fits
+the network as the model bench does, and gives the model the core sources that cancel the image
+at mid-scale exactly: the Q source is the multiple of the I injection that leaves no voltage on
+the summing node. The model's turn of the phase imbalance from mid-scale to phase codes 0 and 31
+is then the network's own. `signoff sim signoff/mixer.toml reach --corner C` (extracted core):
 
-| Setting | Value |
-|---|---|
-| Image rise (raised cosine) | 4 ns |
-| Image window | 15 to 25 ns |
-| Fade from image to wanted tone | 25 to 28 ns |
-| Wanted window | 38 to 48 ns |
+| Corner | Turn to code 0 (deg) | Turn to code 31 (deg) | Reach (deg) | With `phase_msb_half_size` (deg) | Bench CPU |
+|---|---|---|---|---|---|
+| tt | -13.08 | +21.98 | 13.08 | 8.49 | 8 s |
+| slow | -11.51 | +19.69 | 11.51 | 7.48 | 19 s |
+| fast | -14.90 | +24.67 | 14.90 | 9.65 | 20 s |
 
-We sized it with `benches/blocks/settling.sp` at slow on the leaf schematics (`make block
-BENCH=benches/blocks/settling.sp CORNER=slow`, then `python3 -m mixer_measure.post tone_settling
---switch-ns 50`), with the rise and fade varied in copies of the deck. Each residue is the IF
-output's one-period phasor less that of the tone's last window, taken against the wanted tone.
+The model bench of the last sign-off run printed 13.11, 11.34 and 15.47 degrees with the cores'
+measured sources, so the balanced sources move the reach by at most 0.6 degree. The planted fault,
+applied to a copy, fails the row at every corner in about 15 s a corner, where it used to rerun
+six 35 ns transients (7.36 degrees at slow then). The patch is the same apart from its
+description.
+
+### Model rows at the chosen codes
+
+The trim bench now prints `trimmed_gain_error_db` beside the amplitude and phase errors at the
+codes that the search chose, where transients run that take no part in the fit. Project rows hold
+them at every corner and at every mismatch sample: gain within 0.2 dB, amplitude imbalance within
+0.05 dB and phase imbalance within 0.3 degrees. The datasheet calls the mid-scale rows of the model
+bench a closure check. The trim bench also prints `end_codes`, the number of the two chosen codes
+at 0 or 31, which a project row holds at 0, so that a code at an end fails and can be listed.
+
+The sign-off run of commit 86dbe88 (extracted core) already holds the files for every case. Its
+model at the chosen codes, run here with `model_point` against the gain that its trim bench printed:
+
+| Case | Codes | Gain error (dB) | Amplitude error (dB) | Phase error (deg) |
+|---|---|---|---|---|
+| tt | 15, 16 | 0.010 | 0.005 | 0.010 |
+| slow | 18, 19 | 0.010 | 0.003 | 0.008 |
+| fast | 10, 14 | 0.011 | 0.008 | 0.016 |
+| samples 1 to 8 | 13 to 16, 14 to 17 | 0.009 to 0.013 | 0.003 to 0.012 | 0.010 to 0.047 |
+
+No code lands at an end. TRIM_FINAL_RUN
+
+### Processes
+
+signoff runs benches side by side and counts a command bench as one job, while the trim and model
+benches start three ngspice runs (two tones and the AC runs) and the reach bench one. Every run
+after a bench's first now waits until fewer ngspice processes run on the whole machine than it has
+cores (`nproc`), counted from `/proc` under a file lock that all benches share. A bench's first run
+always starts, so two benches never wait on each other, and on a 2-core machine the extra runs
+follow one another. Each run's CPU-seconds (from `wait4`) go to the bench's log.
+
+### One transient for both tones, not kept
+
+The idea was to start the image tone under a raised cosine, measure it, then fade it out while
+the wanted tone fades in, so that the LO settles once. A shaped RF source in the fixture did this,
+and `settling.sp` sized the schedule at slow on the leaf schematics. Each residue below is the IF
+output's one-period phasor less that of the tone's last window, against the wanted tone:
 
 | Rise, fade | Image residue at 15, 20, 25 ns (dB) | Wanted residue 15, 20, 25 ns after the switch (dB) |
 |---|---|---|
@@ -621,117 +658,59 @@ output's one-period phasor less that of the tone's last window, taken against th
 | 5 ns, 5 ns | -35.7, -42.5, -52.0 | -22.8, -32.7, -44.2 |
 | 8 ns, 6 ns | -24.1, -32.0, -43.3 | not read, -28.9, -39.4 |
 
-The 4 ns rise leaves the image 76 dB under the wanted tone at 25 ns, where the abrupt start needs
-35 ns for 72 dB. The optimum is narrow (4.5 ns already gives only -57.7 dB at 25 ns), so the rise
-must not be changed without this bench. After the switch every shape decays at about 11 dB per
-5 ns (a 3.9 ns time constant at slow). Turning the wanted tone's RF phase by 90 and 180 degrees
-moved that residue by under 5 dB: the fade-out of the image excites it, not the wanted tone's
-rise. Moving the switch by a quarter IF period at a time (25, 26.25, 27.5 and 28.75 ns) gave
--43.2, -33.3, -28.6 and -30.1 dB 20 ns after the switch, so 25 ns is near the best phase of the
-switch against the IF. The wanted window ends 23 ns after the switch, where the residue is
--50.3 dB at slow (0.03 dB of gain at most). At tt it is -51 dB 20 ns after the switch and
--66 dB 25 ns after. One 90 ns settling run took 405 CPU-s
-(105,518 points, four runs side by side).
+A 4 ns rise left the image 76 dB under the wanted tone at 25 ns, where the abrupt start needs 35 ns
+for 72 dB, but the optimum is narrow (4.5 ns gave -57.7 dB at 25 ns). After the switch every shape
+decays at about 11 dB per 5 ns. Turning the wanted tone's phase by 90 and 180 degrees moved that
+residue by under 5 dB, so the image's fade-out excites it, and moving the switch in quarter IF
+periods (25 to 28.75 ns) gave -43.2 to -28.6 dB 20 ns after it. The schedule tried was an image
+window of 15 to 25 ns and a wanted window of 38 to 48 ns, 53,500 points against 39,200 for one
+35 ns transient, so 0.68 of the points of the two transients it replaces. A 90 ns settling run
+took 405 CPU-s, and the 48 ns trim transients 238 (tt) and 330 to 345 CPU-s (slow), four runs side
+by side on a shared machine.
 
-### Drift on the IF nodes
+Against the sign-off run of 86dbe88 (extracted core, codes 15, 16 at tt and 18, 19 at slow) the
+shared transient moved the phase imbalance by -0.106 and -0.100 degrees at tt and -0.173 and
+-0.183 degrees at slow (mid-scale, chosen codes), and the rejection by +0.8, +1.0, 0.0 and -1.8 dB,
+far outside the 0.05 degrees and 0.1 dB asked for. The model, whose core sources come from the
+same windows, moved by 0.002 degrees, so its closure at mid-scale grew from 0.007 to 0.115 degrees
+(model bench, tt). The differential DC on the arms and the output is still drifting after the RF
+starts (the output's mean over one period falls by 70 uV between the windows ending at 20 and
+25 ns at tt, against an image of about 250 uV), and a plain DFT over one period takes part of the
+drift for a 100 MHz tone.
 
-The schedule's first trim runs (signoff sim, extracted core) agreed with the runs of the sign-off
-on the model but not on the transistors: at tt the untrimmed rejection read 41.17 dB against
-40.36 dB and the phase imbalance 1.110 against 1.217 degrees, although the model (whose sources
-come from the cores' outputs in the same window) moved by 0.002 degrees. The cause is a slow drift
-of the differential DC on the arms and the output after the RF starts, which a plain DFT over one
-IF period takes partly for a 100 MHz tone. At tt the output's mean over a period falls by 70 uV
-between the windows ending at 20 and 25 ns in the new run, and rises by 59 uV between those ending
-at 25 and 35 ns in the old one, against an image tone of about 250 uV. The
-earlier runs carry it too, at a later window: read with the fit below, the earlier sign-off run's
-tt imbalance at mid-scale is 1.109 degrees rather than the 1.217 its model bench printed.
-
-The IF columns of the trim and model benches are therefore fitted by least squares over the
-window, together with a quadratic trend, the IF's second and third harmonics and the LO and RF
-feedthrough tones (`detrended_phasor` in `mixer_measure/waveform.py`). The RF column keeps the
-plain DFT. With the same fit applied to both, the new single transient against the sign-off run's
-two transients (both extracted core, codes 15, 16 at tt and 18, 19 at slow):
-
-| Corner, codes | Rejection (dB) | Wanted gain (dB) | Amplitude imbalance (dB) | Phase imbalance (deg) |
-|---|---|---|---|---|
-| tt, mid-scale | 40.740 to 40.656 (-0.084) | 11.071 to 11.075 | 0.0549 to 0.0583 (+0.0034) | 1.109 to 1.115 (+0.005) |
-| tt, chosen | 46.303 to 46.108 (-0.195) | 11.089 to 11.093 | 0.0907 to 0.0920 (+0.0013) | 0.256 to 0.272 (+0.016) |
-| slow, mid-scale | 25.704 to 25.704 (0.000) | 10.921 to 10.922 | 0.8776 to 0.8794 (+0.0018) | -2.914 to -2.894 (+0.019) |
-| slow, chosen | 45.108 to 45.399 (+0.290) | 10.837 to 10.837 | -0.0795 to -0.0771 (+0.0024) | -0.413 to -0.395 (+0.018) |
-
-The imbalance and the gain hold within 0.01 dB and 0.05 degrees everywhere, and the rejection
-within 0.1 dB at mid-scale. At the chosen codes the rejection moves by 0.2 and 0.3 dB, which
-misses the 0.1 dB aimed for. That figure cannot be resolved by either scheme: moving the image
-window in 1 or 2 ns steps inside one run, with the same fit, spreads the rejection at the chosen
-codes over 45.8 to 47.1 dB (tt) and 44.5 to 45.9 dB (slow) in the old runs and over 46.1 to
-46.5 dB and 44.4 to 46.3 dB in the new ones, and the phase imbalance over 0.1 to 0.2 degrees. The
-image there lies about 57 dB under the wanted tone at the output, and we take the spread to be
-ngspice's own accuracy at reltol 1e-4 (not tried with a tighter reltol). A rejection above 45 dB
-is therefore known to about ±0.8 dB from one window, in the old runs as in the new.
-
-### Phase reach from AC runs
-
-The `reach` bench runs only the AC injections of the fit (22 AC points of the whole mixer), fits
-the network as the model bench does, and gives the model core sources that cancel the image at
-mid-scale exactly (the Q source is the multiple of the I injection that leaves no voltage on the
-summing node). The model's turn of the phase imbalance from mid-scale to phase codes 0 and 31 is
-then the network's own. `signoff sim signoff/mixer.toml reach` (extracted core):
-
-| Corner | Turn to code 0 (deg) | Turn to code 31 (deg) | Reach | With `phase_msb_half_size` | Bench CPU |
-|---|---|---|---|---|---|
-| tt | -13.08 | +21.98 | 13.08 | 8.49 | 8 s |
-| slow | -11.51 | +19.69 | 11.51 | 7.48 | 19 s |
-| fast | -14.90 | +24.67 | 14.90 | 9.65 | 20 s |
-
-The model bench printed 13.11, 11.34 and 15.47 degrees with the cores' measured sources, so the
-balanced sources move the reach by under 0.6 degree. The planted fault fails the row at every
-corner in about 15 s each, where it used to rerun six 35 ns transients. The fault patch is
-unchanged apart from its description.
-
-### Model rows at the chosen codes
-
-The trim bench prints `trimmed_gain_error_db` beside the amplitude and phase errors, and project
-rows hold all three at every corner and at every mismatch sample: gain within 0.2 dB, amplitude
-imbalance within 0.05 dB, phase imbalance within 0.3 degrees. The mid-scale rows of the model bench
-compare the model with the transients that its sources come from, so they are a closure check
-only, and the datasheet says so. The trim bench also prints `end_codes`, the number of the two
-chosen codes at 0 or 31, held at 0 by a project row so that a code at an end shows as a failure
-and can be listed.
-
-### Processes
-
-signoff runs benches side by side and counts a command bench as one job. The trim and model
-benches now start two ngspice runs (the tone transient and the AC runs) and the reach bench one.
-Every run after a bench's first waits until fewer ngspice processes run on the whole machine than
-it has cores (`nproc`), counted from `/proc` under a file lock that all benches share. A bench's
-first run always starts, so two benches cannot wait on each other, and on a 2-core machine the
-extra runs follow one another.
+A least-squares fit of the tone with a quadratic trend, its harmonics and the LO and RF feedthrough
+made the two schemes agree on the imbalance (within 0.0034 dB and 0.019 degrees) and on the gain
+(0.004 dB), and on the rejection at mid-scale (0.084 dB at tt, 0.000 at slow), but not at the chosen
+codes (-0.195 dB at 46 dB, +0.290 dB at 45 dB). It also moved the earlier run's own tt imbalance
+from 1.217 to 1.109 degrees, and with it the model's errors at the chosen codes grew to 0.16 to
+0.29 degrees (tt, slow, samples 1 and 2) against the 0.3 degree row. Within one run, moving the
+image window by 1 or 2 ns spread the rejection at the chosen codes over 0.3 to 1.9 dB and the phase
+imbalance over 0.1 to 0.2 degrees with either reading, in the earlier runs as in the new ones, and
+the earlier runs' last two windows (33 and 35 ns) agree within 0.001 degree only with the plain
+DFT. We could not tell in the time which reading is nearer the steady state, so the trim and model
+benches keep their two 35 ns transients and the plain DFT. A later attempt should size the image
+window on the arm currents' settling (the imbalance needs 1e-4 of the arm signal), not on the
+output's residue against the wanted tone.
 
 ### CPU time
 
-The earlier `.ci/run` on a clean clone of commit 86dbe88 took 3113 s with 16,748 s of user CPU
-while other work shared the machine (load 16 to 20 on 8 cores). A clean-clone run of the same
-design alone took 1,546 s with about 9,300 s. Its
-trim transients each took 504 to 775 s of wall time in ngspice and 39,033 to 39,270 points; the
-trim benches took 921 to 1,488 s of wall time each, the model benches 334 to 491 s, conversion 318
-to 452 s, compression 601 to 760 s, noise 165 to 220 s, the flow 413 s, and the three faults 393 s.
+The `.ci/run` of 86dbe88 on a clean clone (`/work/ci_before`) took 3113 s with 16,748 s of user
+CPU while other work shared the machine (load 16 to 20 on 8 cores); an earlier clean-clone run of
+the same design alone took 1,546 s with about 9,300 s. Its trim transients took 504 to 775 s of
+wall time each in ngspice (39,033 to 39,270 points), and its run folders give these wall times per
+bench: trim 921 to 1,488 s, model 334 to 491 s, conversion 318 to 452 s, compression 601 to 760 s,
+noise 165 to 220 s, flow 413 s, and the three faults 393 s together.
 
-The new transient of 48 ns has 53,450 to 53,527 points, 1.365 times the old 35 ns. Measured
-CPU-seconds of ngspice (four runs side by side on the shared machine, `wait4` in the bench):
+What this work keeps removes the phase fault's six transients (about 580 CPU-s at 97 CPU-s each
+alone) and adds three reach runs of 8 to 20 CPU-s to the spec check and three to the fault, so the
+whole run comes to about 8,700 s of user CPU alone on 8 cores, and about 24 minutes by the earlier
+run's ratio of CPU to wall time. That misses the goal of 7,000 s and 20 minutes, which needed the
+shared transient. `time .ci/run` has not been run on this change.
 
-| Run | tt | slow |
+### Failures met in this work
+
+| What was seen | Cause | Fix |
 |---|---|---|
-| Trim, mid-scale transient | 238 | 330 |
-| Trim, chosen codes transient | 252 | 345 |
-| AC runs of the fit | 2.5 | 15 |
-| Model bench, whole | 260 | |
-| Reach bench, whole | 8 | 19 |
-
-Per case the trim bench drops from four transients of 35 ns to two of 48 ns (0.68 of the points),
-the model bench from two to one, and the phase fault from six transients to three AC runs. Of the
-56 transients in the earlier sign-off, counted in 35 ns units, 21.9 go. At 97 CPU-s each alone
-that is 2,120 CPU-s, which takes the 9,300 s of the clean-clone run to about 7,200 s, short of the
-7,000 s goal. The sequence inside one trim bench is now two 48 ns transients instead of two 35 ns
-pairs, so its own wall time on an idle machine grows by about a third, and the whole run depends on
-the CPU total: about 20 minutes on 8 cores by the earlier run's ratio of CPU to wall time.
-`time .ci/run` has not been run on this change.
+| A second `signoff sim` of the trim bench ended at once with SIGNOFF ERROR | two runs of one bench share `build/signoff/mixer.sim.trim` | `--out` with a folder for each run |
+| The shared transient read the phase imbalance 0.1 to 0.18 degrees off the sign-off run | a DC drift on the IF nodes, still running at 25 ns, leaks into a one-period DFT | not kept; the benches stay on two 35 ns transients |
+| The least-squares fit with a trend read a synthetic image 1.4 dB off | 10 mV of LO feedthrough at 24 GHz, not in the fit, leaks into the trend terms | the LO and RF tones joined the fit (leakage under 1e-4); the fit was then not kept |
