@@ -645,8 +645,9 @@ follow one another. Each run's CPU-seconds (from `wait4`) go to the bench's log.
 ### One transient for both tones, not kept
 
 The idea was to start the image tone under a raised cosine, measure it, then fade it out while
-the wanted tone fades in, so that the LO settles once. A shaped RF source in the fixture did this,
-and `settling.sp` sized the schedule at slow on the leaf schematics. Each residue below is the IF
+the wanted tone fades in, so that the LO settles once. A shaped RF source in the bench fixture
+(a behavioural source of the envelopes in series with the RF source) did this, and a version of
+`settling.sp` with it sized the schedule at slow on the leaf schematics. Neither is kept. Each residue below is the IF
 output's one-period phasor less that of the tone's last window, against the wanted tone:
 
 | Rise, fade | Image residue at 15, 20, 25 ns (dB) | Wanted residue 15, 20, 25 ns after the switch (dB) |
@@ -665,8 +666,8 @@ residue by under 5 dB, so the image's fade-out excites it, and moving the switch
 periods (25 to 28.75 ns) gave -43.2 to -28.6 dB 20 ns after it. The schedule tried was an image
 window of 15 to 25 ns and a wanted window of 38 to 48 ns, 53,500 points against 39,200 for one
 35 ns transient, so 0.68 of the points of the two transients it replaces. A 90 ns settling run
-took 405 CPU-s, and the 48 ns trim transients 238 (tt) and 330 to 345 CPU-s (slow), four runs side
-by side on a shared machine.
+took 405 CPU-s, and the 48 ns trim transients 238 and 252 CPU-s (tt) and 330 and 345 CPU-s (slow),
+four runs side by side on a shared machine.
 
 Against the sign-off run of 86dbe88 (extracted core, codes 15, 16 at tt and 18, 19 at slow) the
 shared transient moved the phase imbalance by -0.106 and -0.100 degrees at tt and -0.173 and
