@@ -631,7 +631,10 @@ model at the chosen codes, run here with `model_point` against the gain that its
 | fast | 10, 14 | 0.011 | 0.008 | 0.016 |
 | samples 1 to 8 | 13 to 16, 14 to 17 | 0.009 to 0.013 | 0.003 to 0.012 | 0.010 to 0.047 |
 
-No code lands at an end. TRIM_FINAL_RUN
+No code lands at an end. `signoff sim signoff/mixer.toml trim --corner tt,slow --samples 0 -j 1`
+on this change (extracted core) printed the same figures as the sign-off run at tt and slow, with a
+gain error of 0.0100 and 0.0098 dB and `end_codes` = 0. It took 1,749 CPU-s and 886 s for the two
+corners, 176 to 264 CPU-s a 35 ns transient on the shared machine.
 
 ### Processes
 
