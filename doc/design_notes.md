@@ -705,7 +705,8 @@ wall time each in ngspice (39,033 to 39,270 points), and its run folders give th
 bench: trim 921 to 1,488 s, model 334 to 491 s, conversion 318 to 452 s, compression 601 to 760 s,
 noise 165 to 220 s, flow 413 s, and the three faults 393 s together.
 
-What this work keeps removes the phase fault's six transients (about 580 CPU-s at 97 CPU-s each
+`signoff sim signoff/mixer.toml reach model --corner tt` on this change printed the sign-off run's
+model figures unchanged and took 377 CPU-s and 191 s for both benches. What this work keeps removes the phase fault's six transients (about 580 CPU-s at 97 CPU-s each
 alone) and adds three reach runs of 8 to 20 CPU-s to the spec check and three to the fault, so the
 whole run comes to about 8,700 s of user CPU alone on 8 cores, and about 24 minutes by the earlier
 run's ratio of CPU to wall time. That misses the goal of 7,000 s and 20 minutes, which needed the
