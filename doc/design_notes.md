@@ -650,8 +650,9 @@ follow one another. Each run's CPU-seconds (from `wait4`) go to the bench's log.
 The idea was to start the image tone under a raised cosine, measure it, then fade it out while
 the wanted tone fades in, so that the LO settles once. A shaped RF source in the bench fixture
 (a behavioural source of the envelopes in series with the RF source) did this, and a version of
-`settling.sp` with it sized the schedule at slow on the leaf schematics. Neither is kept. Each residue below is the IF
-output's one-period phasor less that of the tone's last window, against the wanted tone:
+`settling.sp` with it sized the schedule at slow on the leaf schematics. Neither is kept. Each
+residue below is the IF output's one-period phasor less that of the tone's last window, against
+the wanted tone:
 
 | Rise, fade | Image residue at 15, 20, 25 ns (dB) | Wanted residue 15, 20, 25 ns after the switch (dB) |
 |---|---|---|
@@ -706,10 +707,12 @@ bench: trim 921 to 1,488 s, model 334 to 491 s, conversion 318 to 452 s, compres
 noise 165 to 220 s, flow 413 s, and the three faults 393 s together.
 
 `signoff sim signoff/mixer.toml reach model --corner tt` on this change printed the sign-off run's
-model figures unchanged and took 377 CPU-s and 191 s for both benches. What this work keeps removes the phase fault's six transients (about 580 CPU-s at 97 CPU-s each
-alone) and adds three reach runs of 8 to 20 CPU-s to the spec check and three to the fault, so the
-whole run comes to about 8,700 s of user CPU alone on 8 cores, and about 24 minutes by the earlier
-run's ratio of CPU to wall time. That misses the goal of 7,000 s and 20 minutes, which needed the
+model figures unchanged and took 377 CPU-s and 191 s for both benches.
+
+What this work keeps removes the phase fault's six transients (about 580 CPU-s at 97 CPU-s each
+alone) and adds three reach runs of 8 to 20 CPU-s to the spec check and three to the fault. The
+whole run then comes to about 8,700 s of user CPU alone on 8 cores, and about 24 minutes by the
+earlier run's ratio of CPU to wall time. That misses the goal of 7,000 s and 20 minutes, which needed the
 shared transient. `time .ci/run` has not been run on this change.
 
 ### Failures met in this work
