@@ -712,8 +712,8 @@ model figures unchanged and took 377 CPU-s and 191 s for both benches.
 What this work keeps removes the phase fault's six transients (about 580 CPU-s at 97 CPU-s each
 alone) and adds three reach runs of 8 to 20 CPU-s to the spec check and three to the fault. The
 whole run then comes to about 8,700 s of user CPU alone on 8 cores, and about 24 minutes by the
-earlier run's ratio of CPU to wall time. That misses the goal of 7,000 s and 20 minutes, which needed the
-shared transient. `time .ci/run` has not been run on this change.
+earlier run's ratio of CPU to wall time. That misses the goal of 7,000 s and 20 minutes, which
+needed the shared transient. `time .ci/run` has not been run on this change.
 
 ### Failures met in this work
 
