@@ -4,7 +4,8 @@ Design review of the mixer plan
 The plan was reviewed before any design work, by reading it against the specification and the
 kit's model cards and by hand calculation. A second pass over the plan added two more cases (R1 and
 R2). The first cut was then reviewed against its own simulations (rows 11 to 18), and the plan that
-came out of that review was read once more (rows 19 to 22). Each row gives the failing case, how much it matters, what was changed, and the test or run
+came out of that review was read once more (rows 19 to 22). Rows 23, 24 and 26 come from the review
+of the signed-off design. Each row gives the failing case, how much it matters, what was changed, and the test or run
 that covers it.
 
 .. list-table::
@@ -148,7 +149,7 @@ that covers it.
        chosen codes lie several steps away.
      - threatens ``irr_corners``
      - The trim bench prints the model's error at the chosen codes.
-     - Now: the trim bench (at most 0.008 dB and 0.016 degrees at the three corners).
+     - Now: project rows on those figures (row 24).
    * - 21
      - Settling was shown for the wanted tone only, while the image is 35 to 45 dB smaller.
      - threatens ``irr_corners`` at slow
@@ -160,6 +161,33 @@ that covers it.
      - Four transients a trim case; AC analyses in the same netlist for the rest.
      - Now: the trim bench runs four transients a case, and the CI duration is recorded in the
        design notes.
+   * - 23
+     - The trim bench's 44 transients of 35 ns dominate the sign-off (about 9,300 s of user CPU),
+       and the command benches start three ngspice runs each, a load of 16 on 8 cores.
+     - cost
+     - Further ngspice runs of a command bench start only on free cores of the whole machine. Both
+       tones in one transient under raised-cosine envelopes were built and not kept: against the
+       sign-off run they moved the phase imbalance by 0.1 to 0.18 degrees (design notes), so the
+       trim bench keeps its four transients and the 7,000 s goal is not met.
+     - Open: the comparison runs at tt and slow in the design notes. The whole ``.ci/run`` has not
+       been timed on this change.
+   * - 24
+     - The model rows at mid-scale compare the model with the transients its sources come from,
+       so they cannot fail on a change of circuit.
+     - the rows cannot fail
+     - Project rows at the codes the search chose, where new transients run, at every corner and
+       sample: gain within 0.2 dB, amplitude within 0.05 dB, phase within 0.3 degrees. The
+       datasheet calls the mid-scale rows a closure check.
+     - Now: the trim bench's figures at every corner and sample (the sign-off run's files give at
+       most 0.013 dB, 0.012 dB and 0.047 degrees; design notes).
+   * - 26
+     - The fault ``phase_msb_half_size`` reran the model bench's six 35 ns transients at three
+       corners, although the turn it checks comes from AC runs.
+     - cost
+     - The phase reach comes from a bench of AC runs alone, on the model of the network with
+       sources that cancel the image at mid-scale.
+     - Now: the ``reach`` bench (13.08, 11.51 and 14.90 degrees) and the fault, which it catches
+       at every corner (8.49, 7.48 and 9.65 degrees) in about 15 s a corner.
    * - R1
      - The corner rows must hold with the extracted core, but nothing makes the mixer benches
        use it: a core whose drawn wiring adds 10 fF at a gm collector passes DRC and LVS while the

@@ -74,6 +74,22 @@ def tone_phasors(path, f_rf, f_if, t_stop=None):
     return differential(tone)
 
 
+def balanced_sources(ac):
+    """Core sources, per volt of RF, that cancel the image exactly at mid-scale.
+
+    The I core's image source is one AC injection, and the Q core's is the multiple of it that
+    leaves no voltage on the summing node. The wanted sources turn the Q source over, so that
+    they add. The phase code's turns about these sources are the network's alone.
+    """
+    mid = ac["mid"]
+    if mid["q"]["summing"] == 0:
+        raise MeasurementError("the Q injection puts no voltage on the summing node")
+    ratio = -mid["i"]["summing"] / mid["q"]["summing"]
+    return {"rf_amplitude": 1.0,
+            "core_i_wanted": INJECTION, "core_i_image": INJECTION,
+            "core_q_wanted": -ratio * INJECTION, "core_q_image": ratio * INJECTION}
+
+
 def core_admittance(own, side):
     """Admittance of a core with its output wiring: what the injected current loses to it."""
     return (INJECTION - own[f"network_{side}"]) / own[f"core_{side}"]

@@ -97,3 +97,24 @@ def test_truncated_transient_fails(tmp_path):
     path.write_text("\n".join(path.read_text().splitlines()[:-200]))
     with pytest.raises(MeasurementError):
         fit.tone_phasors(path, 23.9e9, 100e6, t_stop=20e-9)
+
+
+@pytest.mark.parametrize("phase_code", [0, 16, 31])
+def test_balanced_sources_null_the_image_at_mid_scale(phase_code):
+    sources = fit.balanced_sources(printed_states())
+    values = network.elements_at(phase_code, fit.MID)
+    image = network.solve(values, sources["core_i_image"], sources["core_q_image"])
+    wanted = network.solve(values, sources["core_i_wanted"], sources["core_q_wanted"])
+    if phase_code == fit.MID:
+        assert abs(image["summing"]) < 1e-12 * abs(wanted["summing"])
+        assert network.imbalance(image) == pytest.approx((0.0, 0.0), abs=1e-9)
+    else:
+        # off mid-scale the phase units turn the Q arm, and the image no longer cancels
+        assert abs(network.imbalance(image)[1]) > 1.0
+
+
+def test_balanced_sources_need_the_q_injection():
+    states = printed_states()
+    states["mid"]["q"] = dict(states["mid"]["q"], summing=0j)
+    with pytest.raises(MeasurementError, match="no voltage"):
+        fit.balanced_sources(states)

@@ -945,3 +945,142 @@ ngspice's analysis time; the run without mismatch took 70 CPU-s.
 | The device table named the degeneration resistors `pmos_bleed` | KLayout's netlist extraction keeps its own copy of the layout, whose cell indices differ from the GDS as read | cells looked up by their circuit's name |
 | The emitter lane's degeneration stack and a gm emitter stack were counted as one array of 21 cuts, and each TopVia1 cut as an array of one | one joining distance (0.5 um) for every via layer, against Via2 arrays 0.35 um apart and TopVia1 cuts 0.42 um apart | a joining distance for each layer from its cut spacing, and every cut of an array must sit on one net |
 | An IF capacitor would have been taken for a load | a capacitor and a load both touch only vdd and one IF net | each device carries its kind from its marker layer, and the load must be a resistor |
+
+## Sign-off cost
+
+The trim bench's 44 transients of 35 ns make up most of the sign-off's CPU time. This work moved
+the phase reach onto AC runs alone, so that its planted fault costs seconds, bounded the ngspice
+runs of the command benches by the machine's free cores, and added the model's rows at the chosen
+codes. A transient carrying both tones under smooth envelopes was built and compared with the
+sign-off runs, and it was not kept (see the last part of this section).
+
+### Phase reach from AC runs
+
+The `reach` bench runs only the AC injections of the fit (22 AC points of the whole mixer), fits
+the network as the model bench does, and gives the model the core sources that cancel the image
+at mid-scale exactly: the Q source is the multiple of the I injection that leaves no voltage on
+the summing node. The model's turn of the phase imbalance from mid-scale to phase codes 0 and 31
+is then the network's own. `signoff sim signoff/mixer.toml reach --corner C` (extracted core):
+
+| Corner | Turn to code 0 (deg) | Turn to code 31 (deg) | Reach (deg) | With `phase_msb_half_size` (deg) | Bench CPU |
+|---|---|---|---|---|---|
+| tt | -13.08 | +21.98 | 13.08 | 8.49 | 8 s |
+| slow | -11.51 | +19.69 | 11.51 | 7.48 | 19 s |
+| fast | -14.90 | +24.67 | 14.90 | 9.65 | 20 s |
+
+The model bench of the last sign-off run printed 13.11, 11.34 and 15.47 degrees with the cores'
+measured sources, so the balanced sources move the reach by at most 0.6 degree. The planted fault,
+applied to a copy, fails the row at every corner in about 15 s a corner, where it used to rerun
+six 35 ns transients (7.36 degrees at slow then). The patch is the same apart from its
+description.
+
+### Model rows at the chosen codes
+
+The trim bench now prints `trimmed_gain_error_db` beside the amplitude and phase errors at the
+codes that the search chose, where transients run that take no part in the fit. Project rows hold
+them at every corner and at every mismatch sample: gain within 0.2 dB, amplitude imbalance within
+0.05 dB and phase imbalance within 0.3 degrees. The datasheet calls the mid-scale rows of the model
+bench a closure check. The trim bench also prints `end_codes`, the number of the two chosen codes
+at 0 or 31, which a project row holds at 0, so that a code at an end fails and can be listed.
+
+The sign-off run of commit 86dbe88 (extracted core) already holds the files for every case. Its
+model at the chosen codes, run here with `model_point` against the gain that its trim bench printed:
+
+| Case | Codes | Gain error (dB) | Amplitude error (dB) | Phase error (deg) |
+|---|---|---|---|---|
+| tt | 15, 16 | 0.010 | 0.005 | 0.010 |
+| slow | 18, 19 | 0.010 | 0.003 | 0.008 |
+| fast | 10, 14 | 0.011 | 0.008 | 0.016 |
+| samples 1 to 8 | 13 to 16, 14 to 17 | 0.009 to 0.013 | 0.003 to 0.012 | 0.010 to 0.047 |
+
+No code lands at an end. `signoff sim signoff/mixer.toml trim --corner tt,slow --samples 0 -j 1`
+on this change (extracted core) printed the same figures as the sign-off run at tt and slow, with a
+gain error of 0.0100 and 0.0098 dB and `end_codes` = 0. It took 1,749 CPU-s and 886 s for the two
+corners, 176 to 264 CPU-s a 35 ns transient on the shared machine.
+
+### Processes
+
+signoff runs benches side by side and counts a command bench as one job, while the trim and model
+benches start three ngspice runs (two tones and the AC runs) and the reach bench one. Every run
+after a bench's first now waits until fewer ngspice processes run on the whole machine than it has
+cores (`nproc`), counted from `/proc` under a file lock that all benches share. A bench's first run
+always starts, so two benches never wait on each other, and on a 2-core machine the extra runs
+follow one another. Each run's CPU-seconds (from `wait4`) go to the bench's log.
+
+### One transient for both tones, not kept
+
+The idea was to start the image tone under a raised cosine, measure it, then fade it out while
+the wanted tone fades in, so that the LO settles once. A shaped RF source in the bench fixture
+(a behavioural source of the envelopes in series with the RF source) did this, and a version of
+`settling.sp` with it sized the schedule at slow on the leaf schematics. Neither is kept. Each
+residue below is the IF output's one-period phasor less that of the tone's last window, against
+the wanted tone:
+
+| Rise, fade | Image residue at 15, 20, 25 ns (dB) | Wanted residue 15, 20, 25 ns after the switch (dB) |
+|---|---|---|
+| abrupt (1 ps), abrupt | -25.7, -36.9, -48.4 | -21.1, -31.9, -42.8 |
+| 2 ns, 2 ns | -26.4, -38.4, -50.1 | -24.3, -35.2, -46.2 |
+| 4 ns, 3 ns | -37.9, -60.6, -75.8 | -32.0, -43.5, -54.6 |
+| 4 ns, 4 ns | -37.9, -60.8, -76.9 | -33.2, -42.5, -53.8 |
+| 5 ns, 5 ns | -35.7, -42.5, -52.0 | -22.8, -32.7, -44.2 |
+| 8 ns, 6 ns | -24.1, -32.0, -43.3 | not read, -28.9, -39.4 |
+
+A 4 ns rise left the image 76 dB under the wanted tone at 25 ns, where the abrupt start needs 35 ns
+for 72 dB, but the optimum is narrow (4.5 ns gave -57.7 dB at 25 ns). After the switch every shape
+decays at about 11 dB per 5 ns. Turning the wanted tone's phase by 90 and 180 degrees moved that
+residue by under 5 dB, so the image's fade-out excites it, and moving the switch in quarter IF
+periods (25 to 28.75 ns) gave -43.2 to -28.6 dB 20 ns after it. The schedule tried was an image
+window of 15 to 25 ns and a wanted window of 38 to 48 ns, 53,500 points against 39,200 for one
+35 ns transient, so 0.68 of the points of the two transients it replaces. A 90 ns settling run
+took 405 CPU-s, and the 48 ns trim transients 238 and 252 CPU-s (tt) and 330 and 345 CPU-s (slow),
+four runs side by side on a shared machine.
+
+Against the sign-off run of 86dbe88 (extracted core, codes 15, 16 at tt and 18, 19 at slow) the
+shared transient moved the phase imbalance by -0.106 and -0.100 degrees at tt and -0.173 and
+-0.183 degrees at slow (mid-scale, chosen codes), and the rejection by +0.8, +1.0, 0.0 and -1.8 dB,
+far outside the 0.05 degrees and 0.1 dB asked for. The model, whose core sources come from the
+same windows, moved by 0.002 degrees, so its closure at mid-scale grew from 0.007 to 0.115 degrees
+(model bench, tt). The differential DC on the arms and the output is still drifting after the RF
+starts (the output's mean over one period falls by 70 uV between the windows ending at 20 and
+25 ns at tt, against an image of about 250 uV), and a plain DFT over one period takes part of the
+drift for a 100 MHz tone.
+
+A least-squares fit of the tone with a quadratic trend, its harmonics and the LO and RF feedthrough
+made the two schemes agree on the imbalance (within 0.0034 dB and 0.019 degrees) and on the gain
+(0.004 dB), and on the rejection at mid-scale (0.084 dB at tt, 0.000 at slow), but not at the chosen
+codes (-0.195 dB at 46 dB, +0.290 dB at 45 dB). It also moved the earlier run's own tt imbalance
+from 1.217 to 1.109 degrees, and with it the model's errors at the chosen codes grew to 0.16 to
+0.29 degrees (tt, slow, samples 1 and 2) against the 0.3 degree row. Within one run, moving the
+image window by 1 or 2 ns spread the rejection at the chosen codes over 0.3 to 1.9 dB and the phase
+imbalance over 0.1 to 0.2 degrees with either reading, in the earlier runs as in the new ones, and
+the earlier runs' last two windows (33 and 35 ns) agree within 0.001 degree only with the plain
+DFT. We could not tell in the time which reading is nearer the steady state, so the trim and model
+benches keep their two 35 ns transients and the plain DFT. A later attempt should size the image
+window on the arm currents' settling (the imbalance needs 1e-4 of the arm signal), not on the
+output's residue against the wanted tone.
+
+### CPU time
+
+The `.ci/run` of 86dbe88 on a clean clone (`/work/ci_before`) took 3113 s with 16,748 s of user
+CPU while other work shared the machine (load 16 to 20 on 8 cores); an earlier clean-clone run of
+the same design alone took 1,546 s with about 9,300 s. Its trim transients took 504 to 775 s of
+wall time each in ngspice (39,033 to 39,270 points), and its run folders give these wall times per
+bench: trim 921 to 1,488 s, model 334 to 491 s, conversion 318 to 452 s, compression 601 to 760 s,
+noise 165 to 220 s, flow 413 s, and the three faults 393 s together.
+
+`signoff sim signoff/mixer.toml reach model --corner tt` on this change printed the sign-off run's
+model figures unchanged and took 377 CPU-s and 191 s for both benches.
+
+What this work keeps removes the phase fault's six transients (about 580 CPU-s at 97 CPU-s each
+alone) and adds three reach runs of 8 to 20 CPU-s to the spec check and three to the fault. The
+whole run then comes to about 8,700 s of user CPU alone on 8 cores, and about 24 minutes by the
+earlier run's ratio of CPU to wall time. That misses the goal of 7,000 s and 20 minutes, which
+needed the shared transient. `time .ci/run` has not been run on this change.
+
+### Failures met in this work
+
+| What was seen | Cause | Fix |
+|---|---|---|
+| A second `signoff sim` of the trim bench ended at once with SIGNOFF ERROR | two runs of one bench share `build/signoff/mixer.sim.trim` | `--out` with a folder for each run |
+| The shared transient read the phase imbalance 0.1 to 0.18 degrees off the sign-off run | a DC drift on the IF nodes, still running at 25 ns, leaks into a one-period DFT | not kept; the benches stay on two 35 ns transients |
+| The least-squares fit with a trend read a synthetic image 1.4 dB off | 10 mV of LO feedthrough at 24 GHz, not in the fit, leaks into the trend terms | the LO and RF tones joined the fit (leakage under 1e-4); the fit was then not kept |
