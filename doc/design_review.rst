@@ -4,9 +4,9 @@ Design review of the mixer plan
 The plan was reviewed before any design work, by reading it against the specification and the
 kit's model cards and by hand calculation. A second pass over the plan added two more cases (R1 and
 R2). The first cut was then reviewed against its own simulations (rows 11 to 18), and the plan that
-came out of that review was read once more (rows 19 to 22). Rows 23, 24 and 26 come from the review
-of the signed-off design. Each row gives the failing case, how much it matters, what was changed, and the test or run
-that covers it.
+came out of that review was read once more (rows 19 to 22). The signed-off design was reviewed
+against its netlists, benches, code and layout (rows 23 to 35). Each row gives the failing case, how
+much it matters, what was changed, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -161,33 +161,6 @@ that covers it.
      - Four transients a trim case; AC analyses in the same netlist for the rest.
      - Now: the trim bench runs four transients a case, and the CI duration is recorded in the
        design notes.
-   * - 23
-     - The trim bench's 44 transients of 35 ns dominate the sign-off (about 9,300 s of user CPU),
-       and the command benches start three ngspice runs each, a load of 16 on 8 cores.
-     - cost
-     - Further ngspice runs of a command bench start only on free cores of the whole machine. Both
-       tones in one transient under raised-cosine envelopes were built and not kept: against the
-       sign-off run they moved the phase imbalance by 0.1 to 0.18 degrees (design notes), so the
-       trim bench keeps its four transients and the 7,000 s goal is not met.
-     - Open: the comparison runs at tt and slow in the design notes. The whole ``.ci/run`` has not
-       been timed on this change.
-   * - 24
-     - The model rows at mid-scale compare the model with the transients its sources come from,
-       so they cannot fail on a change of circuit.
-     - the rows cannot fail
-     - Project rows at the codes the search chose, where new transients run, at every corner and
-       sample: gain within 0.2 dB, amplitude within 0.05 dB, phase within 0.3 degrees. The
-       datasheet calls the mid-scale rows a closure check.
-     - Now: the trim bench's figures at every corner and sample (the sign-off run's files give at
-       most 0.013 dB, 0.012 dB and 0.047 degrees; design notes).
-   * - 26
-     - The fault ``phase_msb_half_size`` reran the model bench's six 35 ns transients at three
-       corners, although the turn it checks comes from AC runs.
-     - cost
-     - The phase reach comes from a bench of AC runs alone, on the model of the network with
-       sources that cancel the image at mid-scale.
-     - Now: the ``reach`` bench (13.08, 11.51 and 14.90 degrees) and the fault, which it catches
-       at every corner (8.49, 7.48 and 9.65 degrees) in about 15 s a corner.
    * - R1
      - The corner rows must hold with the extracted core, but nothing makes the mixer benches
        use it: a core whose drawn wiring adds 10 fF at a gm collector passes DRC and LVS while the
@@ -209,6 +182,64 @@ that covers it.
        that the phase code turns below mid-scale there.
      - Now: the trim bench at tt with the other sign, outside CI (61.2 dB trimmed, design notes),
        the search bench's other-sign case at every corner, and the project row ``phase_reach``.
+   * - 23
+     - The trim bench's 44 transients of 35 ns dominate the sign-off (about 9,300 s of user CPU),
+       and the command benches start three ngspice runs each, a load of 16 on 8 cores.
+     - cost
+     - Further ngspice runs of a command bench start only on free cores of the whole machine. Both
+       tones in one transient under raised-cosine envelopes were built and not kept: against the
+       sign-off run they moved the phase imbalance by 0.1 to 0.18 degrees (design notes), so the
+       trim bench keeps its four transients and the 7,000 s goal is not met.
+     - Open: the comparison runs at tt and slow in the design notes. The whole ``.ci/run`` has not
+       been timed on this change.
+   * - 24
+     - The model rows at mid-scale compare the model with the transients its sources come from,
+       so they cannot fail on a change of circuit.
+     - the rows cannot fail
+     - Project rows at the codes the search chose, where new transients run, at every corner and
+       sample: gain within 0.2 dB, amplitude within 0.05 dB, phase within 0.3 degrees. The
+       datasheet calls the mid-scale rows a closure check.
+     - Now: the trim bench's figures at every corner and sample (the sign-off run's files give at
+       most 0.013 dB, 0.012 dB and 0.047 degrees; design notes).
+   * - 25
+     - The search bench checked the wait after a code change against the search's own parameter,
+       so a one-cycle wait (10 ns, under the 13 ns that the code-step run measured at tt) passed
+       every case, and the 40 ns wait rested on a tt run alone.
+     - the search's one analog timing assumption was unchecked
+     - The bench holds its own minimum of 16 ns from a code change to ``measure``, taken from the
+       code-step run at slow, and the search waits two cycles (20 ns).
+     - Now: ``benches/blocks/code_step.sp`` at slow on the schematic (70 dB under the wanted tone
+       16 ns after the step, 756 CPU-s) and the search bench, which counted 1,095 failures over
+       its 38 cases with a one-cycle wait on a patched copy, outside CI.
+   * - 26
+     - The fault ``phase_msb_half_size`` reran the model bench's six 35 ns transients at three
+       corners, although the turn it checks comes from AC runs.
+     - cost
+     - The phase reach comes from a bench of AC runs alone, on the model of the network with
+       sources that cancel the image at mid-scale.
+     - Now: the ``reach`` bench (13.08, 11.51 and 14.90 degrees) and the fault, which it catches
+       at every corner (8.49, 7.48 and 9.65 degrees) in about 15 s a corner.
+   * - 27
+     - The flow wrote its slew, capacitance and fanout violators to a report that nothing read.
+     - logic sign-off gap
+     - The timing script counts them at slow and fast and the flow script fails when a count or
+       the report is missing.
+     - Now: the project row ``flow_electrical`` (0 at both corners).
+   * - 28
+     - The noise estimate took the LO at rest, where the balanced quad is at its noisiest, and
+       blamed the bleeders while the IF network and summer resistors made half the IF-side noise.
+     - stretch row only
+     - The noise bench averages ``.noise`` over 32 frozen LO phases, reads the front end at the
+       cell's output, where the signal is switched, and prints each block's share.
+     - Now: the noise bench (15.8 dB at tt, an estimate; the summer 35% and the quad 31% of the
+       noise factor, the bleeders about 1%) and the pending row ``nf_dsb``.
+   * - 29
+     - The corners' untrimmed phase spread was credited to the cores, but most of the network's
+       own shift at slow comes from the rhigh gain units.
+     - margin only
+     - Recorded. Gain units in rppd belong to the network's redesign.
+     - Now: ``if_imbalance`` at slow with rhigh made to track rppd, outside CI (+5.09 against
+       +6.59 degrees, +6.77 at tt, so 90% of the 1.68 degree shift); design notes.
    * - 30
      - Every DC path of the drawn core passed through a single 0.19 um via cut: each
        degeneration top and quad trunk at about 1.5 mA, each bleeder supply and isolation
@@ -250,3 +281,13 @@ that covers it.
        over eight samples, driven by the quad devices' own mismatch; the bleeders' split (0.45%
        sigma) is a fifth of the gm pair's and does not follow it, so they stay as drawn.
      - Now: ``benches/lo_feedthrough.sp`` at tt over eight samples, outside CI (design notes).
+   * - 35
+     - The committed schematic picture of the core showed 75 ohm of degeneration after the change
+       to 65 ohm, no chosen code at 0 or 31 was flagged, and a reset in the middle of a search was
+       never tested.
+     - documents and logic
+     - The picture is rebuilt from its generator; the trim bench prints ``end_codes``; the reset
+       test resets a search with a reading pending and the codes off mid-scale.
+     - Now: ``make pictures``; the project rows ``end_codes`` and ``end_codes_mismatch``; the
+       project row ``search_reset_clears`` (outputs left after the reset, 0), which read 1 on a
+       copy whose phase code was left out of the reset.
