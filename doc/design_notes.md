@@ -450,11 +450,23 @@ diagonal neighbours and carries on from the lowest one that is better. It stops 
 bring nothing too, or after 128 readings, and raises `done` with the best codes read. Codes
 saturate at 0 and 31, and a tie is no improvement.
 
-After every code change it waits `SETTLE_CYCLES` = 4 cycles before it asks for a reading. The
-`code_step` bench steps the phase code from 16 to 15 (every bit flips, so every switch injects at
-once) 35 ns into the image and wanted transients, at tt on the schematic, and
-`python3 -m mixer_measure.post settling --step-ns 35` finds the image output 70 dB under the wanted
-tone 13 ns after the step. The 40 ns wait leaves room for the slow corner's longer time constants.
+After every code change it waits `SETTLE_CYCLES` = 2 cycles (20 ns) before it raises `measure`.
+The `code_step` bench steps the phase code from 16 to 15 (every bit flips, so every switch injects
+at once) 35 ns into the image and wanted transients, and
+`python3 -m mixer_measure.post settling --step-ns 35` gives the time after the step from which a
+whole IF period of the image output lies 70 dB under the wanted tone. The slow corner sets it:
+
+| Corner | Wait after the step | Run | CPU |
+|---|---|---|---|
+| tt | 13 ns | `make block BENCH=benches/blocks/code_step.sp CORNER=tt`, schematic | not recorded |
+| slow | 16 ns | `make block BENCH=benches/blocks/code_step.sp CORNER=slow`, schematic | 756 s (two 75 ns transients) |
+
+At slow the image residue against the wanted tone is -58.6 dB in the window ending 55 ns (20 ns
+after the step), -69.5 dB at 60 ns and -81.6 dB at 65 ns. Two cycles are the first whole count past
+16 ns. The search bench holds its own minimum of 16 ns from a code change to the rise of `measure`,
+measured in simulated time rather than taken from the search's parameter, so a shorter wait fails
+there. On a copy of the search with `SETTLE_CYCLES` = 1 (10 ns) the bench counted 1,095 failures
+over its 38 cases (`tb/run.sh search`, outside CI).
 
 In the testbenches the detector belongs to the bench: it reads the model's image level as
 256 steps a dB (`round(256 * (image_db + 128))`) and answers 16 cycles after `measure`.
@@ -466,8 +478,16 @@ than one step from every point read, a reading asked for while one is pending or
 codes moving during a reading, a final power above the first, `done` codes that are not the best
 read). A case that ends more than 1 dB under the exhaustive best is printed as a listed miss.
 With the fitted parameters of the three corners and the eight samples the 38 cases gave no failure
-and no miss, and took at most 62 readings (search bench of `signoff run signoff/mixer.toml`). The reset test in Icarus found no
-unknown output bit after reset.
+and no miss, and took at most 62 readings (search bench of `signoff run signoff/mixer.toml`).
+
+The reset test in Icarus checks every output bit from the power-up reset on. It then starts a
+search on a made-up rejection bowl whose floor lies away from mid-scale, and asserts reset between
+clock edges once the codes have left mid-scale with a reading pending (52 cycles in, codes 18 16,
+three readings). Every output must be known and back at its reset value (codes 16, `done`,
+`readings` and `measure` low) while reset holds and for 64 cycles after it, while the stale
+reading comes back, and a new start must run a whole search again. It found no unknown output
+and no surviving output (`unknown_outputs` and `surviving_outputs`, both 0). On a copy whose
+reset branch leaves `phase_code` out, it counted five unknown bits and one surviving output.
 
 The planted fault `best_codes_not_restored` drops the lines that put the best codes back on the
 pins at the end, so `done` comes up with the last codes probed. The bench counted 31 failures in
@@ -485,6 +505,11 @@ times the routed design once with the slow and once with the fast Liberty, with 
 | Setup slack, slow / fast (ns) | 5.311 / 6.880 |
 | Hold slack, slow / fast (ns) | 0.443 / 0.186 |
 | Cell area | 9139 um2, 609 cells |
+
+The timing script also counts the slew, capacitance and fanout violators against each corner's
+Liberty limits (`sta::max_slew_violation_count` and its siblings) and the flow script fails when a
+count or the report is missing. On the routed search of the sign-off run on commit 86dbe88 all six
+counts were 0, and the project row `flow_electrical` holds their sum at 0.
 
 The clock tree needs `CTS_BUF_DISTANCE` = 50. At 100 the root drove 16 buffers against the
 Liberty's fanout limit of 8.
