@@ -33,39 +33,48 @@ slow (ss, wcs passives and HBT, 2.375 V, -40 C) and fast (ff, bcs, 2.625 V, 85 C
 
 | Figure | Bench | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| Conversion gain at mid-scale codes (dB) | conversion | at least 10 at tt, 8 at every corner | 11.08 | 10.94 | 11.05 |
-| Image rejection after trim (dB) | trim | at least 35; 40 at tt, stretch | 46.2 | 45.7 | 57.3 |
+| Conversion gain at mid-scale codes (dB) | conversion | at least 10 at tt, 8 at every corner | 11.00 | 10.85 | 11.00 |
+| Image rejection after trim (dB) | trim | at least 35; 40 at tt, stretch | 47.3 | 44.4 | 55.7 |
 | Codes chosen by the search on the model (phase, gain) | trim | | 15, 16 | 18, 19 | 10, 14 |
-| Image rejection at mid-scale, untrimmed (dB) | trim | 35, stretch | 40.4 | 25.7 | 23.5 |
-| Image rejection after trim, eight mismatch samples (dB) | trim | at least 30 | 42.1 to 64.5 | | |
-| Model against transistors at mid-scale: gain, amplitude, phase | model | 1 dB, 0.1 dB, 1 deg | 0.010 dB, 0.005 dB, 0.007 deg | 0.010 dB, 0.003 dB, 0.010 deg | 0.011 dB, 0.007 dB, 0.017 deg |
-| Model against transistors at the chosen codes: amplitude, phase | trim | 0.05 dB, 0.3 deg (plan's aim) | 0.005 dB, 0.010 deg | 0.003 dB, 0.008 deg | 0.008 dB, 0.016 deg |
-| Phase code's smaller turn from mid-scale (deg) | model | at least 10 (project row) | 13.1 | 11.3 | 15.5 |
-| Compression at -20 dBm RF (dB) | compression | at most 1 | 0.029 | 0.025 | 0.028 |
+| Image rejection at mid-scale, untrimmed (dB) | trim | 35, stretch | 41.2 | 25.7 | 23.6 |
+| Image rejection after trim, eight mismatch samples (dB) | trim | at least 30 | 41.6 to 54.0 | | |
+| Model against transistors at mid-scale, a closure check: gain, amplitude, phase | model | 1 dB, 0.1 dB, 1 deg | 0.010 dB, 0.005 dB, 0.009 deg | 0.010 dB, 0.003 dB, 0.008 deg | 0.011 dB, 0.007 dB, 0.017 deg |
+| Model against transistors at the chosen codes, the model's test: gain, amplitude, phase | trim | 0.2 dB, 0.05 dB, 0.3 deg (project rows) | 0.010 dB, 0.005 dB, 0.011 deg | 0.010 dB, 0.003 dB, 0.006 deg | 0.011 dB, 0.008 dB, 0.017 deg |
+| The same over the eight mismatch samples, worst of each | trim | 0.2 dB, 0.05 dB, 0.3 deg (project rows) | 0.012 dB, 0.012 dB, 0.086 deg | | |
+| Chosen codes at 0 or 31 | trim | 0 (project row) | 0 | 0 | 0 |
+| Phase code's smaller turn from mid-scale (deg) | reach | at least 10 (project row) | 13.1 | 11.5 | 14.9 |
+| Compression at -20 dBm RF (dB) | compression | at most 1 | 0.031 | 0.029 | 0.030 |
 | Power (mW) | conversion | at most 40 at tt | 22.4 | 21.1 | 24.0 |
 | Largest npn13G2 Vce over the transient (V) | conversion | below 1.6 (project row) | 1.22 | 1.31 | 1.41 |
-| Double-sideband noise figure, an estimate from .noise (dB) | noise | 12, stretch | 17.6 | 17.4 | 18.0 |
+| Double-sideband noise figure, an estimate from .noise over 32 frozen LO phases (dB) | noise | 12, stretch | 15.8 | 15.4 | 16.2 |
 
 | Logic figure | Bench | Limit | Value |
 |---|---|---|---|
 | Failed checks of the search bench over 38 cases (model) | search | 0 | 0 |
 | Unknown outputs after reset (Icarus) | search | 0 | 0 |
+| Outputs left after a reset during a search with a reading pending (Icarus) | search | 0 (project row) | 0 |
 | Routing violations (stock flow) | flow | 0 | 0 |
-| Setup slack, slow / fast, 5% derate (ns) | flow | at least 0 | 5.31 / 6.88 |
-| Hold slack, slow / fast, 5% derate (ns) | flow | at least 0 | 0.44 / 0.19 |
-| Area of the search logic | flow | | 9139 um2, 609 cells |
+| Slew, capacitance and fanout violators, slow and fast | flow | 0 (project row) | 0 |
+| Setup slack, slow / fast, 5% derate (ns) | flow | at least 0 | 5.78 / 7.09 |
+| Hold slack, slow / fast, 5% derate (ns) | flow | at least 0 | 0.44 / 0.18 |
+| Area of the search logic | flow | | 9253 um2, 664 cells |
 
 The LO from the bench carries the specification's fixed 3 degree and 0.5 dB quadrature error.
 Mid-scale is centred on the imbalance measured at tt with that error, and the search takes out
 the 4 to 6 degrees by which slow and fast move. With the error of the other sign the trim at tt
-still gives 61.2 dB (trim bench with `LO_PHASE_ERROR=-3`, run outside CI). `.ci/run` on
-a clean clone ended SIGNOFF PASS for both configurations and took 2833 s (commit 5211dca) and
-2926 s (commit f5efebb), over the 30 minute aim because the trim runs four transients at each
-corner and sample. `doc/datasheet.md`
-holds every row at every corner with its source, the trim of each sample and the plots, and
-`doc/design_notes.md` explains how each figure was reached. `signoff/pending` lists what is still
-short: the two stretch rows (untrimmed rejection and noise figure), and two aims of the plan that
-gate nothing.
+still gave 61.2 dB (trim bench with `LO_PHASE_ERROR=-3`, run outside CI on commit 5211dca, before
+the core's rework). The model rows at mid-scale compare the model with the transients that its
+cores' sources are fitted on, so they are a closure check. The rows at the chosen codes, where the
+trim bench runs new transients, are the model's test.
+
+`.ci/run` on a clean clone of commit a47e008 with an empty HOME ended SIGNOFF PASS for both
+configurations and took 2,206 s with 13,912 s of user CPU on 8 cores, against the plan's goal of
+20 minutes and 7,000 s. The trim bench runs four 35 ns transients at each corner and sample, and
+each costs about 219 CPU-s when eight run side by side. `doc/datasheet.md` holds every row at every
+corner with its source, the trim of each sample and the plots, and `doc/design_notes.md` explains
+how each figure was reached. `signoff/pending` lists what is still short: the two stretch rows
+(untrimmed rejection and noise figure), and three aims of the plan that gate nothing (the corners'
+distance from mid-scale, the bias current, and the sign-off's cost).
 
 The drawn core (`make layout`, `signoff run signoff/gilbert_core.toml`) is 63.2 by 65.6 um, clean
 in the kit's DRC deck and matched in LVS. Alone with its 1.9 nH tank and a fixed IF load it
@@ -133,13 +142,13 @@ same locally).
 | `xschem/` | leaf cells, one block a schematic |
 | `layout/` | the drawn Gilbert core: Magic script, PCell table, picture script, and the device table of the matching bench |
 | `spice/` | the levels above: tank inductor, mixer path, top `mixer` |
-| `benches/` | ngspice benches of the whole mixer (`conversion`, `compression`, the mid-scale image pair `trim.sp` for `make sim`, `noise`), the core's `core_gain`, the shared fixture and the corner headers (the three sign-off corners and four crossings) |
+| `benches/` | ngspice benches of the whole mixer (`conversion`, `compression`, the mid-scale image pair `trim.sp` for `make sim`, `noise`, and `lo_feedthrough` for a mismatch run outside CI), the core's `core_gain`, the shared fixture and the corner headers (the three sign-off corners and four crossings) |
 | `benches/blocks/` | block benches used while designing (`make block BENCH=... CORNER=...`) |
 | `model/` | the real-number phasor model and a top that prints it at one code pair |
 | `rtl/` | the trim search |
 | `tb/` | the search's testbench, reset test and single-search top, with their script |
 | `flow/` | the search through the kit's stock OpenROAD flow |
-| `mixer_measure/` | phasor extraction and figures run after each bench, the model's fit, the model and trim benches, the drawn core's matching figures, the datasheet generator |
+| `mixer_measure/` | phasor extraction and figures run after each bench, the noise estimate's device groups, the model's fit, the model, reach and trim benches, the drawn core's matching figures, the datasheet generator |
 | `tests/` | tests of the measurement code, the fit, the model and the datasheet; the planted faults; fitted parameter files as search cases |
 | `signoff/` | sign-off configuration, the locked limits, the pending list |
 | `doc/` | datasheet, design review, design notes, pictures |

@@ -60,27 +60,37 @@ configuration, so the source here is read from the cells that each run was given
 
 | Row | Bench | Figure | Limit | tt | slow | fast | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| `gain_typ` | conversion | conversion gain, RF pins to IF output, -35 dBm RF at 24.1 GHz, mid-scale codes, transistors | at least 10 | 11.08 |  |  | dB | extracted core | met |
-| `gain_corners` | conversion | conversion gain at every corner, transistors with the extracted Gilbert core | at least 8 | 11.08 | 10.94 | 11.05 | dB | extracted core | met |
-| `irr_corners` | trim | image rejection at 23.9 GHz after trim, extracted core, codes chosen by the search on the corner's model | at least 35 | 46.22 | 45.73 | 57.32 | dB | extracted core | met |
-| `irr_mismatch` | trim | image rejection after trim, each fixed-seed mismatch sample trimmed on its own fitted model, typical corner | at least 30 | worst 42.09 of 8 samples (42.09 to 64.47) |  |  | dB | extracted core | met |
-| `irr_untrimmed` | trim | untrimmed image rejection at mid-scale codes, printed beside the trimmed bar for comparison | at least 35 | 40.36 | 25.69 | 23.50 | dB | extracted core | missed (stretch) |
-| `irr_typ_stretch` | trim | image rejection after trim at typical | at least 40 | 46.22 |  |  | dB | extracted core | met (stretch) |
-| `compression` | compression | gain compression at -20 dBm RF against -35 dBm RF, transistors | at most 1 | 0.0286 | 0.0246 | 0.0283 | dB | extracted core | met |
+| `gain_typ` | conversion | conversion gain, RF pins to IF output, -35 dBm RF at 24.1 GHz, mid-scale codes, transistors | at least 10 | 11.00 |  |  | dB | extracted core | met |
+| `gain_corners` | conversion | conversion gain at every corner, transistors with the extracted Gilbert core | at least 8 | 11.00 | 10.85 | 11.00 | dB | extracted core | met |
+| `irr_corners` | trim | image rejection at 23.9 GHz after trim, extracted core, codes chosen by the search on the corner's model | at least 35 | 47.26 | 44.43 | 55.66 | dB | extracted core | met |
+| `irr_mismatch` | trim | image rejection after trim, each fixed-seed mismatch sample trimmed on its own fitted model, typical corner | at least 30 | worst 41.60 of 8 samples (41.60 to 54.01) |  |  | dB | extracted core | met |
+| `irr_untrimmed` | trim | untrimmed image rejection at mid-scale codes, printed beside the trimmed bar for comparison | at least 35 | 41.19 | 25.66 | 23.58 | dB | extracted core | missed (stretch) |
+| `irr_typ_stretch` | trim | image rejection after trim at typical | at least 40 | 47.26 |  |  | dB | extracted core | met (stretch) |
+| `compression` | compression | gain compression at -20 dBm RF against -35 dBm RF, transistors | at most 1 | 0.031 | 0.0286 | 0.0297 | dB | extracted core | met |
 | `power` | conversion | supply power with LO and RF applied, averaged over the transient, transistors | at most 40 | 22.44 |  |  | mW | extracted core | met |
-| `model_gain` | model | magnitude of model minus transistor conversion gain, mid-scale codes | at most 1 | 0.01 | 0.01 | 0.0107 | dB | model against extracted core | met |
-| `model_amplitude` | model | magnitude of model minus transistor I/Q amplitude imbalance, mid-scale codes | at most 0.1 | 0.00459 | 0.00319 | 0.0073 | dB | model against extracted core | met |
-| `model_phase` | model | magnitude of model minus transistor I/Q phase imbalance, mid-scale codes | at most 1 | 0.00696 | 0.0105 | 0.017 | deg | model against extracted core | met |
-| `nf_dsb` | noise | double-sideband noise figure, an estimate from .noise | at most 12 | 17.65 | 17.39 | 17.96 | dB | extracted core | missed (stretch) |
+| `model_gain` | model | magnitude of model minus transistor conversion gain, mid-scale codes | at most 1 | 0.01 | 0.0101 | 0.0107 | dB | model against extracted core | met |
+| `model_amplitude` | model | magnitude of model minus transistor I/Q amplitude imbalance, mid-scale codes | at most 0.1 | 0.00457 | 0.00302 | 0.00725 | dB | model against extracted core | met |
+| `model_phase` | model | magnitude of model minus transistor I/Q phase imbalance, mid-scale codes | at most 1 | 0.00854 | 0.00846 | 0.017 | deg | model against extracted core | met |
+| `nf_dsb` | noise | double-sideband noise figure, an estimate from .noise | at most 12 | 15.82 | 15.43 | 16.15 | dB | extracted core | missed (stretch) |
 | `search_bench` | search | failed checks of the self-checking search bench around the model, Icarus | at most 0 | 0 |  |  |  | model | met |
 | `search_reset` | search | outputs unknown after reset in the Icarus reset test | at most 0 | 0 |  |  |  | model | met |
 | `flow_violations` | flow | routing and DRC violations after the stock flow | at most 0 | 0 |  |  |  | routed search logic | met |
-| `setup_slow` | flow | worst setup slack at the slow corner with a 5% derate, 100 MHz clock | at least 0 | 5.31 |  |  | ns | routed search logic | met |
-| `hold_slow` | flow | worst hold slack at the slow corner with a 5% derate | at least 0 | 0.443 |  |  | ns | routed search logic | met |
-| `setup_fast` | flow | worst setup slack at the fast corner with a 5% derate, 100 MHz clock | at least 0 | 6.88 |  |  | ns | routed search logic | met |
-| `hold_fast` | flow | worst hold slack at the fast corner with a 5% derate | at least 0 | 0.186 |  |  | ns | routed search logic | met |
+| `setup_slow` | flow | worst setup slack at the slow corner with a 5% derate, 100 MHz clock | at least 0 | 5.78 |  |  | ns | routed search logic | met |
+| `hold_slow` | flow | worst hold slack at the slow corner with a 5% derate | at least 0 | 0.438 |  |  | ns | routed search logic | met |
+| `setup_fast` | flow | worst setup slack at the fast corner with a 5% derate, 100 MHz clock | at least 0 | 7.09 |  |  | ns | routed search logic | met |
+| `hold_fast` | flow | worst hold slack at the fast corner with a 5% derate | at least 0 | 0.183 |  |  | ns | routed search logic | met |
 | `vce_max` | conversion | largest collector-emitter voltage of any npn13G2 over the conversion transient, signal swing included | at most 1.6 | 1.22 | 1.31 | 1.41 | V | extracted core | met |
-| `phase_reach` | model | the phase code's smaller turn of the Q arm from mid-scale to either end, on the fitted model | at least 10 | 13.11 | 11.34 | 15.47 | deg | model against extracted core | met |
+| `phase_reach` | reach | the phase code's smaller turn of the Q arm from mid-scale to either end, on the model of the network fitted from AC runs | at least 10 | 13.08 | 11.51 | 14.89 | deg | model of the IF network from AC runs (extracted core) | met |
+| `model_gain_trimmed` | trim | magnitude of model minus transistor conversion gain at the chosen codes | at most 0.2 | 0.0101 | 0.00981 | 0.0111 | dB | extracted core | met |
+| `model_gain_trimmed_mismatch` | trim | magnitude of model minus transistor conversion gain at each mismatch sample's chosen codes | at most 0.2 | worst 0.0116 of 8 samples (0.0078 to 0.0116) |  |  | dB | extracted core | met |
+| `model_amplitude_trimmed` | trim | magnitude of model minus transistor I/Q amplitude imbalance at the chosen codes | at most 0.05 | 0.00482 | 0.00263 | 0.00809 | dB | extracted core | met |
+| `model_amplitude_trimmed_mismatch` | trim | magnitude of model minus transistor I/Q amplitude imbalance at each mismatch sample's chosen codes | at most 0.05 | worst 0.0117 of 8 samples (0.00194 to 0.0117) |  |  | dB | extracted core | met |
+| `model_phase_trimmed` | trim | magnitude of model minus transistor I/Q phase imbalance at the chosen codes | at most 0.3 | 0.0107 | 0.00603 | 0.0168 | deg | extracted core | met |
+| `model_phase_trimmed_mismatch` | trim | magnitude of model minus transistor I/Q phase imbalance at each mismatch sample's chosen codes | at most 0.3 | worst 0.0861 of 8 samples (0.00258 to 0.0861) |  |  | deg | extracted core | met |
+| `end_codes` | trim | chosen codes at 0 or 31, of the two | at most 0 | 0 | 0 | 0 |  | extracted core | met |
+| `end_codes_mismatch` | trim | chosen codes at 0 or 31, of the two, at each mismatch sample | at most 0 | worst 0 of 8 samples (0 to 0) |  |  |  | extracted core | met |
+| `search_reset_clears` | search | outputs of a search (codes off mid-scale, done, readings, measure) left after a reset that lands with a reading pending, Icarus | at most 0 | 0 |  |  |  | model | met |
+| `flow_electrical` | flow | slew, capacitance and fanout violators of the routed search at the slow and fast corners together | at most 0 | 0 |  |  |  | routed search logic | met |
 
 These rows hold at fewer corners than the others:
 
@@ -94,49 +104,57 @@ These rows hold at fewer corners than the others:
 - `hold_slow` at tt, because the flow script times its own slow and fast corners
 - `setup_fast` at tt, because the flow script times its own slow and fast corners
 - `hold_fast` at tt, because the flow script times its own slow and fast corners
+- `search_reset_clears` at tt, because a logic bench on the model has no process corner
+- `flow_electrical` at tt, because the flow script times its own slow and fast corners
 
 The run also notes:
 
 - bias, rf_input, lo_input, iq_network, summer and 1 more: simulated from the SPICE netlist, with no layout extracted
+- end_codes_mismatch is 0 in every sample
 - commands that simulate no corner: search (a logic bench on the model has no process corner), flow (the flow script times its own slow and fast corners from the kit's Liberty)
-- the project's own commands, whose figures are taken as printed: trim, model, search, flow
+- the project's own commands, whose figures are taken as printed: trim, model, search, flow, reach
 
 The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis and its
-devices are silent in transient. Stretch rows are printed and gate nothing.
+devices are silent in transient. The noise bench averages .noise runs with the LO frozen at evenly
+spaced phases of one cycle, and refers the noise at the IF pins to a 290 K source in both sidebands
+at the wanted gain. Stretch rows are printed and gate nothing.
 
 ## Trim
 
 At each corner and mismatch sample the trim bench of `signoff run signoff/mixer.toml` fits the model
 to the mixer on transistors (extracted core), runs the search on that model and simulates the chosen
 codes on transistors. The predicted rejection is the model's at the chosen codes, and the untrimmed
-rejection is the transistors' at mid-scale.
+rejection is the transistors' at mid-scale. The model's errors at the chosen codes are its real
+test, because those transistor runs take no part in its fit.
 
-| Point | Phase code | Gain code | Predicted by the model (dB) | Measured after trim (dB) | Untrimmed (dB) | Gain after trim (dB) | Source |
-|---|---|---|---|---|---|---|---|
-| tt | 15 | 16 | 45.71 | 46.22 | 40.36 | 11.09 | extracted core |
-| slow | 18 | 19 | 46.00 | 45.73 | 25.69 | 10.84 | extracted core |
-| fast | 10 | 14 | 60.41 | 57.32 | 23.50 | 11.20 | extracted core |
-| tt sample 1 | 16 | 15 | 46.81 | 46.12 | 34.42 | 11.40 | extracted core |
-| tt sample 2 | 15 | 16 | 43.48 | 44.05 | 41.76 | 11.14 | extracted core |
-| tt sample 3 | 15 | 16 | 49.83 | 50.60 | 40.57 | 11.19 | extracted core |
-| tt sample 4 | 14 | 15 | 41.82 | 42.09 | 36.13 | 11.10 | extracted core |
-| tt sample 5 | 15 | 15 | 70.70 | 64.47 | 38.51 | 10.93 | extracted core |
-| tt sample 6 | 15 | 17 | 50.96 | 51.89 | 34.59 | 11.25 | extracted core |
-| tt sample 7 | 13 | 17 | 48.98 | 48.47 | 33.79 | 11.28 | extracted core |
-| tt sample 8 | 16 | 14 | 46.90 | 47.69 | 34.49 | 11.13 | extracted core |
+| Point | Phase code | Gain code | Predicted by the model (dB) | Measured after trim (dB) | Untrimmed (dB) | Gain after trim (dB) | Model error at the codes: gain, amplitude, phase | Source |
+|---|---|---|---|---|---|---|---|---|
+| tt | 15 | 16 | 46.66 | 47.26 | 41.19 | 11.02 | 0.010 dB, 0.005 dB, 0.011 deg | extracted core |
+| slow | 18 | 19 | 44.65 | 44.43 | 25.66 | 10.75 | 0.010 dB, 0.003 dB, 0.006 deg | extracted core |
+| fast | 10 | 14 | 58.25 | 55.66 | 23.58 | 11.15 | 0.011 dB, 0.008 dB, 0.017 deg | extracted core |
+| tt sample 1 | 16 | 15 | 55.52 | 53.31 | 35.81 | 11.31 | 0.011 dB, 0.011 dB, 0.003 deg | extracted core |
+| tt sample 2 | 14 | 16 | 44.80 | 44.12 | 37.38 | 11.08 | 0.009 dB, 0.008 dB, 0.019 deg | extracted core |
+| tt sample 3 | 15 | 16 | 48.04 | 48.02 | 40.56 | 11.07 | 0.010 dB, 0.004 dB, 0.048 deg | extracted core |
+| tt sample 4 | 14 | 15 | 43.99 | 44.33 | 37.83 | 11.05 | 0.011 dB, 0.008 dB, 0.028 deg | extracted core |
+| tt sample 5 | 15 | 16 | 53.72 | 54.01 | 46.43 | 10.97 | 0.010 dB, 0.002 dB, 0.030 deg | extracted core |
+| tt sample 6 | 15 | 16 | 41.39 | 41.87 | 39.91 | 11.19 | 0.008 dB, 0.011 dB, 0.047 deg | extracted core |
+| tt sample 7 | 13 | 17 | 42.26 | 41.60 | 33.80 | 11.28 | 0.008 dB, 0.012 dB, 0.086 deg | extracted core |
+| tt sample 8 | 16 | 14 | 47.76 | 48.29 | 34.32 | 10.98 | 0.012 dB, 0.007 dB, 0.015 deg | extracted core |
 
-Over the 8 fixed-seed mismatch samples the rejection after trim is 42.09 dB at worst and 64.47 dB at
-best, against 33.79 to 41.76 dB untrimmed.
+Over the 8 fixed-seed mismatch samples the rejection after trim is 41.60 dB at worst and 54.01 dB at
+best, against 33.80 to 46.43 dB untrimmed.
 
 The model bench of `signoff run signoff/mixer.toml` compares the fitted model with the transistors
 at mid-scale codes. The errors are magnitudes of model minus transistors, and the imbalance is the Q
-path against the I path at the image tone.
+path against the I path at the image tone. These rows are a closure check only: the cores' sources
+are fitted on the same mid-scale runs, so the rows cannot see a change of circuit that moves model
+and transistors alike.
 
 | Corner | Gain error (dB) | Amplitude error (dB) | Phase error (deg) | Imbalance, transistors | Imbalance, model | Source |
 |---|---|---|---|---|---|---|
-| tt | 0.010 | 0.005 | 0.01 | +0.05 dB, +1.22 deg | +0.05 dB, +1.22 deg | model against extracted core |
-| slow | 0.010 | 0.003 | 0.01 | +0.88 dB, -2.84 deg | +0.88 dB, -2.85 deg | model against extracted core |
-| fast | 0.011 | 0.007 | 0.02 | -0.98 dB, +6.81 deg | -0.97 dB, +6.82 deg | model against extracted core |
+| tt | 0.010 | 0.005 | 0.01 | +0.04 dB, +1.10 deg | +0.05 dB, +1.11 deg | model against extracted core |
+| slow | 0.010 | 0.003 | 0.01 | +0.87 dB, -2.96 deg | +0.87 dB, -2.97 deg | model against extracted core |
+| fast | 0.011 | 0.007 | 0.02 | -0.98 dB, +6.70 deg | -0.97 dB, +6.71 deg | model against extracted core |
 
 ## Plots
 
@@ -153,8 +171,8 @@ core). A sweep this long is too slow for sign-off on transistors, so it comes fr
 
 *Figure 2.* Image rejection of the model fitted at tt by the trim bench of `signoff run
 signoff/mixer.toml`, over all 1024 code pairs at 100 MHz (model). The search chose phase code 15 and
-gain code 16 (cross), where the model gives 45.71 dB. The best pair on the lattice gives 45.71 dB,
-and mid-scale (square) gives 40.22 dB.
+gain code 16 (cross), where the model gives 46.66 dB. The best pair on the lattice gives 46.66 dB,
+and mid-scale (square) gives 41.02 dB.
 
 ![Tank nodes of the I core at tt](quad_tank_tt.png)
 
@@ -171,7 +189,7 @@ both the I and the Q core of the mixer are this cell.
 ## Drawn core
 
 `signoff run signoff/gilbert_core.toml` (signoff 1.6c) ended SIGNOFF PASS on the drawn core, which
-is 4020 um2.
+is 4146 um2.
 
 | Check | Cell | Status | Result |
 |---|---|---|---|
@@ -180,7 +198,14 @@ is 4020 um2.
 
 | Row | Bench | Figure | Limit | tt | slow | fast | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| `core_gain` | core_gain | conversion gain of one drawn core with its 1.9 nH tank and a 1 kohm, 3.2 pF IF load, RF pins to IF outputs, -35 dBm at 24.1 GHz against 24.0 GHz | at least 10.2 | 11.33 | 11.23 | 11.33 | dB | extracted core | met |
+| `core_gain` | core_gain | conversion gain of one drawn core with its 1.9 nH tank and a 1 kohm, 3.2 pF IF load, RF pins to IF outputs, -35 dBm at 24.1 GHz against 24.0 GHz | at least 10.2 | 11.27 | 11.16 | 11.28 | dB | extracted core | met |
+| `gm_centroid` | matching | distance between the centroids of the gm units of the two sides | at most 0.1 | 0 |  |  | um | extracted core | met |
+| `quad_centroid` | matching | distance between the centroids of the quad's two diagonals (if_p and if_n collectors) | at most 0.1 | 0 |  |  | um | extracted core | met |
+| `load_mirror` | matching | load resistors R5 and R6, error from each other's mirror image about the cell's axis | at most 0.1 | 0 |  |  | um | extracted core | met |
+| `degeneration_mirror` | matching | degeneration resistors R1 and R2, error from each other's mirror image | at most 0.1 | 0 |  |  | um | extracted core | met |
+| `isolation_mirror` | matching | bleeder isolation resistors R3 and R4, error from each other's mirror image | at most 0.1 | 0 |  |  | um | extracted core | met |
+| `bleeder_mirror` | matching | bleeder PMOS M1 and M2, error from each other's mirror image | at most 0.1 | 0 |  |  | um | extracted core | met |
+| `via_cuts` | matching | fewest cuts in any via array on a DC net of the core (supplies, tank, IF, emitter and bleed nets) | at least 4 | 9.00 |  |  | cuts | extracted core | met |
 
 The core's run notes these limits of its checks:
 
@@ -189,6 +214,15 @@ The core's run notes these limits of its checks:
 - antenna rules are not run
 - wire resistance is extracted only where parasitics = "rc"
 - no block is handed over with a LEF
+- gm_centroid is measured only at tt: device positions do not depend on the process corner
+- quad_centroid is measured only at tt: device positions do not depend on the process corner
+- load_mirror is measured only at tt: device positions do not depend on the process corner
+- degeneration_mirror is measured only at tt: device positions do not depend on the process corner
+- isolation_mirror is measured only at tt: device positions do not depend on the process corner
+- bleeder_mirror is measured only at tt: device positions do not depend on the process corner
+- via_cuts is measured only at tt: the drawn via arrays do not depend on the process corner
+- commands that simulate no corner: matching (device positions and via arrays are the same at every process corner)
+- the project's own commands, whose figures are taken as printed: matching
 - decks with kit devices that are in no layout: core_gain (29)
 - mismatch was not simulated
 - no [[rebuilt]] view is listed
@@ -201,8 +235,8 @@ in signoff/pending, and no release is cut while one does.
 
 | Row | Status | What the run printed | Why it is open |
 |---|---|---|---|
-| `irr_untrimmed` | missed (stretch) | 23.5021 dB (at least 35) at fast; 3 values from 23.502 to 40.358, 2 outside | stretch row: untrimmed rejection 40.4 dB at tt but 25.7 dB at slow and 23.5 dB at fast against 35 dB (trim bench, extracted core); mid-scale is centred at tt and the imbalance moves by about 4 and 6 degrees at the other corners, which the trim takes out (45.7 to 57.3 dB trimmed) |
-| `nf_dsb` | missed (stretch) | 17.957 dB (at most 12) at fast; 3 values from 17.394 to 17.957, 3 outside | stretch row: double-sideband noise figure 18.0 dB at fast, 17.6 dB at tt (an estimate from .noise, extracted core) against 12 dB; a hand estimate puts most of the front end's noise in the on-chip 50 ohm termination, the degeneration, the bleeders and the balanced quad |
+| `irr_untrimmed` | missed (stretch) | 23.5754 dB (at least 35) at fast; 3 values from 23.575 to 41.192, 2 outside | stretch row: untrimmed rejection 40.4 dB at tt but 25.7 dB at slow and 23.5 dB at fast against 35 dB (trim bench, extracted core); mid-scale is centred at tt and the imbalance moves by about 4 and 6 degrees at the other corners, which the trim takes out (45.7 to 57.3 dB trimmed) |
+| `nf_dsb` | missed (stretch) | 16.1546 dB (at most 12) at fast; 3 values from 15.434 to 16.155, 3 outside | stretch row: double-sideband noise figure 15.8 dB at tt, 15.4 dB at slow, 16.1 dB at fast (noise bench, an estimate from .noise averaged over 32 frozen LO phases, extracted core) against 12 dB; at tt the summer's resistors make 35% of the noise factor and the switching quad 31%, mostly its low-frequency noise reaching the IF through the tank inductor, then the gm pair with its degeneration 16%, the buffer 8% and the quadrature network 4%; the termination, the bleeders, the core loads and the tank's loss make about 1% each |
 
 These checks of the run had nothing to judge or did not pass.
 
@@ -217,5 +251,5 @@ signoff/pending also lists these open parts and figures.
 | Item | Reason |
 |---|---|
 | corner_centring | the plan aims for the corners within about 2 degrees of mid-scale; with mid-scale centred at tt they sit 4.1 degrees (slow) and 5.6 degrees (fast) away (trim bench, extracted core), a spread the first-cut network showed too and that comes mostly with the cores; the search trims both to 45.7 and 57.3 dB |
-| core_rf_balance | the drawn core's RF and LO input tracks are not mirror images: rf_p and rf_n extract to 14.0 and 12.1 fF, lo_p and lo_n to 5.6 and 4.3 fF (signoff extract signoff/gilbert_core.toml); the tank and IF pairs match within 1% |
 | bias_current | the bias takes 0.99 mA with iref against the plan's 0.6 mA (rf_conversion, schematic); power is still 22.4 mW against 40 mW (conversion bench, extracted core) |
+| signoff_cost | the plan's goal is 7,000 s of user CPU and 20 minutes for the whole .ci/run on 8 cores; the trim bench keeps its four 35 ns transients a case, because one transient carrying both tones moved the phase imbalance by 0.1 to 0.18 degrees against the sign-off runs (design notes, Sign-off cost); estimated 8,700 s and 24 minutes from the benches' CPU-seconds, whole run not yet timed |

@@ -1086,21 +1086,31 @@ output's residue against the wanted tone.
 
 ### CPU time
 
-The `.ci/run` of 86dbe88 on a clean clone (`/work/ci_before`) took 3113 s with 16,748 s of user
-CPU while other work shared the machine (load 16 to 20 on 8 cores); an earlier clean-clone run of
-the same design alone took 1,546 s with about 9,300 s. Its trim transients took 504 to 775 s of
-wall time each in ngspice (39,033 to 39,270 points), and its run folders give these wall times per
-bench: trim 921 to 1,488 s, model 334 to 491 s, conversion 318 to 452 s, compression 601 to 760 s,
-noise 165 to 220 s, flow 413 s, and the three faults 393 s together.
+Both runs below are `time bash .ci/run` on a clean clone with an empty HOME, on the same 8-core
+machine.
 
-`signoff sim signoff/mixer.toml reach model --corner tt` on this change printed the sign-off run's
-model figures unchanged and took 377 CPU-s and 191 s for both benches.
+| Run | Commit | Wall | User CPU | Load from other work | mixer spec | mixer faults |
+|---|---|---|---|---|---|---|
+| Before | 86dbe88 | 3,113 s | 16,748 s | three other workers' simulations (load 15 to 19) | 2,604 s | 393 s |
+| After | a47e008 | 2,206 s | 13,912 s | none | 1,982 s | 103 s |
 
-What this work keeps removes the phase fault's six transients (about 580 CPU-s at 97 CPU-s each
-alone) and adds three reach runs of 8 to 20 CPU-s to the spec check and three to the fault. The
-whole run then comes to about 8,700 s of user CPU alone on 8 cores, and about 24 minutes by the
-earlier run's ratio of CPU to wall time. That misses the goal of 7,000 s and 20 minutes, which
-needed the shared transient. `time .ci/run` has not been run on this change.
+An earlier clean-clone run of 86dbe88 alone took 1,546 s with about 9,300 s of user CPU. Both
+configurations ended SIGNOFF PASS in both runs above. The faults now take 103 s, because
+`phase_msb_half_size` reruns the reach bench (7 to 19 s a corner) in place of six transients.
+
+The after run shows why the CPU goal is far off. Its 50 tone transients of 35 ns took 219 CPU-s
+each on average (sum 10,986 CPU-s, from the `ngspice took` lines of the trim and model benches'
+logs), against 97 CPU-s for the same transient alone on an idle machine, so a transient costs about
+2.3 times as much CPU when eight run side by side. The AC runs took 7 CPU-s each. The wall times
+per bench (first to last file of each run folder) were trim 709 to 1,155 s at the corners and 820
+to 963 s for the samples, model 317 to 425 s, compression 275 to 388 s, conversion 175 to 234 s,
+noise 127 to 245 s, flow 393 s, search 39 s and reach 7 to 19 s. The flow started last, 1,587 s
+in, and ran alone on three cores for its final 270 s.
+
+The whole run misses the goal of 7,000 s of user CPU and 20 minutes by about a factor of two in
+CPU and 17 minutes in wall time, and the miss is listed in `signoff/pending`. Meeting it needs fewer
+transient points, which the shared transient would have given. Starting the flow with the first
+benches would save most of its lone 270 s (not tried).
 
 ### Failures met in this work
 
