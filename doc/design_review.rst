@@ -190,8 +190,9 @@ much it matters, what was changed, and the test or run that covers it.
        tones in one transient under raised-cosine envelopes were built and not kept: against the
        sign-off run they moved the phase imbalance by 0.1 to 0.18 degrees (design notes), so the
        trim bench keeps its four transients and the 7,000 s goal is not met.
-     - Open: the comparison runs at tt and slow in the design notes. The whole ``.ci/run`` has not
-       been timed on this change.
+     - Open: the comparison runs at tt and slow in the design notes, and ``time .ci/run`` on a
+       clean clone of a47e008 (2,206 s and 13,912 s of user CPU, against 3,113 s and 16,748 s
+       before on a shared machine); the miss is the pending item ``signoff_cost``.
    * - 24
      - The model rows at mid-scale compare the model with the transients its sources come from,
        so they cannot fail on a change of circuit.
