@@ -1,4 +1,6 @@
 import math
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -34,8 +36,19 @@ Rfloat0 net_1_2_5 0 1e15
 """
 
 
-def test_ngspice_raw_gives_each_resistor_its_own_noise():
-    raw = noise.read_raw(CASES / "noise_ngspice.raw")
+@pytest.fixture(scope="module")
+def ngspice_raw(tmp_path_factory):
+    """The two-resistor case through the installed ngspice, written as the noise bench writes."""
+    folder = tmp_path_factory.mktemp("noise_case")
+    shutil.copy(CASES / "noise_two_resistors.sp", folder)
+    ran = subprocess.run(["ngspice", "-b", "noise_two_resistors.sp"], cwd=folder,
+                         capture_output=True, text=True)
+    assert ran.returncode == 0, ran.stdout + ran.stderr
+    return folder / "noise.raw"
+
+
+def test_ngspice_raw_gives_each_resistor_its_own_noise(ngspice_raw):
+    raw = noise.read_raw(ngspice_raw)
     devices = noise.device_noise(raw, 1e6)
 
     assert sorted(devices) == ["r1", "r2"]
@@ -43,8 +56,8 @@ def test_ngspice_raw_gives_each_resistor_its_own_noise():
     assert devices["r2"] == pytest.approx(THERMAL * 300 * (100 / 400) ** 2, rel=1e-6)
 
 
-def test_device_noise_refuses_another_frequency():
-    raw = noise.read_raw(CASES / "noise_ngspice.raw")
+def test_device_noise_refuses_another_frequency(ngspice_raw):
+    raw = noise.read_raw(ngspice_raw)
     with pytest.raises(MeasurementError, match="Hz"):
         noise.device_noise(raw, 2e6)
 
@@ -73,11 +86,12 @@ def test_devices_that_miss_the_spectrum_fail(tmp_path):
         noise.device_noise(raw, 1e6)
 
 
-def test_missing_truncated_and_garbled_raw_files_fail(tmp_path):
+def test_missing_truncated_and_garbled_raw_files_fail(tmp_path, ngspice_raw):
     with pytest.raises(MeasurementError, match="not found"):
         noise.read_raw(tmp_path / "none.raw")
 
-    text = (CASES / "noise_ngspice.raw").read_text()
+    text = ngspice_raw.read_text()
+    assert "9.324037198754998e-19" in text
     cut = tmp_path / "cut.raw"
     cut.write_text(text[:text.rindex("3.108")])
     with pytest.raises(MeasurementError, match="values"):
