@@ -76,11 +76,12 @@ sim: $(NETLISTS) build/spiceinit $(VENV)/ready
 # make verify-trim runs the chosen codes on transistors. Sign-off's trim bench does both with the
 # extracted core. LO_PHASE_ERROR=-3 turns the LO's quadrature error the other way.
 TRIM_DIR := build/trim/$(CORNER)$(if $(LO_PHASE_ERROR),_lo$(LO_PHASE_ERROR))
-TRIM_ENV = SIGNOFF_DIR=$(abspath $(TRIM_DIR)) SIGNOFF_CORNER=$(CORNER) \
+bench_env = SIGNOFF_DIR=$(abspath $(1)) SIGNOFF_CORNER=$(CORNER) \
   SIGNOFF_HEADER=$(abspath benches/corners/$(CORNER).spice) \
-  SIGNOFF_NETLIST=$(abspath $(TRIM_DIR)/cells.spice) \
+  SIGNOFF_NETLIST=$(abspath $(1)/cells.spice) \
   SIGNOFF_VDD=$(shell sed -n 's/^\.param vdd=//p' benches/corners/$(CORNER).spice) \
   LO_PHASE_ERROR=$(LO_PHASE_ERROR)
+TRIM_ENV = $(call bench_env,$(TRIM_DIR))
 
 trim: $(NETLISTS) $(VENV)/ready
 	@test -f benches/corners/$(CORNER).spice || { echo "no corner $(CORNER)"; exit 2; }
@@ -91,6 +92,17 @@ trim: $(NETLISTS) $(VENV)/ready
 verify-trim: $(VENV)/ready
 	@test -f $(TRIM_DIR)/codes || { echo "no codes for $(CORNER): run make trim CORNER=$(CORNER)"; exit 2; }
 	$(TRIM_ENV) $(PYTHON) -m mixer_measure.command verify
+
+# The detector mode's chosen codes and their four neighbours, each a whole-mixer run with the
+# detector chain on transistors, ranked by the comparator against the model. Too long for CI.
+CHECK_DIR := build/detector_check/$(CORNER)$(if $(LO_PHASE_ERROR),_lo$(LO_PHASE_ERROR))
+.PHONY: detector-check
+detector-check: $(NETLISTS) $(VENV)/ready
+	@test -f benches/corners/$(CORNER).spice || { echo "no corner $(CORNER)"; exit 2; }
+	rm -rf $(CHECK_DIR) && mkdir -p $(CHECK_DIR)
+	cat $(NETLISTS) > $(CHECK_DIR)/cells.spice
+	$(call bench_env,$(CHECK_DIR)) $(PYTHON) -m mixer_measure.detector_check > $(CHECK_DIR)/figures.txt; \
+	  status=$$?; cat $(CHECK_DIR)/figures.txt; exit $$status
 
 # Drawn Gilbert core: kit PCells and Magic's drawing. It is drawn afresh every time, because
 # signoff reads whatever GDS it finds and a GDS left from an older script would pass unnoticed.

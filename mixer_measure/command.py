@@ -79,13 +79,13 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
-def deck(title, env, control):
+def deck(title, env, control, fixture=None):
+    fixture = fixture or f".include {ROOT}/benches/mixer_fixture.spice\n"
     return f"""{title}
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
 .include {ROOT}/spice/mixer.spice
-.include {ROOT}/benches/mixer_fixture.spice
-.options method=gear reltol=1e-4
+{fixture}.options method=gear reltol=1e-4
 {INJECTION}
 .control
 set wr_singlescale
@@ -217,9 +217,9 @@ def run_parallel(jobs):
         return [future.result() for future in futures]
 
 
-def tone_jobs(base, env, phase_code, gain_code, title):
+def tone_jobs(base, env, phase_code, gain_code, title, fixture=None):
     return [(base / name, deck(f"{title}: {name} tone, codes {phase_code} {gain_code}", env,
-                               tone_control(name, frequency, phase_code, gain_code)))
+                               tone_control(name, frequency, phase_code, gain_code), fixture))
             for name, frequency in (("wanted", F_RF), ("image", F_IMAGE))]
 
 
@@ -380,15 +380,31 @@ def print_search(chosen):
 
 
 def trim_bench(env):
+    from . import detector_stage
+
+    # the model's fit and the detector stage's benches side by side
     base = Path(env["SIGNOFF_DIR"])
-    params, tones = fit_model(base, env, "trim")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        model_fit = pool.submit(fit_model, base, env, "trim")
+        stage_fit = pool.submit(detector_stage.fit_stage, base / "detector", env)
+        params, tones = model_fit.result()
+        stage_params, _ = stage_fit.result()
     untrimmed = transistor_figures(tones)
     chosen = search(base / "search", params)
     phase_code, gain_code = int(chosen["phase_code"]), int(chosen["gain_code"])
+    detected = detector_stage.detector_search(base / "detector_search", params, stage_params)
+    detector_codes = int(detected["phase_code"]), int(detected["gain_code"])
 
+    # the detector mode's codes on transistors too where they differ
     trimmed_folder = base / "trimmed"
-    run_parallel(tone_jobs(trimmed_folder, env, phase_code, gain_code, "trim at the chosen codes"))
+    detector_folder = base / "detector_trimmed"
+    jobs = tone_jobs(trimmed_folder, env, phase_code, gain_code, "trim at the chosen codes")
+    differ = detector_codes != (phase_code, gain_code)
+    if differ:
+        jobs += tone_jobs(detector_folder, env, *detector_codes, "trim at the detector mode's codes")
+    run_parallel(jobs)
     trimmed = transistor_figures(read_tones(trimmed_folder))
+    detector_trimmed = transistor_figures(read_tones(detector_folder)) if differ else trimmed
     model = model_point(base / "model", params, phase_code, gain_code)
 
     print_figure("irr_db", trimmed["rejection_db"])
@@ -401,6 +417,13 @@ def trim_bench(env):
     print_figure("trimmed_amplitude_error_db", abs(model["imbalance_db"] - trimmed["imbalance_db"]))
     print_figure("trimmed_phase_error_deg", abs(model["imbalance_deg"] - trimmed["imbalance_deg"]))
     print_figure("end_codes", end_codes(phase_code, gain_code))
+
+    print_figure("irr_detector_db", detector_trimmed["rejection_db"])
+    print_figure("detector_phase_code", detector_codes[0])
+    print_figure("detector_gain_code", detector_codes[1])
+    print_figure("detector_readings", detected["readings"])
+    print_figure("detector_predicted_irr_db", detected["predicted_rejection_db"])
+    print_figure("detector_codes_differ", int(differ))
 
 
 def codes_target(env):
@@ -430,7 +453,7 @@ def verify_target(env):
 
 
 BENCHES = {"model": model_bench, "reach": reach_bench, "trim": trim_bench, "codes": codes_target,
-           "verify": verify_target}
+           "verify": verify_target, "detector_load": detector_load_bench}
 
 
 def main(argv=None):

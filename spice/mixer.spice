@@ -1,10 +1,10 @@
-* 24 GHz image-reject mixer, top level
+* 24 GHz image-reject mixer, signal path; vb_buf also sets the image detector's tails
 .include spice/inductor.spice
 .include spice/mixer_path.spice
 
 .subckt mixer vdd gnd rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n iref
 + phase_code4 phase_code3 phase_code2 phase_code1 phase_code0
-+ gain_code4 gain_code3 gain_code2 gain_code1 gain_code0 if_p if_n
++ gain_code4 gain_code3 gain_code2 gain_code1 gain_code0 if_p if_n vb_buf
 
 * bias from the reference pin
 xbias vdd gnd iref vb_gm vb_bleed vb_lo vb_buf bias
