@@ -426,6 +426,44 @@ def trim_bench(env):
     print_figure("detector_codes_differ", int(differ))
 
 
+# the IF pins' load in the detector_load bench: nothing, the detector's input network that every
+# other whole-mixer bench carries, and the whole detector disabled
+DETECTOR_LOADS = {
+    "none": f".include {ROOT}/benches/mixer_stimulus.spice\n",
+    "network": f".include {ROOT}/benches/mixer_fixture.spice\n",
+    "disabled": f"""\
+.include {ROOT}/benches/mixer_stimulus.spice
+.include {ROOT}/spice/image_detector_chain.spice
+* enable, clock and hold held low through their drivers
+Vdet_low det_low 0 0
+Rdet_enable det_low det_enable 1k
+Rdet_clk det_low det_clk 1k
+Rdet_hold det_low det_hold 1k
+xdetector vdd 0 if_p if_n vb_buf det_enable det_clk det_hold det_lower rssi image_detector_chain
+Cdet_lower det_lower 0 10f
+""",
+}
+
+
+def detector_load_bench(env):
+    """Gain and rejection at mid-scale with each load of the IF pins."""
+    base = Path(env["SIGNOFF_DIR"])
+    jobs = []
+    for load, fixture in DETECTOR_LOADS.items():
+        jobs += tone_jobs(base / load, env, fit.MID, fit.MID, f"detector_load, {load}", fixture)
+    run_parallel(jobs)
+    measured = {load: transistor_figures(read_tones(base / load)) for load in DETECTOR_LOADS}
+
+    for load, values in measured.items():
+        print_figure(f"gain_{load}_db", values["gain_db"])
+        print_figure(f"rejection_{load}_db", values["rejection_db"])
+    disabled = measured["disabled"]
+    for other in ("network", "none"):
+        print_figure(f"gain_shift_{other}_db", abs(disabled["gain_db"] - measured[other]["gain_db"]))
+        print_figure(f"rejection_shift_{other}_db",
+                     abs(disabled["rejection_db"] - measured[other]["rejection_db"]))
+
+
 def codes_target(env):
     """make trim: fit the model at the corner, search on it, and keep the chosen codes."""
     base = Path(env["SIGNOFF_DIR"])
