@@ -16,6 +16,7 @@ module mixer_model #(
   input  logic [4:0] gain_code,
   output real gain_db,
   output real image_db,
+  output real image_deg,
   output real rejection_db,
   output real imbalance_db,
   output real imbalance_deg
@@ -278,6 +279,7 @@ module mixer_model #(
       tone(value_re[CORE_I_IMAGE], value_im[CORE_I_IMAGE], q_re, q_im,
            out_re, out_im, i_current_re, i_current_im, q_current_re, q_current_im);
       image_db = magnitude_db(out_re, out_im) + 20.0 * $log10(value_re[RF_AMPLITUDE]);
+      image_deg = $atan2(out_im, out_re) * 180.0 / PI;
       rejection_db = gain_db - magnitude_db(out_re, out_im);
 
       // Q over I, -1 when the image cancels

@@ -1,36 +1,87 @@
 // Image-rejection trim search by alternating coordinate descent on the phase and gain codes.
-// From mid-scale it steps one code at a time while the measured image power falls, then the
-// other code, and when neither code improves it probes the four diagonal neighbours and carries
-// on from the lowest one that is better. It stops when the diagonals bring nothing or after
-// READING_LIMIT readings, and holds the best codes read with done asserted.
+// From mid-scale it steps one code at a time while the image falls, then the other code, and when
+// neither code improves it probes the four diagonal neighbours and carries on from the lowest one
+// that is better. The image is read either as a 16-bit power or, in detector mode, through the
+// on-chip detector's comparator against the held best, which it refreshes with det_hold.
 module trim_search #(
   // The IF output settles 70 dB under the wanted tone 16 ns after the widest code step (16 to
   // 15 at the slow corner), and two cycles are the first whole count past that.
   parameter int SETTLE_CYCLES = 2,
-  parameter int READING_LIMIT = 128
+  parameter int READING_LIMIT = 128,
+
+  // detector chain at the slow corner
+  parameter real DETECTOR_POLE1_NS = 10.0,
+  parameter real DETECTOR_POLE2_NS = 8.0,
+  parameter real DETECTOR_ENABLE_NS = 300.0,
+  parameter int HOLD_CYCLES = 2
 ) (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        start,
+  input  logic        detector_mode,
   output logic        measure,
   input  logic        power_valid,
   input  logic [15:0] image_power,
+  input  logic        det_enable,
+  input  logic        det_lower,
+  output logic        det_hold,
   output logic [4:0]  phase_code,
   output logic [4:0]  gain_code,
   output logic        done,
   output logic [7:0]  readings
 );
 
-  localparam logic [4:0] MID = 5'd16;
-  localparam int SETTLE_WIDTH = $clog2(SETTLE_CYCLES + 1);
+  // Detector waits, counted from a code step or from the start to the rise of measure. After a
+  // step the IF output settles first (16 ns, as above) and then the rssi follows through its two
+  // poles, so we add the two and wait until a 20 dB step is within 0.05 dB. The start wait is
+  // the chain's enable time (to 0.1 dB) and the slower pole's further way down to 0.05 dB.
+  localparam real CLOCK_NS = 10.0;
+  localparam real IF_SETTLE_NS = 16.0;
+  localparam real STEP_DB = 20.0;
+  localparam real SETTLED_DB = 0.05;
 
-  typedef enum logic [2:0] {IDLE, PLAN, SETTLE, WAIT, FINISH} state_t;
+  function automatic real two_pole_residue(input real time_ns, tau1, tau2);
+    if (tau1 == tau2) return (1.0 + time_ns / tau1) * $exp(-time_ns / tau1);
+    return (tau1 * $exp(-time_ns / tau1) - tau2 * $exp(-time_ns / tau2)) / (tau1 - tau2);
+  endfunction
+
+  function automatic int step_cycles(input real tau1, tau2);
+    for (int n = 1; n < 64; n++)
+      if (n * CLOCK_NS > IF_SETTLE_NS
+          && STEP_DB * two_pole_residue(n * CLOCK_NS - IF_SETTLE_NS, tau1, tau2) <= SETTLED_DB)
+        return n;
+    return 64;
+  endfunction
+
+  function automatic int start_cycles(input real enable_ns, tau1, tau2);
+    real slower;
+    slower = tau1 > tau2 ? tau1 : tau2;
+    return $rtoi($ceil((enable_ns + slower * $ln(0.1 / SETTLED_DB)) / CLOCK_NS));
+  endfunction
+
+  localparam int DETECTOR_SETTLE_CYCLES = step_cycles(DETECTOR_POLE1_NS, DETECTOR_POLE2_NS);
+  localparam int START_CYCLES = start_cycles(DETECTOR_ENABLE_NS, DETECTOR_POLE1_NS,
+                                             DETECTOR_POLE2_NS);
+
+  localparam logic [4:0] MID = 5'd16;
+  localparam int WAIT_CYCLES = SETTLE_CYCLES > DETECTOR_SETTLE_CYCLES ? SETTLE_CYCLES
+                                                                     : DETECTOR_SETTLE_CYCLES;
+  localparam int SETTLE_WIDTH = $clog2(WAIT_CYCLES + 1);
+  localparam int START_WIDTH = $clog2(START_CYCLES + 1);
+  localparam int HOLD_WIDTH = $clog2(HOLD_CYCLES + 1);
+
+  typedef enum logic [2:0] {IDLE, PLAN, SETTLE, WAIT, HOLD, FINISH} state_t;
   typedef enum logic [1:0] {FIRST, AXIS, DIAGONAL} mode_t;
 
   state_t state;
   mode_t mode;
   logic start_last;
   logic [SETTLE_WIDTH-1:0] settle_count;
+
+  // detector mode: chain enabled for the start wait, a decision due, the hold on a new best
+  logic [START_WIDTH-1:0] enable_count;
+  logic decision_due;
+  logic [HOLD_WIDTH-1:0] hold_count;
 
   // best point so far and the centre of a diagonal round
   logic [4:0] best_phase, best_gain;
@@ -66,7 +117,13 @@ module trim_search #(
   end
 
   wire in_range = !next_phase[5] && !next_gain[5];
-  wire better = image_power < best_power;
+  wire ready = !detector_mode || enable_count == START_WIDTH'(START_CYCLES);
+  wire [SETTLE_WIDTH-1:0] settle_last = detector_mode ? SETTLE_WIDTH'(DETECTOR_SETTLE_CYCLES - 1)
+                                                      : SETTLE_WIDTH'(SETTLE_CYCLES - 1);
+  wire reading_back = detector_mode ? decision_due : power_valid;
+
+  // The comparator's first decision sets the held value without a comparison.
+  wire better = detector_mode ? mode == FIRST || det_lower : image_power < best_power;
   wire limit_reached = readings >= 8'(READING_LIMIT);
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -75,6 +132,10 @@ module trim_search #(
       mode <= FIRST;
       start_last <= 1'b0;
       settle_count <= '0;
+      enable_count <= '0;
+      decision_due <= 1'b0;
+      hold_count <= '0;
+      det_hold <= 1'b0;
       measure <= 1'b0;
       done <= 1'b0;
       readings <= '0;
@@ -94,6 +155,13 @@ module trim_search #(
     end else begin
       start_last <= start;
       measure <= 1'b0;
+      decision_due <= measure;
+
+      // start wait, again from each start and each rise of det_enable
+      if (!det_enable || (start && !start_last))
+        enable_count <= '0;
+      else if (enable_count != START_WIDTH'(START_CYCLES))
+        enable_count <= enable_count + 1'b1;
 
       case (state)
         IDLE, FINISH: begin
@@ -133,22 +201,28 @@ module trim_search #(
           end
 
         SETTLE:
-          if (settle_count >= SETTLE_WIDTH'(SETTLE_CYCLES - 1)) begin
+          if (settle_count < settle_last) begin
+            settle_count <= settle_count + 1'b1;
+          end else if (ready) begin
             measure <= 1'b1;
             readings <= readings + 8'd1;
             state <= WAIT;
-          end else begin
-            settle_count <= settle_count + 1'b1;
           end
 
         WAIT:
-          if (power_valid) begin
+          if (reading_back) begin
             if (better) begin
               best_power <= image_power;
               best_phase <= phase_code;
               best_gain <= gain_code;
             end
-            state <= PLAN;
+            if (detector_mode && better) begin
+              det_hold <= 1'b1;
+              hold_count <= '0;
+              state <= HOLD;
+            end else begin
+              state <= PLAN;
+            end
             case (mode)
               FIRST: mode <= AXIS;
               AXIS:
@@ -160,6 +234,15 @@ module trim_search #(
               end
               default: ;
             endcase
+          end
+
+        // the codes stay while the hold tracks the new best
+        HOLD:
+          if (hold_count >= HOLD_WIDTH'(HOLD_CYCLES - 1)) begin
+            det_hold <= 1'b0;
+            state <= PLAN;
+          end else begin
+            hold_count <= hold_count + 1'b1;
           end
 
         default: state <= IDLE;

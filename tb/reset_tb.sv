@@ -18,7 +18,8 @@ module reset_tb;
   logic [7:0] readings;
 
   trim_search dut (
-    .clk, .rst_n, .start, .measure, .power_valid, .image_power,
+    .clk, .rst_n, .start, .detector_mode(1'b0), .measure, .power_valid, .image_power,
+    .det_enable(1'b0), .det_lower(1'b0), .det_hold(),
     .phase_code, .gain_code, .done, .readings
   );
 

@@ -4,7 +4,9 @@ set -eu
 
 out=${SIGNOFF_DIR:-build/logic}
 model=model/mixer_model.sv
+detector=model/detector_model.sv
 params_dir=${MODEL_PARAMS:-tests/cases/model}
+detector_dir=${DETECTOR_PARAMS:-tests/cases/detector}
 
 die() {
   echo "tb/run.sh: $*" >&2
@@ -13,6 +15,7 @@ die() {
 
 [ -f rtl/trim_search.sv ] || die "run from the project root"
 [ -f "$model" ] || die "no model at $model"
+[ -f "$detector" ] || die "no detector stage at $detector"
 mkdir -p "$out"
 
 # compile into $1.vvp, then run; the log is $1.log
@@ -23,6 +26,17 @@ simulate() {
     { cat "$target.compile.log" >&2; die "$(basename "$target"): compile failed"; }
   vvp -n "$target.vvp" > "$target.log" 2>&1 ||
     { cat "$target.log"; die "$(basename "$target"): simulation failed"; }
+}
+
+absolute() {
+  echo "$(cd "$(dirname "$1")" && pwd)/$(basename "$1")"
+}
+
+# a number for a macro
+number() {
+  case $1 in
+    '' | *[!0-9.eE+-]*) die "not a number: $1" ;;
+  esac
 }
 
 # a figure the log must hold exactly once
@@ -39,19 +53,24 @@ search() {
   : > "$cases.body"
   for file in "$params_dir"/*.params; do
     [ -f "$file" ] || die "no parameter files in $params_dir"
-    path=$(cd "$(dirname "$file")" && pwd)/$(basename "$file")
+    path=$(absolute "$file")
     case $(basename "$file") in
       *sample*) kind=SAMPLE ;;
       *) kind=CORNER ;;
     esac
-    echo "\`SEARCH_$kind($index, $first, \"$path\")" >> "$cases.body"
+    # a sample reads the detector stage of its corner
+    corner=$(basename "$file" .params)
+    corner=${corner%%_*}
+    [ -f "$detector_dir/$corner.params" ] || die "no detector stage for $corner in $detector_dir"
+    stage=$(absolute "$detector_dir/$corner.params")
+    echo "\`SEARCH_$kind($index, $first, \"$path\", \"$stage\")" >> "$cases.body"
     index=$((index + 1))
     first="$first + ${kind}_CASES"
   done
   { echo "localparam int CASES = $first;"; cat "$cases.body"; } > "$cases"
   rm -f "$cases.body"
 
-  simulate "$out/search_tb" -I "$out" rtl/trim_search.sv "$model" \
+  simulate "$out/search_tb" -I "$out" rtl/trim_search.sv "$model" "$detector" \
     tb/power_detector.sv tb/search_case.sv tb/search_tb.sv
   simulate "$out/reset_tb" rtl/trim_search.sv tb/power_detector.sv tb/reset_tb.sv
   cat "$out/search_tb.log" "$out/reset_tb.log"
@@ -62,19 +81,41 @@ search() {
 
 run() {
   [ $# -ge 1 ] && [ -f "$1" ] || die "usage: tb/run.sh run FILE [GAIN_DB PHASE_DEG]"
-  path=$(cd "$(dirname "$1")" && pwd)/$(basename "$1")
+  path=$(absolute "$1")
   gain=${2:-0.0}
   phase=${3:-0.0}
-  for value in "$gain" "$phase"; do
-    case $value in
-      '' | *[!0-9.eE+-]*) die "not a number: $value" ;;
-    esac
-  done
+  number "$gain"
+  number "$phase"
   dir=$out/run_$(basename "$1" .params)
   mkdir -p "$dir"
   simulate "$dir/search_run" "-DSEARCH_PARAMS=\"$path\"" "-DQ_GAIN_OFFSET_DB=$gain" \
-    "-DQ_PHASE_OFFSET_DEG=$phase" rtl/trim_search.sv "$model" \
+    "-DQ_PHASE_OFFSET_DEG=$phase" rtl/trim_search.sv "$model" "$detector" \
     tb/power_detector.sv tb/search_case.sv tb/search_run.sv
+  cat "$dir/search_run.log"
+  for name in phase_code gain_code readings predicted_rejection_db \
+              best_phase_code best_gain_code best_rejection_db; do
+    require "$name" "$dir/search_run.log"
+  done
+}
+
+# one detector-mode search on a model and a detector stage
+detector_run() {
+  [ $# -ge 2 ] && [ -f "$1" ] && [ -f "$2" ] ||
+    die "usage: tb/run.sh detector MODEL_FILE DETECTOR_FILE [GAIN_DB PHASE_DEG [CLOCK_DEG]]"
+  path=$(absolute "$1")
+  stage=$(absolute "$2")
+  gain=${3:-0.0}
+  phase=${4:-0.0}
+  clock=${5:-0.0}
+  number "$gain"
+  number "$phase"
+  number "$clock"
+  dir=$out/detector_$(basename "$1" .params)
+  mkdir -p "$dir"
+  simulate "$dir/search_run" "-DSEARCH_PARAMS=\"$path\"" "-DDETECTOR_PARAMS=\"$stage\"" \
+    "-DQ_GAIN_OFFSET_DB=$gain" "-DQ_PHASE_OFFSET_DEG=$phase" "-DCLOCK_PHASE_DEG=$clock" \
+    rtl/trim_search.sv "$model" "$detector" tb/power_detector.sv tb/search_case.sv \
+    tb/search_run.sv
   cat "$dir/search_run.log"
   for name in phase_code gain_code readings predicted_rejection_db \
               best_phase_code best_gain_code best_rejection_db; do
@@ -87,5 +128,6 @@ command=${1:-}
 case $command in
   search) search ;;
   run) run "$@" ;;
-  *) die "usage: tb/run.sh search | run FILE [GAIN_DB PHASE_DEG]" ;;
+  detector) detector_run "$@" ;;
+  *) die "usage: tb/run.sh search | run FILE [GAIN_DB PHASE_DEG] | detector MODEL_FILE DETECTOR_FILE [GAIN_DB PHASE_DEG [CLOCK_DEG]]" ;;
 esac
