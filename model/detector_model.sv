@@ -197,6 +197,7 @@ module detector_model #(
   always @(det_enable, loaded) if (loaded) begin
     advance();
     enabled = det_enable === 1'b1;
+    if (!enabled) det_lower <= #1 1'b0;
     started = 0;
     start_time = $realtime + start_delay_ns;
     first_v = rssi_off_v;
@@ -232,7 +233,7 @@ module detector_model #(
   // comparator, valid shortly after each rising edge
   initial det_lower = 1'b0;
 
-  always @(posedge det_clk) if (loaded) begin
+  always @(posedge det_clk) if (loaded && enabled) begin
     real present_v;
     advance();
     present_v = rssi_v + ripple_v()

@@ -39,6 +39,19 @@ number() {
   esac
 }
 
+# user and system time of every process that this script waited for
+cpu_seconds() {
+  times > "$out/times.txt"
+  awk 'NR == 2 {
+    total = 0
+    for (k = 1; k <= 2; k++) {
+      split($k, part, "m")
+      total += part[1] * 60 + part[2]
+    }
+    printf "cpu_seconds = %.1f\n", total
+  }' "$out/times.txt"
+}
+
 # a figure the log must hold exactly once
 require() {
   count=$(grep -c -E "^$1 = -?[0-9.]+$" "$2" || true)
@@ -74,6 +87,7 @@ search() {
     tb/power_detector.sv tb/search_case.sv tb/search_tb.sv
   simulate "$out/reset_tb" rtl/trim_search.sv tb/power_detector.sv tb/reset_tb.sv
   cat "$out/search_tb.log" "$out/reset_tb.log"
+  cpu_seconds
   require failures "$out/search_tb.log"
   require unknown_outputs "$out/reset_tb.log"
   require surviving_outputs "$out/reset_tb.log"
@@ -89,7 +103,7 @@ run() {
   dir=$out/run_$(basename "$1" .params)
   mkdir -p "$dir"
   simulate "$dir/search_run" "-DSEARCH_PARAMS=\"$path\"" "-DQ_GAIN_OFFSET_DB=$gain" \
-    "-DQ_PHASE_OFFSET_DEG=$phase" rtl/trim_search.sv "$model" "$detector" \
+    "-DQ_PHASE_OFFSET_DEG=$phase" rtl/trim_search.sv "$model" \
     tb/power_detector.sv tb/search_case.sv tb/search_run.sv
   cat "$dir/search_run.log"
   for name in phase_code gain_code readings predicted_rejection_db \
