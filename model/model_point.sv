@@ -3,9 +3,9 @@
 // Model figures at one pair of codes (+phase_code=, +gain_code=), and the best of all 1024
 module model_point;
   logic [4:0] phase_code, gain_code;
-  real gain_db, image_db, rejection_db, imbalance_db, imbalance_deg;
+  real gain_db, image_db, image_deg, rejection_db, imbalance_db, imbalance_deg;
 
-  mixer_model model (.phase_code, .gain_code, .gain_db, .image_db, .rejection_db,
+  mixer_model model (.phase_code, .gain_code, .gain_db, .image_db, .image_deg, .rejection_db,
                      .imbalance_db, .imbalance_deg);
 
   initial begin
@@ -35,6 +35,7 @@ module model_point;
     $display("gain_code = %0d", gain);
     $display("gain_db = %.6f", gain_db);
     $display("image_db = %.6f", image_db);
+    $display("image_deg = %.6f", image_deg);
     $display("rejection_db = %.6f", rejection_db);
     $display("imbalance_db = %.6f", imbalance_db);
     $display("imbalance_deg = %.6f", imbalance_deg);

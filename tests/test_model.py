@@ -1,3 +1,4 @@
+import cmath
 import math
 
 import pytest
@@ -57,6 +58,8 @@ def test_model_matches_node_by_node_solution(tmp_path, phase_code, gain_code):
     assert model["gain_db"] == pytest.approx(20 * math.log10(abs(wanted)), abs=1e-4)
     assert model["rejection_db"] == pytest.approx(20 * math.log10(abs(wanted / image)), abs=1e-4)
     assert model["image_db"] == pytest.approx(20 * math.log10(abs(image) * RF), abs=1e-4)
+    turn = (model["image_deg"] - math.degrees(cmath.phase(image)) + 180) % 360 - 180
+    assert turn == pytest.approx(0, abs=1e-3)
     assert model["imbalance_db"] == pytest.approx(amplitude_db, abs=1e-5)
     assert model["imbalance_deg"] == pytest.approx(phase_deg, abs=1e-4)
 
