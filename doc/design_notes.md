@@ -1119,3 +1119,168 @@ benches would save most of its lone 270 s (not tried).
 | A second `signoff sim` of the trim bench ended at once with SIGNOFF ERROR | two runs of one bench share `build/signoff/mixer.sim.trim` | `--out` with a folder for each run |
 | The shared transient read the phase imbalance 0.1 to 0.18 degrees off the sign-off run | a DC drift on the IF nodes, still running at 25 ns, leaks into a one-period DFT | not kept; the benches stay on two 35 ns transients |
 | The least-squares fit with a trend read a synthetic image 1.4 dB off | 10 mV of LO feedthrough at 24 GHz, not in the fit, leaks into the trend terms | the LO and RF tones joined the fit (leakage under 1e-4); the fit was then not kept |
+
+## Detector mode of the search
+
+In production the chip finds its own codes from an image tone alone, so the search can read the
+image through the on-chip detector instead of the bench's 16-bit power. The detector gives no number.
+Its comparator only says whether the present rssi is below a held one, so the search keeps its
+best point's rssi on the hold capacitor and asks, for each candidate, whether it is lower. The
+stepping is exactly that of the 16-bit mode. A candidate is better when `det_lower` comes back high,
+the first reading at mid-scale is always taken as the best, and each accepted reading is held.
+In the diagonal round the 16-bit mode already compares each diagonal with the best found so far, so
+the sequential comparison with the held value picks the same point when the comparisons are exact.
+
+| Port | Direction | Use |
+|---|---|---|
+| `detector_mode` | input, static | high for the detector mode, low for the 16-bit reading |
+| `det_enable` | input | the pin that enables the detector chain; the search's start wait counts while it is high |
+| `det_lower` | input | the comparator's decision, valid from shortly after a `det_clk` rising edge to the next |
+| `det_hold` | output | high for `HOLD_CYCLES` after an accepted reading, while the hold capacitor tracks the rssi |
+
+The comparator's clock `det_clk` is the search's own 100 MHz clock. A reading raises `measure` for
+one cycle as in the 16-bit mode. The comparator decides at the edge that ends that cycle and the
+search takes `det_lower` at the next edge. An accepted reading then raises `det_hold` for two cycles
+(`HOLD_CYCLES`) with the codes unchanged, and the next code is set one cycle after `det_hold` falls.
+A rejected reading takes 13 cycles from one code step to the next and an accepted one 15.
+
+### Waits
+
+After each code step the IF output settles first (16 ns at slow, from the `code_step` bench in the
+section on the trim search) and the rssi then follows through the detector's two poles. The wait
+adds the two. It is the first whole number of cycles from the step to the rise of `measure` after
+which a 20 dB step through the two poles is within 0.05 dB of its end. The start wait is the
+chain's enable time (from `det_enable` to within 0.1 dB) plus the slower pole's time from 0.1 dB to
+0.05 dB, `enable_ns + max(pole) * ln 2`. It counts from the later of `det_enable`'s rise and the
+start, and it starts again after a reset, because a reset returns the codes to mid-scale and the
+held value is then stale. Readings also wait while `det_enable` is low, so a chain switched off
+during a search only pauses it. The held value is then old, which is why `det_enable` must stay
+high through a search.
+
+| Figure at slow | Value | Wait |
+|---|---|---|
+| `pole1_ns`, `pole2_ns` | 10 ns, 8 ns | `DETECTOR_SETTLE_CYCLES` = 10 (100 ns, 0.020 dB left of a 20 dB step at 84 ns after the IF's 16 ns) |
+| `enable_ns` | 300 ns | `START_CYCLES` = 31 (310 ns against 307 ns) |
+
+The figures are the starting values of the detector files below, not yet fitted. They are
+parameters of `rtl/trim_search.sv` (`DETECTOR_POLE1_NS`, `DETECTOR_POLE2_NS`, `DETECTOR_ENABLE_NS`),
+and the rule that turns them into cycles sits in two constant functions beside them, with its
+constants (`IF_SETTLE_NS`, `STEP_DB`, `SETTLED_DB`) in one place. Yosys's slang front end and
+Icarus both evaluate the functions, so a new fit changes three numbers.
+
+### Detector stage of the model
+
+`model/detector_model.sv` reads a detector parameter file and works as its equations. The image
+amplitude A at the IF pins comes from the mixer model's `image_db`, which is re 1 V peak at -35 dBm
+on the RF pins, raised by the test tone's level over it (-20 dBm, `TONE_DBM` in the benches, so
+15 dB). The mixer model gained the output `image_deg`, the angle of the image at the IF output.
+
+- The settled rssi is the `rssi_point` table at sqrt(A^2 + floor_mv^2), interpolated in log
+  amplitude and held at the table's end values outside it.
+- The rssi follows that target through the two poles, stepped exactly between events.
+- When `det_enable` rises the rssi leaves `rssi_off_v` after a delay. We choose it so that the
+  two poles' step from `rssi_off_v` to mid-range (the geometric middle of the table's amplitudes)
+  is within 0.1 dB at exactly `enable_ns`.
+- At each `det_clk` rising edge the comparator decides `rssi + ripple + offset + noise < held`,
+  with the ripple `ripple_mv * cos(2 * (image angle + clock phase))` and one seeded gaussian draw
+  each of `rssi_noise_mv` and `compare_noise_mv`. While disabled `det_lower` is low.
+- While `det_hold` is high the held value is the rssi plus the pedestal. When it falls (on a clock
+  edge, so with the ripple of the decision's phase) it keeps the rssi, the ripple, a draw of
+  `rssi_noise_mv` and the pedestal, and then moves by `droop_mv_per_us` (a positive figure raises
+  it, the same sign as the pedestal's held minus rssi).
+
+`tests/cases/detector/tt.params`, `slow.params` and `fast.params` hold starting values that the
+detector's block benches will replace: 15 mV a dB from 0.82 V at 0.3 mV to 1.46 V at 40 mV in ten
+points, a 1 mV floor, 0.3 mV of rssi and comparator noise, 0.5 mV of ripple, poles of 10 and 8 ns,
+an enable time of 300 ns at slow and 200 ns elsewhere, and 1 mV of offset against 0.5 mV of
+pedestal. With those, two equal images read lower in about 17% of comparisons, since the noise of
+the difference (0.52 mV rms) is about the offset less the pedestal. On the table's slope such a
+false step is worth 0.03 dB, but on flat ground the search wanders, which shows below.
+
+`tests/test_detector_model.py` runs the stage on a made-up file with a known answer for each
+equation: the table and floor, the ripple's sign against the angle and the clock phase, the rssi at
+`enable_ns`, a step through the poles, the comparator against the held value with its pedestal,
+offset and drift, the share of lower decisions from noise alone, and four broken files that must
+fail. The mixer model's test checks `image_deg` against a node-by-node solution.
+
+### Search bench
+
+`tb/run.sh search` now runs every case of the 16-bit bench (38, each corner's offset grid and the
+eight samples) also in detector mode, at four clock phases (0, 45, 90 and 135 degrees of the IF,
+which spread over the ripple's period), on the detector file of the case's corner (tt for the
+samples). The exhaustive scan is shared by the five searches on one model. The first and third
+runs raise `det_enable` together with start, the others well before it, and the third is reset
+at its third reading, while that reading is pending, and started again. The 16-bit searches keep
+their results exactly (38 cases, no listed miss, at most 62 readings).
+
+Failures in detector mode are broken behaviour: codes that move between the rise of `measure` and
+the taking of `det_lower` or while `det_hold` is high, `det_hold` outside an accepted reading or
+longer than 8 cycles, an accepted reading (the first one always) that is not held before the next
+reading, a first reading less than the file's `enable_ns` after the later of `det_enable`'s rise,
+the start and the reset's release, a step of more than one code from every point read, an
+unknown output, more readings than the limit, no `done`, `done` codes that are not the last
+accepted reading's, and outputs left during the reset. A run that ends more than 1 dB under the
+exhaustive best is printed as a detector-mode miss and gates nothing.
+
+| Figure (`tb/run.sh search`, Icarus 13, model, commit 6933ec9) | Value |
+|---|---|
+| Detector-mode runs | 152 |
+| Failures, both modes | 0 |
+| Detector-mode misses | 21 |
+| Worst shortfall | 34.5 dB |
+| Most readings in detector mode | 94 |
+| CPU time of the whole bench, with the reset test | 52 to 62 s (42 s before the detector mode) |
+
+Every miss is on the +4 dB row of the offset grid at slow (12 of 12) and tt (9 of 12). There the
+image at mid-scale is 56.7 mV at the pins at slow (model at mid-scale, +4 dB), above the table's
+top of 40 mV, so the model holds the rssi flat, every neighbour reads equal, and the search wanders
+on false steps from the noise and stops far from the best, up to 94 readings later. With the
+same files carrying two more points at 60 and 100 mV on the same slope (a scratch copy, not
+committed) the bench gave no miss, a worst shortfall of 0.14 dB and at most 60 readings. The
+detector's range must therefore reach about 60 mV at the test tone, or the tone must be lower for
+such offsets. The architecture's worst case of 18.6 mV is inside the table.
+
+The CPU time is the shell's `times` over the bench's processes, printed as `cpu_seconds`. The
+range depends on the machine's load (the flow ran beside the first run).
+
+The reset test (`tb/reset_tb.sv`) now holds a second search in detector mode with an ideal
+comparator on the same made-up bowl. Its `det_hold` and other outputs count in
+`unknown_outputs`, and after the 16-bit part it starts a detector-mode search, asserts reset
+between a decision and its taking (63 cycles in, codes 18 16, three readings), and checks that
+every output, `det_hold` among them, is back at its reset value while reset holds and for 64
+cycles after. A new start must then wait its 31 cycles before the first reading and run to
+`done`. Both figures are 0.
+
+The planted fault `start_wait_dropped` ties the search's ready signal high, so the first
+reading comes 125 ns after start. On a patched copy (`git apply`, then `sh tb/run.sh search`) the
+bench counted 190 failures, and the detector-mode misses rose from 23 to 66 (an earlier noise
+sequence of the bench), which is the early stop that the start wait prevents. The older fault
+`best_codes_not_restored` still applies and gave 198 failures.
+
+`tb/run.sh detector MODEL_FILE DETECTOR_FILE [GAIN_DB PHASE_DEG [CLOCK_DEG]]` runs one
+detector-mode search with the chain enabled at start and prints the chosen codes, the readings,
+the model's rejection there and the exhaustive best, as `tb/run.sh run` does for the trim bench.
+
+### Flow
+
+`sh flow/run.sh` on the search with its detector mode (commit d6b5837, whose logic is that of
+6933ec9) ran in about 380 s of wall time:
+
+| Figure | Value |
+|---|---|
+| Routing and DRC violations | 0 |
+| Setup slack, slow / fast (ns) | 5.519 / 6.973 |
+| Hold slack, slow / fast (ns) | 0.326 / 0.136 |
+| Slew, capacitance and fanout violators, both corners | 0 |
+| Cell area | 10231 um2, 694 cells (9139 um2 and 609 cells before) |
+
+### Failures met in this work
+
+| What was seen | Cause | Fix |
+|---|---|---|
+| The search bench did not compile ("Invalid module instantiation") | the detector stage's instance was named `detector`, which is the bench's package name | instance named `stage` |
+| The detector file was read as "unknown parameter rssi_noise_mv" | Icarus 13 compares strings wrongly in a `case`, as the model notes above already record | an `if` chain over a function that names each parameter |
+| `tb/run.sh run` stopped with "no detector parameter file" | a detector stage compiled but not instantiated becomes a top of its own in Icarus and reads its file | the 16-bit run compiles without it |
+| The bench took 66 s of CPU | every one of the 152 detector stages woke at every clock edge and drew its noise, enabled or not | a disabled stage holds `det_lower` low and skips the edge (52 s on an idle machine) |
+| 21 to 23 detector-mode misses on the +4 dB row | the image at mid-scale lies above the rssi table's 40 mV, where the model's rssi is flat | not fixed here: the detector's range or the tone level |
+| The held value's test was 2 uV off | the expected value left out one clock period of drift at 0.2 mV/us | the expectation counts it |
