@@ -85,8 +85,9 @@ search() {
 
   simulate "$out/search_tb" -I "$out" rtl/trim_search.sv "$model" "$detector" \
     tb/power_detector.sv tb/search_case.sv tb/search_tb.sv
+  cat "$out/search_tb.log"
   simulate "$out/reset_tb" rtl/trim_search.sv tb/power_detector.sv tb/reset_tb.sv
-  cat "$out/search_tb.log" "$out/reset_tb.log"
+  cat "$out/reset_tb.log"
   cpu_seconds
   require failures "$out/search_tb.log"
   require unknown_outputs "$out/reset_tb.log"

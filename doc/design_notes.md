@@ -1229,7 +1229,7 @@ exhaustive best is printed as a detector-mode miss and gates nothing.
 | Detector-mode misses | 21 |
 | Worst shortfall | 34.5 dB |
 | Most readings in detector mode | 94 |
-| CPU time of the whole bench, with the reset test | 52 to 62 s (42 s before the detector mode) |
+| CPU time of the whole bench, with the reset test | 55 s on an idle machine (33 s before the detector mode) |
 
 Every miss is on the +4 dB row of the offset grid at slow (12 of 12) and tt (9 of 12). There the
 image at mid-scale is 56.7 mV at the pins at slow (model at mid-scale, +4 dB), above the table's
@@ -1240,8 +1240,8 @@ committed) the bench gave no miss, a worst shortfall of 0.14 dB and at most 60 r
 detector's range must therefore reach about 60 mV at the test tone, or the tone must be lower for
 such offsets. The architecture's worst case of 18.6 mV is inside the table.
 
-The CPU time is the shell's `times` over the bench's processes, printed as `cpu_seconds`. The
-range depends on the machine's load (the flow ran beside the first run).
+The CPU time is the shell's `times` over the bench's processes, printed as `cpu_seconds`. Beside
+the flow the same bench took 62 to 87 s.
 
 The reset test (`tb/reset_tb.sv`) now holds a second search in detector mode with an ideal
 comparator on the same made-up bowl. Its `det_hold` and other outputs count in
@@ -1253,9 +1253,11 @@ cycles after. A new start must then wait its 31 cycles before the first reading 
 
 The planted fault `start_wait_dropped` ties the search's ready signal high, so the first
 reading comes 125 ns after start. On a patched copy (`git apply`, then `sh tb/run.sh search`) the
-bench counted 190 failures, and the detector-mode misses rose from 23 to 66 (an earlier noise
-sequence of the bench), which is the early stop that the start wait prevents. The older fault
-`best_codes_not_restored` still applies and gave 198 failures.
+search bench counted 190 failures, every one a first reading inside the enable time, and the
+detector-mode misses rose from 21 to 66, which is the early stop that the start wait prevents. The
+reset test then stopped with its own error (first reading 11 cycles after the start that followed
+the reset), so the script exits non-zero as well. The older fault `best_codes_not_restored` still
+applies and gave 198 failures.
 
 `tb/run.sh detector MODEL_FILE DETECTOR_FILE [GAIN_DB PHASE_DEG [CLOCK_DEG]]` runs one
 detector-mode search with the chain enabled at start and prints the chosen codes, the readings,
@@ -1281,6 +1283,7 @@ the model's rejection there and the exhaustive best, as `tb/run.sh run` does for
 | The search bench did not compile ("Invalid module instantiation") | the detector stage's instance was named `detector`, which is the bench's package name | instance named `stage` |
 | The detector file was read as "unknown parameter rssi_noise_mv" | Icarus 13 compares strings wrongly in a `case`, as the model notes above already record | an `if` chain over a function that names each parameter |
 | `tb/run.sh run` stopped with "no detector parameter file" | a detector stage compiled but not instantiated becomes a top of its own in Icarus and reads its file | the 16-bit run compiles without it |
-| The bench took 66 s of CPU | every one of the 152 detector stages woke at every clock edge and drew its noise, enabled or not | a disabled stage holds `det_lower` low and skips the edge (52 s on an idle machine) |
+| The bench took 66 s of CPU beside the flow | every one of the 152 detector stages woke at every clock edge and drew its noise, enabled or not | a disabled stage holds `det_lower` low and skips the edge (55 s on an idle machine) |
+| The search bench's counts were not printed when the reset test failed | the script ran both simulations before printing either log | each log is printed after its own simulation |
 | 21 to 23 detector-mode misses on the +4 dB row | the image at mid-scale lies above the rssi table's 40 mV, where the model's rssi is flat | not fixed here: the detector's range or the tone level |
 | The held value's test was 2 uV off | the expected value left out one clock period of drift at 0.2 mV/us | the expectation counts it |
