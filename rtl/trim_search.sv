@@ -1,8 +1,9 @@
 // Image-rejection trim search by alternating coordinate descent on the phase and gain codes.
 // From mid-scale it steps one code at a time while the image falls, then the other code, and when
 // neither code improves it probes the four diagonal neighbours and carries on from the lowest one
-// that is better. The image is read either as a 16-bit power or, in detector mode, through the
-// on-chip detector's comparator against the held best, which it refreshes with det_hold.
+// that is better. It stops when the diagonals bring nothing or after READING_LIMIT readings, and
+// holds the best codes with done asserted. The image is read as a 16-bit power or, in detector
+// mode, as the on-chip comparator's verdict against the held best, refreshed with det_hold.
 module trim_search #(
   // The IF output settles 70 dB under the wanted tone 16 ns after the widest code step (16 to
   // 15 at the slow corner), and two cycles are the first whole count past that.
@@ -46,11 +47,11 @@ module trim_search #(
   endfunction
 
   function automatic int step_cycles(input real tau1, tau2);
-    for (int n = 1; n < 64; n++)
-      if (n * CLOCK_NS > IF_SETTLE_NS
-          && STEP_DB * two_pole_residue(n * CLOCK_NS - IF_SETTLE_NS, tau1, tau2) <= SETTLED_DB)
-        return n;
-    return 64;
+    int n;
+    n = $rtoi($ceil(IF_SETTLE_NS / CLOCK_NS));
+    while (STEP_DB * two_pole_residue(n * CLOCK_NS - IF_SETTLE_NS, tau1, tau2) > SETTLED_DB)
+      n++;
+    return n;
   endfunction
 
   function automatic int start_cycles(input real enable_ns, tau1, tau2);
