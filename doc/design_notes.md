@@ -1222,14 +1222,14 @@ unknown output, more readings than the limit, no `done`, `done` codes that are n
 accepted reading's, and outputs left during the reset. A run that ends more than 1 dB under the
 exhaustive best is printed as a detector-mode miss and gates nothing.
 
-| Figure (`tb/run.sh search`, Icarus 13, model, commit 6933ec9) | Value |
+| Figure (`tb/run.sh search`, Icarus 13, model, commit 0669d9c) | Value |
 |---|---|
 | Detector-mode runs | 152 |
 | Failures, both modes | 0 |
 | Detector-mode misses | 21 |
 | Worst shortfall | 34.5 dB |
 | Most readings in detector mode | 94 |
-| CPU time of the whole bench, with the reset test | 55 s on an idle machine (33 s before the detector mode) |
+| CPU time of the whole bench, with the reset test | 54 to 55 s on an idle machine (33 s before the detector mode) |
 
 Every miss is on the +4 dB row of the offset grid at slow (12 of 12) and tt (9 of 12). There the
 image at mid-scale is 56.7 mV at the pins at slow (model at mid-scale, +4 dB), above the table's
@@ -1265,8 +1265,9 @@ the model's rejection there and the exhaustive best, as `tb/run.sh run` does for
 
 ### Flow
 
-`sh flow/run.sh` on the search with its detector mode (commit d6b5837, whose logic is that of
-6933ec9) ran in about 380 s of wall time:
+`sh flow/run.sh` on the search with its detector mode (commit 0669d9c) ran in 362 s of wall time
+and 460 s of CPU. An earlier run on d6b5837, the same logic written with a capped loop, gave the
+same figures:
 
 | Figure | Value |
 |---|---|
