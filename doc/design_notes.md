@@ -1257,7 +1257,14 @@ search bench counted 190 failures, every one a first reading inside the enable t
 detector-mode misses rose from 21 to 66, which is the early stop that the start wait prevents. The
 reset test then stopped with its own error (first reading 11 cycles after the start that followed
 the reset), so the script exits non-zero as well. The older fault `best_codes_not_restored` still
-applies and gave 198 failures.
+applies and gave 198 failures. Two more slips tried on copies were caught as well. Raising
+`det_hold` after every reading gave 16,900 failures (`det_hold` outside an accepted reading), and a
+first reading that is compared rather than taken as the best gave 190 (first reading not held),
+with every detector-mode run a miss.
+
+`signoff sim signoff/mixer.toml search` on commit b8506b3 met the rows `search_bench`,
+`search_reset` and `search_reset_clears`, with 70.6 CPU-s for the bench there while other work
+shared the machine.
 
 `tb/run.sh detector MODEL_FILE DETECTOR_FILE [GAIN_DB PHASE_DEG [CLOCK_DEG]]` runs one
 detector-mode search with the chain enabled at start and prints the chosen codes, the readings,
