@@ -92,7 +92,7 @@ def detector_search(folder, model_params, stage_params):
     """The search's detector mode in Icarus on the fitted model and detector stage."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    ran = subprocess.run(["sh", "tb/run.sh", "detector-run", str(model_params), str(stage_params)],
+    ran = subprocess.run(["sh", "tb/run.sh", "detector", str(model_params), str(stage_params)],
                          cwd=command.ROOT, capture_output=True, text=True,
                          env={**os.environ, "SIGNOFF_DIR": str(folder)})
     (folder / "search.log").write_text(ran.stdout + ran.stderr)
