@@ -47,9 +47,10 @@ N -380 -200 -340 -200 {lab=gnd}
 C {devices/lab_pin.sym} -340 -200 0 1 {name=l12 lab=gnd}
 N -380 -170 -380 0 {lab=gnd}
 C {sg13g2_pr/sg13_hv_pmos.sym} -200 -700 0 0 {name=Mpb l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} -180 -600 0 0 {name=Rtop w=1e-6 l=83e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/npn13G2.sym} -200 -450 0 0 {name=Qvb model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/rppd.sym} -180 -360 0 0 {name=Rvbe w=1e-6 l=46e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -180 -600 0 0 {name=Rtop w=1e-6 l=38.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} -200 -400 0 0 {name=Qvb model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rhigh.sym} -260 -470 0 0 {name=Rm_top w=0.5e-6 l=19.5e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} -260 -300 0 0 {name=Rm_bottom w=0.5e-6 l=26e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} -60 -450 0 0 {name=Mvoff l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N -180 -730 -180 -800 {lab=vdd}
 C {devices/lab_pin.sym} -220 -700 0 0 {name=l13 lab=en_b}
@@ -57,14 +58,16 @@ N -180 -700 -140 -700 {lab=vdd}
 C {devices/lab_pin.sym} -140 -700 0 1 {name=l14 lab=vdd}
 N -180 -670 -180 -630 {lab=vb_top}
 N -180 -570 -180 -520 {lab=vbias}
-N -180 -520 -180 -480 {lab=vbias}
-N -220 -450 -240 -450 {lab=vbias}
-N -240 -450 -240 -520 {lab=vbias}
-N -240 -520 -180 -520 {lab=vbias}
-N -180 -450 -140 -450 {lab=gnd}
-C {devices/lab_pin.sym} -140 -450 0 1 {name=l15 lab=gnd}
-N -180 -420 -180 -390 {lab=vb_e}
-N -180 -330 -180 0 {lab=gnd}
+N -180 -520 -180 -430 {lab=vbias}
+N -180 -520 -260 -520 {lab=vbias}
+N -260 -520 -260 -500 {lab=vbias}
+N -260 -440 -260 -400 {lab=vb_mid}
+N -260 -400 -220 -400 {lab=vb_mid}
+N -260 -400 -260 -330 {lab=vb_mid}
+N -260 -270 -260 0 {lab=gnd}
+N -180 -400 -140 -400 {lab=gnd}
+C {devices/lab_pin.sym} -140 -400 0 1 {name=l15 lab=gnd}
+N -180 -370 -180 0 {lab=gnd}
 N -180 -520 -40 -520 {lab=vbias}
 N -40 -520 -40 -480 {lab=vbias}
 C {devices/lab_pin.sym} -80 -450 0 0 {name=l16 lab=en_b}
@@ -192,10 +195,10 @@ N 1700 -250 1740 -250 {lab=gnd}
 C {devices/lab_pin.sym} 1740 -250 0 1 {name=l36 lab=gnd}
 N 1700 -220 1700 -190 {lab=te2}
 N 1700 -130 1700 0 {lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 1470 -450 1 0 {name=Cc2_p model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1930 -450 1 0 {name=Cc2_n model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1520 -360 0 0 {name=Rb2_p w=1e-6 l=22e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1880 -360 0 0 {name=Rb2_n w=1e-6 l=22e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 1470 -450 1 0 {name=Cc2_p model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1930 -450 1 0 {name=Cc2_n model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1520 -360 0 0 {name=Rb2_p w=1e-6 l=44e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1880 -360 0 0 {name=Rb2_n w=1e-6 l=44e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 N 1500 -450 1520 -450 {lab=b2_p}
 N 1520 -450 1560 -450 {lab=b2_p}
 N 1520 -450 1520 -390 {lab=b2_p}
@@ -279,10 +282,10 @@ N 2800 -250 2840 -250 {lab=gnd}
 C {devices/lab_pin.sym} 2840 -250 0 1 {name=l52 lab=gnd}
 N 2800 -220 2800 -190 {lab=te3}
 N 2800 -130 2800 0 {lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 2570 -450 1 0 {name=Cc3_p model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3030 -450 1 0 {name=Cc3_n model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2620 -360 0 0 {name=Rb3_p w=1e-6 l=22e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2980 -360 0 0 {name=Rb3_n w=1e-6 l=22e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 2570 -450 1 0 {name=Cc3_p model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3030 -450 1 0 {name=Cc3_n model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2620 -360 0 0 {name=Rb3_p w=1e-6 l=44e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2980 -360 0 0 {name=Rb3_n w=1e-6 l=44e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 N 2600 -450 2620 -450 {lab=b3_p}
 N 2620 -450 2660 -450 {lab=b3_p}
 N 2620 -450 2620 -390 {lab=b3_p}
@@ -366,10 +369,10 @@ N 3900 -250 3940 -250 {lab=gnd}
 C {devices/lab_pin.sym} 3940 -250 0 1 {name=l68 lab=gnd}
 N 3900 -220 3900 -190 {lab=te4}
 N 3900 -130 3900 0 {lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 3670 -450 1 0 {name=Cc4_p model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 4130 -450 1 0 {name=Cc4_n model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 3720 -360 0 0 {name=Rb4_p w=1e-6 l=22e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 4080 -360 0 0 {name=Rb4_n w=1e-6 l=22e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 3670 -450 1 0 {name=Cc4_p model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4130 -450 1 0 {name=Cc4_n model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 3720 -360 0 0 {name=Rb4_p w=1e-6 l=44e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 4080 -360 0 0 {name=Rb4_n w=1e-6 l=44e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 N 3700 -450 3720 -450 {lab=b4_p}
 N 3720 -450 3760 -450 {lab=b4_p}
 N 3720 -450 3720 -390 {lab=b4_p}
@@ -452,8 +455,9 @@ T {Disabled: en_b high pulls the tail line vt and vbias to ground and opens the 
 so only leakage flows from vdd} -1000 -1000 0 0 0.2 0.2 {}
 T {Mpass 4u: about 1 kohm, a few mV
 of drop for the tails' base current} -560 -160 0 0 0.2 0.2 {}
-T {Qvb with 12 kohm under it sets vbias near Vbe + 0.6 V,
-about 45 uA through 21.6 kohm; the tails keep 0.3 V at -40 C} -330 -940 0 0 0.2 0.2 {}
+T {Qvb with Rm_top/Rm_bottom = 0.75 holds vbias at 1.75 Vbe (1.5 V at 27 C) with about 1 kohm of output
+resistance, so the 3 pF of coupling caps on it charge within a few ns of det_enable;
+about 50 uA through 21 kohm. The input tails keep 0.45 V at -40 C and 0.25 V at 85 C} -330 -940 0 0 0.2 0.2 {}
 T {Stage: 160 uA tail, Nx=1 pair with 0.21 kohm of degeneration per side and 5.2 kohm loads,
 about 12 dB at 100 MHz. 2.9 kohm common load puts the outputs 0.45 V down so the rectifiers keep Vce.
 Cl 54 fF across the outputs and the 0.5 pF coupling into 5.7 kohm set the band near 40 to 250 MHz.} 400 -1000 0 0 0.2 0.2 {}
