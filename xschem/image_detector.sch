@@ -76,8 +76,8 @@ C {devices/lab_pin.sym} 0 -450 0 1 {name=l17 lab=gnd}
 N -40 -420 -40 0 {lab=gnd}
 N -40 -520 40 -520 {lab=vbias}
 C {sg13g2_pr/rppd.sym} 600 -720 0 0 {name=Rcm1 w=1e-6 l=11e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 500 -600 0 0 {name=Rl1_p w=1e-6 l=20e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 700 -600 0 0 {name=Rl1_n w=1e-6 l=20e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 500 -600 0 0 {name=Rl1_p w=1e-6 l=22e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 -600 0 0 {name=Rl1_n w=1e-6 l=22e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 N 600 -750 600 -800 {lab=vdd}
 N 600 -690 600 -630 {lab=cm1}
 N 500 -630 600 -630 {lab=cm1}
@@ -103,7 +103,7 @@ N 680 -540 700 -540 {lab=o1_n}
 N 580 -540 600 -540 {lab=ct1}
 N 600 -540 620 -540 {lab=ct1}
 C {devices/lab_wire.sym} 600 -540 0 0 {name=w1c lab=ct1}
-C {sg13g2_pr/cap_cmim.sym} 600 -500 1 0 {name=Cl1 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 -500 1 0 {name=Cl1 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 N 500 -500 570 -500 {lab=o1_p}
 N 630 -500 700 -500 {lab=o1_n}
 C {sg13g2_pr/rppd.sym} 500 -360 0 0 {name=Re1_p w=2e-6 l=1.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
@@ -151,8 +151,8 @@ C {devices/lab_pin.sym} 1160 -250 0 1 {name=l32 lab=gnd}
 N 1120 -220 1120 -190 {lab=rte1}
 N 1120 -130 1120 0 {lab=gnd}
 C {sg13g2_pr/rppd.sym} 1700 -720 0 0 {name=Rcm2 w=1e-6 l=11e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1600 -600 0 0 {name=Rl2_p w=1e-6 l=20e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1800 -600 0 0 {name=Rl2_n w=1e-6 l=20e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 -600 0 0 {name=Rl2_p w=1e-6 l=22e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 -600 0 0 {name=Rl2_n w=1e-6 l=22e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 N 1700 -750 1700 -800 {lab=vdd}
 N 1700 -690 1700 -630 {lab=cm2}
 N 1600 -630 1700 -630 {lab=cm2}
@@ -178,7 +178,7 @@ N 1780 -540 1800 -540 {lab=o2_n}
 N 1680 -540 1700 -540 {lab=ct2}
 N 1700 -540 1720 -540 {lab=ct2}
 C {devices/lab_wire.sym} 1700 -540 0 0 {name=w2c lab=ct2}
-C {sg13g2_pr/cap_cmim.sym} 1700 -500 1 0 {name=Cl2 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1700 -500 1 0 {name=Cl2 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 N 1600 -500 1670 -500 {lab=o2_p}
 N 1730 -500 1800 -500 {lab=o2_n}
 C {sg13g2_pr/rppd.sym} 1600 -360 0 0 {name=Re2_p w=2e-6 l=1.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
@@ -197,8 +197,8 @@ N 1700 -220 1700 -190 {lab=te2}
 N 1700 -130 1700 0 {lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 1470 -450 1 0 {name=Cc2_p model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1930 -450 1 0 {name=Cc2_n model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1520 -360 0 0 {name=Rb2_p w=1e-6 l=44e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1880 -360 0 0 {name=Rb2_n w=1e-6 l=44e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1520 -360 0 0 {name=Rb2_p w=1e-6 l=36e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1880 -360 0 0 {name=Rb2_n w=1e-6 l=36e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 N 1500 -450 1520 -450 {lab=b2_p}
 N 1520 -450 1560 -450 {lab=b2_p}
 N 1520 -450 1520 -390 {lab=b2_p}
@@ -238,8 +238,8 @@ C {devices/lab_pin.sym} 2260 -250 0 1 {name=l48 lab=gnd}
 N 2220 -220 2220 -190 {lab=rte2}
 N 2220 -130 2220 0 {lab=gnd}
 C {sg13g2_pr/rppd.sym} 2800 -720 0 0 {name=Rcm3 w=1e-6 l=11e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2700 -600 0 0 {name=Rl3_p w=1e-6 l=20e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2900 -600 0 0 {name=Rl3_n w=1e-6 l=20e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2700 -600 0 0 {name=Rl3_p w=1e-6 l=22e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2900 -600 0 0 {name=Rl3_n w=1e-6 l=22e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 N 2800 -750 2800 -800 {lab=vdd}
 N 2800 -690 2800 -630 {lab=cm3}
 N 2700 -630 2800 -630 {lab=cm3}
@@ -265,7 +265,7 @@ N 2880 -540 2900 -540 {lab=o3_n}
 N 2780 -540 2800 -540 {lab=ct3}
 N 2800 -540 2820 -540 {lab=ct3}
 C {devices/lab_wire.sym} 2800 -540 0 0 {name=w3c lab=ct3}
-C {sg13g2_pr/cap_cmim.sym} 2800 -500 1 0 {name=Cl3 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2800 -500 1 0 {name=Cl3 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 N 2700 -500 2770 -500 {lab=o3_p}
 N 2830 -500 2900 -500 {lab=o3_n}
 C {sg13g2_pr/rppd.sym} 2700 -360 0 0 {name=Re3_p w=2e-6 l=1.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
@@ -284,8 +284,8 @@ N 2800 -220 2800 -190 {lab=te3}
 N 2800 -130 2800 0 {lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 2570 -450 1 0 {name=Cc3_p model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 3030 -450 1 0 {name=Cc3_n model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2620 -360 0 0 {name=Rb3_p w=1e-6 l=44e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2980 -360 0 0 {name=Rb3_n w=1e-6 l=44e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2620 -360 0 0 {name=Rb3_p w=1e-6 l=36e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2980 -360 0 0 {name=Rb3_n w=1e-6 l=36e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 N 2600 -450 2620 -450 {lab=b3_p}
 N 2620 -450 2660 -450 {lab=b3_p}
 N 2620 -450 2620 -390 {lab=b3_p}
@@ -325,8 +325,8 @@ C {devices/lab_pin.sym} 3360 -250 0 1 {name=l64 lab=gnd}
 N 3320 -220 3320 -190 {lab=rte3}
 N 3320 -130 3320 0 {lab=gnd}
 C {sg13g2_pr/rppd.sym} 3900 -720 0 0 {name=Rcm4 w=1e-6 l=11e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 3800 -600 0 0 {name=Rl4_p w=1e-6 l=20e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 4000 -600 0 0 {name=Rl4_n w=1e-6 l=20e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3800 -600 0 0 {name=Rl4_p w=1e-6 l=22e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 4000 -600 0 0 {name=Rl4_n w=1e-6 l=22e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 N 3900 -750 3900 -800 {lab=vdd}
 N 3900 -690 3900 -630 {lab=cm4}
 N 3800 -630 3900 -630 {lab=cm4}
@@ -352,7 +352,7 @@ N 3980 -540 4000 -540 {lab=o4_n}
 N 3880 -540 3900 -540 {lab=ct4}
 N 3900 -540 3920 -540 {lab=ct4}
 C {devices/lab_wire.sym} 3900 -540 0 0 {name=w4c lab=ct4}
-C {sg13g2_pr/cap_cmim.sym} 3900 -500 1 0 {name=Cl4 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3900 -500 1 0 {name=Cl4 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 N 3800 -500 3870 -500 {lab=o4_p}
 N 3930 -500 4000 -500 {lab=o4_n}
 C {sg13g2_pr/rppd.sym} 3800 -360 0 0 {name=Re4_p w=2e-6 l=1.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
@@ -371,8 +371,8 @@ N 3900 -220 3900 -190 {lab=te4}
 N 3900 -130 3900 0 {lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 3670 -450 1 0 {name=Cc4_p model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 4130 -450 1 0 {name=Cc4_n model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 3720 -360 0 0 {name=Rb4_p w=1e-6 l=44e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 4080 -360 0 0 {name=Rb4_n w=1e-6 l=44e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3720 -360 0 0 {name=Rb4_p w=1e-6 l=36e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 4080 -360 0 0 {name=Rb4_n w=1e-6 l=36e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 N 3700 -450 3720 -450 {lab=b4_p}
 N 3720 -450 3760 -450 {lab=b4_p}
 N 3720 -450 3720 -390 {lab=b4_p}
