@@ -11,7 +11,7 @@ C {devices/ipin.sym} 800 -450 0 1 {name=p24 lab=in_n}
 C {devices/opin.sym} 40 -520 0 0 {name=p18 lab=vbias}
 C {devices/ipin.sym} -480 -400 0 0 {name=p7 lab=vb_buf}
 C {devices/ipin.sym} -900 -550 0 0 {name=p3 lab=det_enable}
-C {devices/opin.sym} 5460 -400 0 0 {name=p83 lab=rssi}
+C {devices/opin.sym} 5460 -400 0 0 {name=p84 lab=rssi}
 N -1000 -800 5500 -800 {lab=vdd}
 N -1000 0 5500 0 {lab=gnd}
 C {sg13g2_pr/sg13_hv_pmos.sym} -800 -600 0 0 {name=Mi_p l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -136,7 +136,7 @@ C {devices/lab_pin.sym} 1080 -450 0 0 {name=l29 lab=o1_n}
 C {devices/lab_pin.sym} 1260 -450 0 0 {name=l30 lab=ct1}
 N 960 -480 960 -760 {lab=rc}
 N 1120 -480 1120 -760 {lab=rc}
-N 1300 -480 1300 -800 {lab=vdd}
+N 1300 -480 1300 -780 {lab=ref_c}
 N 960 -420 960 -330 {lab=re1}
 N 960 -330 1120 -330 {lab=re1}
 N 1120 -330 1300 -330 {lab=re1}
@@ -223,7 +223,7 @@ C {devices/lab_pin.sym} 2180 -450 0 0 {name=l45 lab=o2_n}
 C {devices/lab_pin.sym} 2360 -450 0 0 {name=l46 lab=ct2}
 N 2060 -480 2060 -760 {lab=rc}
 N 2220 -480 2220 -760 {lab=rc}
-N 2400 -480 2400 -800 {lab=vdd}
+N 2400 -480 2400 -780 {lab=ref_c}
 N 2060 -420 2060 -330 {lab=re2}
 N 2060 -330 2220 -330 {lab=re2}
 N 2220 -330 2400 -330 {lab=re2}
@@ -310,7 +310,7 @@ C {devices/lab_pin.sym} 3280 -450 0 0 {name=l61 lab=o3_n}
 C {devices/lab_pin.sym} 3460 -450 0 0 {name=l62 lab=ct3}
 N 3160 -480 3160 -760 {lab=rc}
 N 3320 -480 3320 -760 {lab=rc}
-N 3500 -480 3500 -800 {lab=vdd}
+N 3500 -480 3500 -780 {lab=ref_c}
 N 3160 -420 3160 -330 {lab=re3}
 N 3160 -330 3320 -330 {lab=re3}
 N 3320 -330 3500 -330 {lab=re3}
@@ -397,7 +397,7 @@ C {devices/lab_pin.sym} 4380 -450 0 0 {name=l77 lab=o4_n}
 C {devices/lab_pin.sym} 4560 -450 0 0 {name=l78 lab=ct4}
 N 4260 -480 4260 -760 {lab=rc}
 N 4420 -480 4420 -760 {lab=rc}
-N 4600 -480 4600 -800 {lab=vdd}
+N 4600 -480 4600 -780 {lab=ref_c}
 N 4260 -420 4260 -330 {lab=re4}
 N 4260 -330 4420 -330 {lab=re4}
 N 4420 -330 4600 -330 {lab=re4}
@@ -411,10 +411,24 @@ N 4420 -250 4460 -250 {lab=gnd}
 C {devices/lab_pin.sym} 4460 -250 0 1 {name=l80 lab=gnd}
 N 4420 -220 4420 -190 {lab=rte4}
 N 4420 -130 4420 0 {lab=gnd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4640 -700 0 0 {name=Md l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 4660 -730 4660 -800 {lab=vdd}
+N 4660 -700 4700 -700 {lab=vdd}
+C {devices/lab_pin.sym} 4700 -700 0 1 {name=l81 lab=vdd}
+N 1300 -780 2400 -780 {lab=ref_c}
+N 2400 -780 3500 -780 {lab=ref_c}
+N 3500 -780 4600 -780 {lab=ref_c}
+N 4600 -780 4600 -780 {lab=ref_c}
+N 4600 -780 4600 -700 {lab=ref_c}
+N 4660 -670 4660 -650 {lab=ref_c}
+N 4660 -650 4600 -650 {lab=ref_c}
+N 4600 -650 4600 -700 {lab=ref_c}
+N 4600 -700 4620 -700 {lab=ref_c}
+C {devices/lab_wire.sym} 4500 -780 0 0 {name=wref lab=ref_c}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4920 -660 0 0 {name=Ma l=0.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 4940 -690 4940 -800 {lab=vdd}
 N 4940 -660 4980 -660 {lab=vdd}
-C {devices/lab_pin.sym} 4980 -660 0 1 {name=l81 lab=vdd}
+C {devices/lab_pin.sym} 4980 -660 0 1 {name=l82 lab=vdd}
 N 960 -760 1120 -760 {lab=rc}
 N 1120 -760 2060 -760 {lab=rc}
 N 2060 -760 2220 -760 {lab=rc}
@@ -441,7 +455,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 5200 -600 0 0 {name=Mb l=0.5u w=40u ng=4 m=1 mode
 N 5100 -600 5180 -600 {lab=gate}
 N 5220 -630 5220 -800 {lab=vdd}
 N 5220 -600 5260 -600 {lab=vdd}
-C {devices/lab_pin.sym} 5260 -600 0 1 {name=l82 lab=vdd}
+C {devices/lab_pin.sym} 5260 -600 0 1 {name=l83 lab=vdd}
 C {sg13g2_pr/rppd.sym} 5220 -300 0 0 {name=R1 w=1e-6 l=28e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 5360 -300 0 0 {name=C1 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 N 5220 -570 5220 -400 {lab=rssi}
@@ -455,16 +469,18 @@ T {Disabled: en_b high pulls the tail line vt and vbias to ground and opens the 
 so only leakage flows from vdd} -1000 -1000 0 0 0.2 0.2 {}
 T {Mpass 4u: about 1 kohm, a few mV
 of drop for the tails' base current} -560 -160 0 0 0.2 0.2 {}
-T {Qvb with Rm_top/Rm_bottom = 0.75 holds vbias at 1.75 Vbe (1.5 V at 27 C) with about 1 kohm of output
-resistance, so the 3 pF of coupling caps on it charge within a few ns of det_enable;
-about 50 uA through 21 kohm. The input tails keep 0.45 V at -40 C and 0.25 V at 85 C} -330 -940 0 0 0.2 0.2 {}
-T {Stage: 160 uA tail, Nx=1 pair with 0.21 kohm of degeneration per side and 5.2 kohm loads,
-about 12 dB at 100 MHz. 2.9 kohm common load puts the outputs 0.45 V down so the rectifiers keep Vce.
-Cl 54 fF across the outputs and the 0.5 pF coupling into 5.7 kohm set the band near 40 to 250 MHz.} 400 -1000 0 0 0.2 0.2 {}
+T {Qvb with Rm_top/Rm_bottom = 0.75 holds vbias at 1.75 Vbe (1.38 V at 27 C) with about 1 kohm of output
+resistance; 10 kohm above it charges the 2.5 pF of coupling caps on vbias in about 40 ns.
+The input tails keep about 0.3 V of Vce at every corner} -330 -940 0 0 0.2 0.2 {}
+T {Stage: 160 uA tail, Nx=1 pair with 0.21 kohm of degeneration per side and 5.7 kohm loads,
+about 12.5 dB at 100 MHz. 2.9 kohm common load puts the outputs 0.45 V down so the rectifiers keep Vce.
+Cl 96 fF across the outputs and the 0.25 pF coupling into 9.4 kohm band-limit each stage around 100 MHz.} 400 -1000 0 0 0.2 0.2 {}
 T {Tails: Nx=1 over 1.5 kohm, 0.64 of the buffer's tail unit on vb_buf} 400 -900 0 0 0.2 0.2 {}
 T {Rectifier: the larger of o_p, o_n against the Nx=4 tap device;
 55 uA tail, a third of it in rc at rest, most of it when limiting} 960 -900 0 0 0.2 0.2 {}
 T {Rct 20 kohm: the tap loads each stage by under 15%} 3700 -1000 0 0 0.2 0.2 {}
+T {Md 20u/0.5u takes the tap devices' current about 0.9 V under vdd,
+so they stay under 1.6 V of Vce at 2.625 V and -40 C} 4400 -1100 0 0 0.2 0.2 {}
 T {Mirror 40u/0.5u: Vgs stays near 1 V so the rectifiers keep Vce at -40 C.
 Rg 10 kohm with Cg 1 pF is the first pole (about 10 ns), R1 7.3 kohm with C1 1.35 pF the second;
 the gate line carries no DC, so the two poles stay apart and rssi's output resistance is R1} 4900 -940 0 0 0.2 0.2 {}
