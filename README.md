@@ -141,14 +141,15 @@ same locally).
 |---|---|
 | `xschem/` | leaf cells, one block a schematic |
 | `layout/` | the drawn Gilbert core: Magic script, PCell table, picture script, and the device table of the matching bench |
-| `spice/` | the levels above: tank inductor, mixer path, top `mixer` |
+| `spice/` | the levels above: tank inductor, mixer path, top `mixer`, and the image detector chain on the IF pins |
 | `benches/` | ngspice benches of the whole mixer (`conversion`, `compression`, the mid-scale image pair `trim.sp` for `make sim`, `noise`, and `lo_feedthrough` for a mismatch run outside CI), the core's `core_gain`, the shared fixture and the corner headers (the three sign-off corners and four crossings) |
 | `benches/blocks/` | block benches used while designing (`make block BENCH=... CORNER=...`) |
+| `benches/detector/` | the image detector's block benches on the real IF buffer and bias (rssi sweep and ripple, step, enable, disabled state, noise floor), run together by the `detector` bench |
 | `model/` | the real-number phasor model and a top that prints it at one code pair |
 | `rtl/` | the trim search |
 | `tb/` | the search's testbench, reset test and single-search top, with their script |
 | `flow/` | the search through the kit's stock OpenROAD flow |
 | `mixer_measure/` | phasor extraction and figures run after each bench, the noise estimate's device groups, the model's fit, the model, reach and trim benches, the drawn core's matching figures, the datasheet generator |
-| `tests/` | tests of the measurement code, the fit, the model and the datasheet; the planted faults; fitted parameter files as search cases |
+| `tests/` | tests of the measurement code, the fit, the model and the datasheet; the planted faults; fitted parameter files as search cases, and the detector stage's parameters at each corner (`tests/cases/detector/`) |
 | `signoff/` | sign-off configuration, the locked limits, the pending list |
 | `doc/` | datasheet, design review, design notes, pictures |
