@@ -1119,3 +1119,152 @@ benches would save most of its lone 270 s (not tried).
 | A second `signoff sim` of the trim bench ended at once with SIGNOFF ERROR | two runs of one bench share `build/signoff/mixer.sim.trim` | `--out` with a folder for each run |
 | The shared transient read the phase imbalance 0.1 to 0.18 degrees off the sign-off run | a DC drift on the IF nodes, still running at 25 ns, leaks into a one-period DFT | not kept; the benches stay on two 35 ns transients |
 | The least-squares fit with a trend read a synthetic image 1.4 dB off | 10 mV of LO feedthrough at 24 GHz, not in the fit, leaks into the trend terms | the LO and RF tones joined the fit (leakage under 1e-4); the fit was then not kept |
+
+## Image detector
+
+The detector hangs on the IF pins behind the buffer and turns the image tone's amplitude into a DC
+level, rssi, that rises about 19 mV for each dB. Its input network (`detector_input`) couples each
+pin through 0.47 pF of cap_cmim into 20 kohm of rppd returned to vbias. The detector
+(`image_detector`) then has four AC-coupled npn13G2 differential pairs, each with a 160 uA tail,
+0.21 kohm of degeneration a side, 5.7 kohm loads under a 2.9 kohm common resistor and 96 fF across
+its outputs, so each gives about 12.5 dB at 100 MHz and the chain has 50.3 dB there. The 0.25 pF
+couplings into 9.4 kohm and the output capacitors band-limit every stage, and the pins-to-last-stage
+response is 2.7 dB down at 50 MHz and 2 dB down at 150 MHz (noise bench, tt).
+
+Each stage's outputs drive a full-wave rectifier: two Nx=1 devices with their collectors joined
+share a 55 uA tail with an Nx=4 device on the stage's common-mode tap (two 20 kohm resistors across
+the outputs). At rest a third of the tail flows in the joined collectors, and a limited stage steers
+most of it there. The tap devices' collectors go to a diode-connected 20/0.5 um PMOS, about 0.9 V
+under vdd, because at vdd they would see 1.69 V of Vce at tt and 1.85 V at slow. The four
+rectifier currents meet in a 40/0.5 um sg13_hv_pmos mirror. The first pole sits in the mirror's
+gate line (10 kohm and 1 pF) and the second at rssi (7.3 kohm of rppd and 1.35 pF to ground). The gate line carries no DC, so the two poles do not load each other, and rssi's
+output resistance is the 7.3 kohm alone. An RC ladder with both sections at rssi would have split
+the poles to about 31 and 3 ns.
+
+Every tail mirrors the buffer's tail unit from `vb_buf` (Nx=1 over 1.5 kohm for the stages, over
+4.7 kohm for the rectifiers) through a 4 um pass switch. With det_enable low, an sg13_hv inverter
+pulls the tail line and vbias to ground and opens vbias's supply, so only leakage flows. vbias comes
+from a Vbe multiplier (1.75 Vbe, 1.38 V at tt) fed through 10 kohm, which charges the 2.5 pF of
+coupling capacitors on it in about 40 ns after det_enable rises. No trickle current was needed: the
+disabled bench ran at every corner with every detector HBT at leakage current (slow included,
+14 CPU-s for 300 ns), so the disabled current is leakage alone. At the operating point with no
+signal the detector's HBTs keep 0.22 V (rectifier tails at slow) to 1.49 V (the multiplier at
+slow) of Vce, and a limited stage adds at most 0.3 V to a pair's.
+
+| Port | Direction | Use |
+|---|---|---|
+| in_p, in_n | in | from the input network |
+| vbias | out | bias for the input network's resistors |
+| vb_buf | in | the bias block's buffer tail line |
+| det_enable | in | CMOS level, high enables |
+| rssi | out | rises with the image amplitude, 7 kohm |
+
+### Benches
+
+The benches in `benches/detector/` drive the detector from the real IF output. A shared fixture
+holds the bias block and the IF buffer on transistors with 1 pF on each pin, and drives the buffer
+through 5 kohm a side (the summer's output resistance at mid-scale: 8 kohm and the I arm's 2 kohm in
+parallel with the Q side's 9.8 kohm) from the cores' common mode. The command bench takes that
+common mode from an operating point of the whole mixer at the corner (1.974 V at tt, 1.850 V at
+slow, 2.089 V at fast), so the pins sit at their true DC level. Every amplitude below is the peak
+differential swing measured at the pins. `python3 -m mixer_measure.detector`, the `detector` bench
+of `signoff/mixer.toml`, runs the five decks two at a time and writes the model's detector stage
+(`detector.params`), kept for each corner in `tests/cases/detector/`.
+
+| Deck | What it does |
+|---|---|
+| `sweep.sp` | 15 amplitudes from 0.3 to 40 mV, 100 ns each, in one transient; rssi averaged over the last 20 ns of each, the ripple as half the peak-to-peak there, and the power |
+| `step.sp` | 1.5 mV to 15 mV and back; time to within 0.1 dB and the two time constants fitted to the step up |
+| `enable.sp` | det_enable rising at 100 ns with 4 mV on the pins; time to within 0.1 dB, and rssi before it |
+| `disabled.sp` | supply current with det_enable low, and the pins' swing with the full chain, the input network alone and nothing on three copies of the buffer |
+| `noise.sp` | `.noise` at the last stage's output and at rssi, the band's shape, rssi's output resistance |
+
+The floor is an estimate from `.noise`, because devices are silent in transient. We take the
+mixer's own IF noise as white at 24 nV/rtHz differential at the pins. The noise bench's figures
+(noise factor 38 at tt with 4.9 dB of gain from the 100 ohm source's open-circuit voltage, and
+35 to 41 at slow and fast) work out to 19 to 21 nV/rtHz there, and the architecture's section
+"On-chip image detector" puts that noise flat beyond 1 GHz. So 24 is a conservative round figure,
+and no extra transient or frozen-LO run is spent on it. That density through the band (noise bandwidth
+referred to the gain at 100 MHz), plus the noise of every device of the bench at the last stage's
+output referred the same way, gives the rms at the pins, and `floor_mv` is sqrt(2) times it, the
+amplitude of a tone of the same power. The buffer's and bias block's own noise is counted there
+twice (in the 24 nV and in the devices), which errs high by a few percent.
+
+`rssi_noise_mv` adds the detector's own noise at rssi (from `.noise`) to the amplitude noise that
+the input noise causes through the two poles: the in-phase part of a density S moves the amplitude
+by sqrt(2 S B) rms, B being the two poles' noise bandwidth 1/(4 (tau1 + tau2)), and the slope turns
+that into volts. It is quoted at 1 mV, the bottom of the range, where it is largest.
+
+### Figures
+
+`signoff sim signoff/mixer.toml detector --corner C` on commit 647124f (the schematic of both
+detector leaves, the bias and buffer; the extracted core for the common mode):
+
+| Figure | Aim | tt | slow | fast |
+|---|---|---|---|---|
+| Smallest slope from 1 to 20 mV (mV/dB) | at least 10 | 18.3 | 19.9 | 19.4 |
+| Non-rising steps from 1 to 20 mV | 0 | 0 | 0 | 0 |
+| rssi at 1 mV / 20 mV (V) | 0.5 to 1.8 | 0.890 / 1.470 | 1.046 / 1.616 | 0.741 / 1.328 |
+| rssi at 0.3 mV / 40 mV (V) | | 0.702 / 1.600 | 0.854 / 1.734 | 0.624 / 1.467 |
+| rssi output resistance (kohm) | under 20 | 7.12 | 7.72 | 6.50 |
+| Power enabled (mW) | at most 5 | 3.07 | 2.81 | 3.38 |
+| Supply current disabled (uA) | under 1 | 0.00015 | 0.00012 | 0.00068 |
+| rssi disabled (uV) | | 0.2 | 0.1 | 2.8 |
+| 200 MHz ripple at 4 mV, peak (mV / dB) | about 0.05 dB | 1.01 / 0.044 | 0.89 / 0.040 | 1.21 / 0.052 |
+| 20 dB step, time to 0.1 dB, up / down (ns) | about 75 | 93.6 / 91.5 | 104.3 / 106.7 | 83.1 / 80.5 |
+| Fitted time constants (ns) | near 10 | 12.5, 10.0 | 15.0, 11.2 | 9.6, 9.4 |
+| Enable to 0.1 dB (ns) | | 129 | 159 | 103 |
+| Floor, an estimate from .noise (mV) | | 0.428 | 0.414 | 0.472 |
+| Noise bandwidth referred to 100 MHz (MHz) | | 137 | 130 | 165 |
+| rssi noise at 1 mV, an estimate (mV rms) | | 19.5 | 20.4 | 21.1 |
+| Detector's own rssi noise (mV rms) | | 0.43 | 0.45 | 0.42 |
+| Pins' swing, full disabled chain against its input network (dB) | under 0.01 | 0.0005 | 0.0005 | 0.0005 |
+| Pins' swing, input network against nothing (dB) | under 0.05 | -0.031 | -0.029 | -0.031 |
+
+Every aim that is a number holds at every corner except the step's settling, which takes 94 ns at
+tt and 107 ns at slow against about 75 ns. The two poles were kept near 10 and 12.5 ns so that the
+ripple stays near 0.05 dB, which counts in the comparator's 0.25 dB. Shorter poles trade the two
+about as the square: 10% shorter poles would settle about 10% sooner with about 23% more ripple.
+Over 0.3 to 40 mV rssi spans 0.62 V (fast) to 1.73 V (slow).
+
+The reading's noise is the figure to watch. At 1 mV the input noise alone moves a reading by about
+1 dB rms (19.5 mV at tt), and at the 2.8 mV of an image 35 dB down it is still about 0.35 dB, since
+it scales as one over the amplitude (scaled from the 1 mV figure, not run). No transient shows it.
+The floor, about 0.43 mV, adds 0.7 dB to a 1 mV reading and 0.1 dB at 2.8 mV.
+
+The input network's 20 kohm to vbias is most of the 0.03 dB that it takes off the pins' swing. That
+loss implies about 70 ohm of output resistance at the pins, more than 30 ohm, because the buffer is
+driven from 5 kohm. The
+rejection was not simulated with the detector on the pins. The detector loads the buffer's output,
+which the I and Q paths share, so only the buffer's reverse transfer could carry it back.
+
+### Simulation time
+
+CPU-seconds of each ngspice run of the detector bench, from its `ngspice took` lines, with one other
+ngspice run beside it on an otherwise lightly loaded machine:
+
+| Corner | Common mode | Sweep | Step | Enable | Disabled | Noise | Bench wall time |
+|---|---|---|---|---|---|---|---|
+| tt | 0.6 | 40.2 | 19.5 | 13.0 | 12.9 | 1.5 | 59 s |
+| slow | 1.3 | 43.2 | 16.4 | 12.9 | 14.3 | 1.5 | 65 s |
+| fast | 1.3 | 40.5 | 16.3 | 12.0 | 15.4 | 2.3 | 65 s |
+
+About 85 CPU-s a corner in all. The sweep runs at a 100 ps step limit; an earlier version of it at
+50 ps cost 64 CPU-s against 44 CPU-s at 100 ps (tt, `make block`), and the shorter step was not
+compared reading by reading.
+
+### Failures met
+
+| What was seen | Cause | Fix |
+|---|---|---|
+| rssi took 222 ns to settle after det_enable | vbias charged about 4.8 pF of coupling capacitors through 21.6 kohm | a Vbe multiplier for vbias fed through 10 kohm, and interstage couplings cut from 0.49 to 0.25 pF; now 129 ns at tt |
+| The first two-section filter put its poles near 31 and 3 ns | the second section loads the first in an RC ladder | the first pole moved into the mirror's gate line |
+| rssi reached 1.81 V at slow with 40 mV | rest current of the rectifiers on a 7.8 kohm load, with wcs resistors | the load cut to 7.3 kohm |
+| The tap devices saw 1.69 V of Vce at tt and 1.85 V at slow | their collectors sat at vdd | a diode-connected PMOS under vdd takes their current |
+| xschem exited with status 10 and no message | a wire of the new bias column ran through the vt label's pin, shorting vt to ground | the column moved 40 units |
+| The noise deck read the detector's rssi noise as zero | ngspice numbers each .noise's plots after every plot made before it | the spectra are taken from noise2 and noise4, and the deck stops on any error |
+| The floor read 0.51 mV at tt and 0.60 mV at fast | the band reached 230 MHz, a 200 MHz noise bandwidth | output capacitors from 54 to 96 fF and the couplings' resistors from 11.4 to 9.4 kohm, 137 MHz now |
+| The slow corner's outputs were lost after the fast run | each `signoff sim` of a bench clears that bench's folder | each corner run and its outputs copied before the next |
+
+Not run: the crossings of the corners, the mismatch run, the detector with the comparator (built
+elsewhere), and the whole mixer with the detector on its pins.
