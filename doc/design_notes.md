@@ -1182,7 +1182,7 @@ of `signoff/mixer.toml`, runs the five decks two at a time and writes the model'
 The floor is an estimate from `.noise`, because devices are silent in transient. We take the
 mixer's own IF noise as white at 24 nV/rtHz differential at the pins. The noise bench's figures
 (noise factor 38 at tt with 4.9 dB of gain from the 100 ohm source's open-circuit voltage, and
-35 to 41 at slow and fast) work out to 19 to 21 nV/rtHz there, and the architecture's section
+34 and 41 at slow and fast) work out to 19 to 21 nV/rtHz there, and the architecture's section
 "On-chip image detector" puts that noise flat beyond 1 GHz. So 24 is a conservative round figure,
 and no extra transient or frozen-LO run is spent on it. That density through the band (noise bandwidth
 referred to the gain at 100 MHz), plus the noise of every device of the bench at the last stage's
