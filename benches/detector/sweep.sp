@@ -84,9 +84,15 @@ end
 let local_slope = 1e3*(rssi_v[8] - rssi_v[6])/(20*log10(amplitude_mv[8]/amplitude_mv[6]))
 let ripple_mid_mv = ripple_mv[7]
 let ripple_mid_db = ripple_mid_mv/local_slope
+
+* the steps driven at 1 and 20 mV
+let rssi_at_1mv_v = rssi_v[3]
+let rssi_at_20mv_v = rssi_v[12]
 print amplitude_mv rssi_v ripple_mv
 print min_slope_mv_per_db
 print non_increasing_steps
+print rssi_at_1mv_v
+print rssi_at_20mv_v
 print power_mw
 print ripple_mid_mv
 print ripple_mid_db

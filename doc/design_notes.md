@@ -1227,6 +1227,12 @@ ripple stays near 0.05 dB, which counts in the comparator's 0.25 dB. Shorter pol
 about as the square: 10% shorter poles would settle about 10% sooner with about 23% more ripple.
 Over 0.3 to 40 mV rssi spans 0.62 V (fast) to 1.73 V (slow).
 
+At the crossings with the supply at the other end (`signoff sim signoff/mixer.toml detector
+--corner slow --at vdd=2.625`, and fast at 2.375 V, same commit) the smallest slope was 20.5 and
+19.2 mV/dB with no non-rising step, the power 3.19 and 2.98 mW, and rssi spanned 0.870 to 1.770 V
+(slow, 0.3 to 40 mV) and 0.615 to 1.444 V (fast). The highest reading, 1.77 V at slow and 2.625 V
+with 40 mV, is the closest that rssi comes to its 1.8 V aim.
+
 The reading's noise is the figure to watch. At 1 mV the input noise alone moves a reading by about
 1 dB rms (19.5 mV at tt), and at the 2.8 mV of an image 35 dB down it is still about 0.35 dB, since
 it scales as one over the amplitude (scaled from the 1 mV figure, not run). No transient shows it.
@@ -1266,5 +1272,5 @@ compared reading by reading.
 | The floor read 0.51 mV at tt and 0.60 mV at fast | the band reached 230 MHz, a 200 MHz noise bandwidth | output capacitors from 54 to 96 fF and the couplings' resistors from 11.4 to 9.4 kohm, 137 MHz now |
 | The slow corner's outputs were lost after the fast run | each `signoff sim` of a bench clears that bench's folder | each corner run and its outputs copied before the next |
 
-Not run: the crossings of the corners, the mismatch run, the detector with the comparator (built
+Not run: the crossings that move passives against transistors, the mismatch run, the detector with the comparator (built
 elsewhere), and the whole mixer with the detector on its pins.
