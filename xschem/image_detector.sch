@@ -444,7 +444,7 @@ N 4900 -660 4880 -660 {lab=rc}
 N 4880 -660 4880 -600 {lab=rc}
 N 4940 -630 4940 -600 {lab=rc}
 N 4880 -600 4940 -600 {lab=rc}
-C {sg13g2_pr/rppd.sym} 5000 -600 1 0 {name=Rg w=1e-6 l=38e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 5000 -600 1 0 {name=Rg w=1e-6 l=32e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 N 4940 -600 4970 -600 {lab=rc}
 C {sg13g2_pr/cap_cmim.sym} 5100 -700 0 0 {name=Cg model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 N 5100 -730 5100 -800 {lab=vdd}
@@ -457,7 +457,7 @@ N 5220 -630 5220 -800 {lab=vdd}
 N 5220 -600 5260 -600 {lab=vdd}
 C {devices/lab_pin.sym} 5260 -600 0 1 {name=l83 lab=vdd}
 C {sg13g2_pr/rppd.sym} 5220 -300 0 0 {name=R1 w=1e-6 l=28e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 5360 -300 0 0 {name=C1 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5360 -300 0 0 {name=C1 model=cap_cmim w=28e-6 l=28e-6 m=1 spiceprefix=X}
 N 5220 -570 5220 -400 {lab=rssi}
 N 5220 -400 5220 -330 {lab=rssi}
 N 5220 -400 5360 -400 {lab=rssi}
@@ -482,6 +482,6 @@ T {Rct 20 kohm: the tap loads each stage by under 15%} 3700 -1000 0 0 0.2 0.2 {}
 T {Md 20u/0.5u takes the tap devices' current about 0.9 V under vdd,
 so they stay under 1.6 V of Vce at 2.625 V and -40 C} 4400 -1100 0 0 0.2 0.2 {}
 T {Mirror 40u/0.5u: Vgs stays near 1 V so the rectifiers keep Vce at -40 C.
-Rg 10 kohm with Cg 1 pF is the first pole (about 10 ns), R1 7.3 kohm with C1 1.35 pF the second;
+Rg 8.3 kohm with Cg 1 pF is the first pole, R1 7.3 kohm with C1 1.18 pF the second;
 the gate line carries no DC, so the two poles stay apart and rssi's output resistance is R1} 4900 -940 0 0 0.2 0.2 {}
 T {sg13_hv MOS as, ad, ps and pd are left at 0, so the kit's subcircuit derives them from w and ng} -1000 100 0 0 0.2 0.2 {}
