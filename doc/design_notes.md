@@ -1137,7 +1137,7 @@ the outputs). At rest a third of the tail flows in the joined collectors, and a 
 most of it there. The tap devices' collectors go to a diode-connected 20/0.5 um PMOS, about 0.9 V
 under vdd, because at vdd they would see 1.69 V of Vce at tt and 1.85 V at slow. The four
 rectifier currents meet in a 40/0.5 um sg13_hv_pmos mirror. The first pole sits in the mirror's
-gate line (10 kohm and 1 pF) and the second at rssi (7.3 kohm of rppd and 1.35 pF to ground). The gate line carries no DC, so the two poles do not load each other, and rssi's
+gate line (8.3 kohm and 1 pF) and the second at rssi (7.3 kohm of rppd and 1.18 pF to ground). The gate line carries no DC, so the two poles do not load each other, and rssi's
 output resistance is the 7.3 kohm alone. An RC ladder with both sections at rssi would have split
 the poles to about 31 and 3 ns.
 
@@ -1197,44 +1197,45 @@ that into volts. It is quoted at 1 mV, the bottom of the range, where it is larg
 
 ### Figures
 
-`signoff sim signoff/mixer.toml detector --corner C` on commit 647124f (the schematic of both
+`signoff sim signoff/mixer.toml detector --corner C` on commit b22290f (the schematic of both
 detector leaves, the bias and buffer; the extracted core for the common mode):
 
 | Figure | Aim | tt | slow | fast |
 |---|---|---|---|---|
 | Smallest slope from 1 to 20 mV (mV/dB) | at least 10 | 18.3 | 19.9 | 19.4 |
 | Non-rising steps from 1 to 20 mV | 0 | 0 | 0 | 0 |
-| rssi at 1 mV / 20 mV (V) | 0.5 to 1.8 | 0.890 / 1.470 | 1.046 / 1.616 | 0.741 / 1.328 |
+| rssi at 1 mV / 20 mV (V) | 0.5 to 1.8 | 0.890 / 1.471 | 1.046 / 1.617 | 0.742 / 1.328 |
 | rssi at 0.3 mV / 40 mV (V) | | 0.702 / 1.600 | 0.854 / 1.734 | 0.624 / 1.467 |
-| rssi output resistance (kohm) | under 20 | 7.12 | 7.72 | 6.50 |
+| rssi output resistance (kohm) | under 20 | 7.12 | 7.73 | 6.50 |
 | Power enabled (mW) | at most 5 | 3.07 | 2.81 | 3.38 |
 | Supply current disabled (uA) | under 1 | 0.00015 | 0.00012 | 0.00068 |
 | rssi disabled (uV) | | 0.2 | 0.1 | 2.8 |
-| 200 MHz ripple at 4 mV, peak (mV / dB) | about 0.05 dB | 1.01 / 0.044 | 0.89 / 0.040 | 1.21 / 0.052 |
-| 20 dB step, time to 0.1 dB, up / down (ns) | about 75 | 93.6 / 91.5 | 104.3 / 106.7 | 83.1 / 80.5 |
-| Fitted time constants (ns) | near 10 | 12.5, 10.0 | 15.0, 11.2 | 9.6, 9.4 |
-| Enable to 0.1 dB (ns) | | 129 | 159 | 103 |
+| 200 MHz ripple at 4 mV, peak (mV / dB) | about 0.05 dB | 1.20 / 0.052 | 0.94 / 0.042 | 1.53 / 0.066 |
+| 20 dB step, time to 0.1 dB, up / down (ns) | about 75 | 83.7 / 81.4 | 93.7 / 92.1 | 78.1 / 70.7 |
+| Fitted time constants (ns) | near 10 | 10.6, 8.9 | 12.6, 10.0 | 8.3, 8.2 |
+| Enable to 0.1 dB (ns) | | 114 | 140 | 93 |
 | Floor, an estimate from .noise (mV) | | 0.428 | 0.414 | 0.472 |
 | Noise bandwidth referred to 100 MHz (MHz) | | 137 | 130 | 165 |
-| rssi noise at 1 mV, an estimate (mV rms) | | 19.5 | 20.4 | 21.1 |
-| Detector's own rssi noise (mV rms) | | 0.43 | 0.45 | 0.42 |
+| rssi noise at 1 mV, an estimate (mV rms) | | 20.9 | 22.0 | 22.7 |
+| Detector's own rssi noise (mV rms) | | 0.45 | 0.48 | 0.44 |
 | Pins' swing, full disabled chain against its input network (dB) | under 0.01 | 0.0005 | 0.0005 | 0.0005 |
 | Pins' swing, input network against nothing (dB) | under 0.05 | -0.031 | -0.029 | -0.031 |
 
-Every aim that is a number holds at every corner except the step's settling, which takes 94 ns at
-tt and 107 ns at slow against about 75 ns. The two poles were kept near 10 and 12.5 ns so that the
-ripple stays near 0.05 dB, which counts in the comparator's 0.25 dB. Shorter poles trade the two
-about as the square: 10% shorter poles would settle about 10% sooner with about 23% more ripple.
-Over 0.3 to 40 mV rssi spans 0.62 V (fast) to 1.73 V (slow).
+Every aim with a limit holds at every corner. The filter's two approximate aims pull apart: the
+ripple falls as the square of the poles' length and the settling grows with it, and this detector's
+rectified ripple is a little larger than the plan assumed. With poles of 12.5 and 10 ns (commit
+647124f) the step took 94 ns at tt and 107 ns at slow for 0.044 and 0.040 dB of ripple; the poles
+were then shortened by about 15%, so the step now settles in 71 to 94 ns and the ripple is 0.042 to
+0.066 dB, largest at fast. Over 0.3 to 40 mV rssi spans 0.62 V (fast) to 1.73 V (slow).
 
 At the crossings with the supply at the other end (`signoff sim signoff/mixer.toml detector
---corner slow --at vdd=2.625`, and fast at 2.375 V, same commit) the smallest slope was 20.5 and
-19.2 mV/dB with no non-rising step, the power 3.19 and 2.98 mW, and rssi spanned 0.870 to 1.770 V
+--corner slow --at vdd=2.625`, and fast at 2.375 V, on the schematic of commit 647124f) the
+smallest slope was 20.5 and 19.2 mV/dB with no non-rising step, the power 3.19 and 2.98 mW, and rssi spanned 0.870 to 1.770 V
 (slow, 0.3 to 40 mV) and 0.615 to 1.444 V (fast). The highest reading, 1.77 V at slow and 2.625 V
 with 40 mV, is the closest that rssi comes to its 1.8 V aim.
 
 The reading's noise is the figure to watch. At 1 mV the input noise alone moves a reading by about
-1 dB rms (19.5 mV at tt), and at the 2.8 mV of an image 35 dB down it is still about 0.35 dB, since
+1 dB rms (20.9 mV at tt), and at the 2.8 mV of an image 35 dB down it is still about 0.37 dB, since
 it scales as one over the amplitude (scaled from the 1 mV figure, not run). No transient shows it.
 The floor, about 0.43 mV, adds 0.7 dB to a 1 mV reading and 0.1 dB at 2.8 mV.
 
@@ -1251,11 +1252,11 @@ ngspice run beside it on an otherwise lightly loaded machine:
 
 | Corner | Common mode | Sweep | Step | Enable | Disabled | Noise | Bench wall time |
 |---|---|---|---|---|---|---|---|
-| tt | 0.6 | 40.2 | 19.5 | 13.0 | 12.9 | 1.5 | 59 s |
-| slow | 1.3 | 43.2 | 16.4 | 12.9 | 14.3 | 1.5 | 65 s |
-| fast | 1.3 | 40.5 | 16.3 | 12.0 | 15.4 | 2.3 | 65 s |
+| tt | 0.7 | 43.7 | 18.6 | 12.2 | 14.5 | 1.4 | 66 s |
+| slow | 1.3 | 44.8 | 18.0 | 13.4 | 16.7 | 1.3 | 69 s |
+| fast | 1.3 | 39.7 | 17.9 | 13.4 | 14.3 | 2.0 | 62 s |
 
-About 85 CPU-s a corner in all. The sweep runs at a 100 ps step limit; an earlier version of it at
+About 90 CPU-s a corner in all. The sweep runs at a 100 ps step limit; an earlier version of it at
 50 ps cost 64 CPU-s against 44 CPU-s at 100 ps (tt, `make block`), and the shorter step was not
 compared reading by reading.
 
