@@ -469,6 +469,9 @@ T {Disabled: en_b high pulls the tail line vt and vbias to ground and opens the 
 so only leakage flows from vdd} -1000 -1000 0 0 0.2 0.2 {}
 T {Mpass 4u: about 1 kohm, a few mV
 of drop for the tails' base current} -560 -160 0 0 0.2 0.2 {}
+T {Mi_p, Mi_n, Moff, Mvoff 1u/0.45u:
+small hv devices, no DC through them} -1000 -420 0 0 0.2 0.2 {}
+T {Mpb 4u: about 0.1 V at 110 uA} -140 -760 0 0 0.2 0.2 {}
 T {Qvb with Rm_top/Rm_bottom = 0.75 holds vbias at 1.75 Vbe (1.38 V at 27 C) with about 1 kohm of output
 resistance; 10 kohm above it charges the 2.5 pF of coupling caps on vbias in about 40 ns.
 The input tails keep about 0.3 V of Vce at every corner} -330 -940 0 0 0.2 0.2 {}
