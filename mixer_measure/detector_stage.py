@@ -33,7 +33,7 @@ def measure(folder, env):
 
 def write_stage(path, chain, compare, comment):
     lines = [f"# {comment}", "# written by python3 -m mixer_measure.detector_stage",
-             *detector.param_lines(chain), *comparator.param_lines(compare)]
+             *detector.parameter_lines(chain), *comparator.param_lines(compare)]
     Path(path).write_text("\n".join(lines) + "\n")
 
 

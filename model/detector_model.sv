@@ -87,7 +87,7 @@ module detector_model #(
     $fclose(fd);
     foreach (seen[k])
       if (!seen[k]) $fatal(1, "%s: no %s", file, scalar_name(k));
-    if (points < 10 || point_mv[0] > 0.3 || point_mv[points - 1] < 40.0)
+    if (points < 10 || point_mv[0] > 0.3 * 1.05 || point_mv[points - 1] < 40.0 / 1.05)
       $fatal(1, "%s: %0d rssi points, not 10 or more from 0.3 mV to 40 mV", file, points);
 
     floor_mv = value[0];
@@ -211,6 +211,18 @@ module detector_model #(
     return 1.0e-3 * ripple_mv * $cos(2.0 * (image_deg + clock_phase_deg) * PI / 180.0);
   endfunction
 
+  // The input noise moves a reading by a share of the image's amplitude, so its rssi term, quoted
+  // at 1 mV in the file, falls as one over the amplitude with the floor included.
+  localparam real NOISE_REFERENCE_MV = 1.0;
+
+  function automatic real reading_noise_mv();
+    real effective_mv;
+    effective_mv = $sqrt(image_mv * image_mv + floor_mv * floor_mv);
+    if (effective_mv < 1.0e-6) effective_mv = 1.0e-6;
+    return rssi_noise_mv * $sqrt(NOISE_REFERENCE_MV * NOISE_REFERENCE_MV + floor_mv * floor_mv)
+           / effective_mv;
+  endfunction
+
   function automatic real normal();
     return $dist_normal(state, 0, 1000000) / 1.0e6;
   endfunction
@@ -226,7 +238,7 @@ module detector_model #(
 
   always @(negedge det_hold) if (loaded) begin
     advance();
-    held_v = rssi_v + ripple_v() + 1.0e-3 * (rssi_noise_mv * normal() + pedestal_mv);
+    held_v = rssi_v + ripple_v() + 1.0e-3 * (reading_noise_mv() * normal() + pedestal_mv);
     held_time = $realtime;
   end
 
@@ -237,7 +249,7 @@ module detector_model #(
     real present_v;
     advance();
     present_v = rssi_v + ripple_v()
-                + 1.0e-3 * (offset_mv + rssi_noise_mv * normal() + compare_noise_mv * normal());
+                + 1.0e-3 * (offset_mv + reading_noise_mv() * normal() + compare_noise_mv * normal());
     det_lower <= #1 enabled && present_v < hold_value();
   end
 

@@ -10,11 +10,12 @@ module trim_search #(
   parameter int SETTLE_CYCLES = 2,
   parameter int READING_LIMIT = 128,
 
-  // detector chain at the slow corner
-  parameter real DETECTOR_POLE1_NS = 10.0,
-  parameter real DETECTOR_POLE2_NS = 8.0,
-  parameter real DETECTOR_ENABLE_NS = 300.0,
-  parameter int HOLD_CYCLES = 2
+  // Detector chain at the slow corner, its slowest (detector bench, schematic). The hold is
+  // four cycles because a new best 20 mV under the old one still leaves 0.5 mV after two.
+  parameter real DETECTOR_POLE1_NS = 12.6,
+  parameter real DETECTOR_POLE2_NS = 10.0,
+  parameter real DETECTOR_ENABLE_NS = 140.0,
+  parameter int HOLD_CYCLES = 4
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -195,6 +196,10 @@ module trim_search #(
             gain_code <= next_gain[4:0];
             settle_count <= '0;
             state <= SETTLE;
+
+            // The hold capacitor starts from wherever it floated while disabled, so it tracks
+            // through the whole start wait rather than the few cycles of a later new best.
+            if (detector_mode && mode == FIRST) det_hold <= 1'b1;
           end else if (mode == DIAGONAL) begin
             next_diagonal(diagonal_moved);
           end else begin

@@ -235,16 +235,21 @@ module search_case import search_tally::*; import detector::*; #(
       if (!unknown_seen) fail("detector mode: an output is unknown");
       unknown_seen = 1'b1;
     end else begin
-      if ((taking || hold) && (det_phase_code != det_read_phase || det_gain_code != det_read_gain))
+      if ((taking || (hold && det_measures > 0))
+          && (det_phase_code != det_read_phase || det_gain_code != det_read_gain))
         fail($sformatf("detector mode: codes moved to %0d %0d during a reading",
                        det_phase_code, det_gain_code));
 
+      // The first reading's hold tracks from its start wait on; every later one follows an
+      // accepted reading.
       if (hold) begin
-        if (!accepted || taking)
-          fail($sformatf("detector mode: det_hold at %0d %0d outside an accepted reading",
-                         det_phase_code, det_gain_code));
-        hold_length++;
-        if (hold_length == MOST_HOLD + 1) fail("detector mode: det_hold too long");
+        if (det_measures > 1 || (det_measures == 1 && !taking)) begin
+          if (!accepted || taking)
+            fail($sformatf("detector mode: det_hold at %0d %0d outside an accepted reading",
+                           det_phase_code, det_gain_code));
+          hold_length++;
+          if (hold_length == MOST_HOLD + 1) fail("detector mode: det_hold too long");
+        end
         held = 1'b1;
       end else begin
         hold_length = 0;

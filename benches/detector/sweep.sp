@@ -10,18 +10,19 @@ detector sweep: settled rssi against the image amplitude at the IF pins, 100 MHz
 Vdrive drive 0 pwl(0 0.3m 150n 0.3m 151n 0.5m 250n 0.5m 251n 0.7m 350n 0.7m 351n 1m
 + 450n 1m 451n 1.4m 550n 1.4m 551n 2m 650n 2m 651n 2.8m 750n 2.8m 751n 4m 850n 4m
 + 851n 5.6m 950n 5.6m 951n 8m 1050n 8m 1051n 11m 1150n 11m 1151n 16m 1250n 16m
-+ 1251n 20m 1350n 20m 1351n 28m 1450n 28m 1451n 40m 1550n 40m)
++ 1251n 20m 1350n 20m 1351n 28m 1450n 28m 1451n 40m 1550n 40m 1551n 56m 1650n 56m
++ 1651n 80m 1750n 80m 1751n 112m 1850n 112m)
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(if_p) v(if_n) v(rssi) i(vdet)
-tran 100p 1550n 0 100p
+tran 100p 1850n 0 100p
 rusage trantime tranpoints
 set run = $curplot
 
 let pins = v(if_p) - v(if_n)
-let steps = 15
+let steps = 18
 let amplitude_mv = vector(steps)*0
 let rssi_v = vector(steps)*0
 let ripple_mv = vector(steps)*0
@@ -56,7 +57,7 @@ end
 
 * figures over 1 to 20 mV at the pins
 setplot new
-let point = vector(15)
+let point = vector(18)
 setscale point
 let amplitude_mv = {$run}.amplitude_mv
 let rssi_v = {$run}.rssi_v
@@ -65,7 +66,7 @@ let power_mw = 1e3*vdd*{$run}.supply
 let min_slope_mv_per_db = 1e9
 let non_increasing_steps = 0
 let k = 0
-while k < 14
+while k < 17
   let lower = amplitude_mv[k]
   let upper = amplitude_mv[k + 1]
   let slope = 1e3*(rssi_v[k + 1] - rssi_v[k])/(20*log10(upper/lower))
