@@ -12,8 +12,8 @@ from .post import print_figure
 DECKS = ("threshold", "hold", "cycle", "noise")
 BOLTZMANN = 1.380649e-23
 
-# Cx and Cy, 12.9 um square of cap_cmim at 1.5 fF/um2, taken 10% low as at its low corner
-INPUT_CAPACITANCE = 0.9 * 1.5e-15 * 12.9 ** 2
+# Cx and Cy, 11 um square of cap_cmim at 1.5 fF/um2, taken 10% low as at its low corner
+INPUT_CAPACITANCE = 0.9 * 1.5e-15 * 11 ** 2
 
 # a reading every 110 ns, so nine readings hold the value for about 1 us
 READING_US = 0.11
@@ -26,7 +26,7 @@ NEEDED = {
     "threshold": ("offset_1v0_mv", "offset_1v5_mv", "pedestal_1v0_mv", "pedestal_1v5_mv",
                   "hysteresis_1v0_mv", "hysteresis_1v5_mv", "coupling_1v0", "coupling_1v5"),
     "hold": ("pedestal_0v5_mv", "pedestal_1v8_mv", "droop_0v5_mv_per_us", "droop_1v8_mv_per_us",
-             "disabled_current_ua", "enabled_power_uw"),
+             "step_error_0v5_mv", "step_error_1v8_mv", "disabled_current_ua", "enabled_power_uw"),
     "cycle": ("wrong_decisions", "decision_delay_ns"),
     "noise": ("preamplifier_noise_mv", "noise_coupling", "preamplifier_gain"),
 }
@@ -76,6 +76,7 @@ def combine(read, temperature_c):
         "pedestal_mv": worst((threshold["pedestal_1v0_mv"], threshold["pedestal_1v5_mv"],
                               hold["pedestal_0v5_mv"], hold["pedestal_1v8_mv"])),
         "droop_mv_per_us": worst((hold["droop_0v5_mv_per_us"], hold["droop_1v8_mv_per_us"])),
+        "step_error_mv": worst((hold["step_error_0v5_mv"], hold["step_error_1v8_mv"])),
         "compare_noise_mv": math.hypot(noise["preamplifier_noise_mv"], ktc),
         "preamplifier_noise_mv": noise["preamplifier_noise_mv"],
         "ktc_noise_mv": ktc,

@@ -22,6 +22,8 @@ pedestal_0v5_mv = -0.6
 pedestal_1v8_mv = 0.1
 droop_0v5_mv_per_us = 0.01
 droop_1v8_mv_per_us = -0.03
+step_error_0v5_mv = 0.4
+step_error_1v8_mv = -0.5
 """
 CYCLE_LOG = "wrong_decisions = 0\ndecision_delay_ns = 1.2\n"
 NOISE_LOG = "preamplifier_noise_mv = 0.3\nnoise_coupling = 0.8\npreamplifier_gain = 28\n"
@@ -50,9 +52,10 @@ def test_combine_picks_worst_and_adds_ktc():
     assert figures["offset_mv"] == 0.5
     assert figures["pedestal_mv"] == -0.6
     assert figures["droop_mv_per_us"] == -0.03
-    # kT/C of two 225 fF capacitors at 300 K over a coupling of 0.8: 0.215 mV
-    assert figures["ktc_noise_mv"] == pytest.approx(0.2146, rel=2e-3)
-    assert figures["compare_noise_mv"] == pytest.approx(math.hypot(0.3, 0.2146), rel=2e-3)
+    assert figures["step_error_mv"] == -0.5
+    # kT/C of two 163 fF capacitors at 300 K over a coupling of 0.8: 0.252 mV
+    assert figures["ktc_noise_mv"] == pytest.approx(0.2521, rel=2e-3)
+    assert figures["compare_noise_mv"] == pytest.approx(math.hypot(0.3, 0.2521), rel=2e-3)
 
 
 def test_budget_known_answer():

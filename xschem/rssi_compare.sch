@@ -11,31 +11,31 @@ C {devices/ipin.sym} 500 60 0 0 {name=p4 lab=det_enable}
 C {devices/ipin.sym} 1420 60 0 0 {name=p5 lab=det_clk}
 C {devices/ipin.sym} 1040 60 0 0 {name=p6 lab=det_hold}
 C {devices/opin.sym} 2960 -375 0 0 {name=p7 lab=det_lower}
-C {sg13g2_pr/cap_cmim.sym} 100 -170 0 0 {name=Cx model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 100 60 0 0 {name=Cy model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 -170 0 0 {name=Cx model=cap_cmim w=11e-6 l=11e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 60 0 0 {name=Cy model=cap_cmim w=11e-6 l=11e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 380 -140 0 1 {name=l1 sig_type=std_logic lab=x}
-C {sg13g2_pr/sg13_hv_pmos.sym} 280 -80 0 0 {name=Msx l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 280 -80 0 0 {name=Msx l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 325 -80 0 1 {name=l2 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 180 -80 0 0 {name=Mdx l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 180 -80 0 0 {name=Mdx l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 225 -80 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 380 90 0 1 {name=l4 sig_type=std_logic lab=y}
-C {sg13g2_pr/sg13_hv_pmos.sym} 280 150 0 0 {name=Msy l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 280 150 0 0 {name=Msy l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 325 150 0 1 {name=l5 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 180 150 0 0 {name=Mdy l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 180 150 0 0 {name=Mdy l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 225 150 0 1 {name=l6 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 -420 0 0 {name=M1c l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 -420 0 0 {name=M1c l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 685 -420 0 1 {name=l7 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 540 -420 0 1 {name=M1e l=1u w=2.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 540 -420 0 1 {name=M1e l=1u w=7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 495 -420 0 0 {name=l8 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 640 -300 0 0 {name=M1a l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 685 -300 0 1 {name=l9 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 880 -420 0 1 {name=M1d l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 880 -420 0 1 {name=M1d l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 835 -420 0 0 {name=l10 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 980 -420 0 0 {name=M1f l=1u w=2.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 980 -420 0 0 {name=M1f l=1u w=7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1025 -420 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 880 -300 0 1 {name=M1b l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 835 -300 0 0 {name=l12 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 740 -200 0 0 {name=M1t l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 740 -200 0 0 {name=M1t l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 785 -200 0 1 {name=l13 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 700 -360 0 1 {name=l14 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 820 -360 0 0 {name=l15 sig_type=std_logic lab=d2}
@@ -52,7 +52,9 @@ C {devices/lab_pin.sym} 1375 -300 0 0 {name=l19 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1280 -200 0 0 {name=M2t l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1325 -200 0 1 {name=l20 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 1240 -425 0 1 {name=l21 sig_type=std_logic lab=o1}
+C {sg13g2_pr/cap_cmim.sym} 1240 -395 0 0 {name=Co1 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1360 -425 0 0 {name=l22 sig_type=std_logic lab=o2}
+C {sg13g2_pr/cap_cmim.sym} 1360 -395 0 0 {name=Co2 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -470 0 0 {name=Mle l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1745 -470 0 1 {name=l23 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -380 0 0 {name=Mlc l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -148,21 +150,23 @@ C {devices/lab_pin.sym} 1765 60 0 1 {name=l74 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1720 150 0 0 {name=Mg5 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1765 150 0 1 {name=l75 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 1800 105 0 1 {name=l76 sig_type=std_logic lab=clk_en}
-T {Cx, Cy 250 fF cap_cmim: kT/C of 0.13 mV a side,
-and at most 250 fF of load on rssi} -40 -330 0 0 0.2 0.2 {}
-T {offset-storage switches: hv PMOS 1u/0.45u
-(x and y sit near 1.5 V), each with a half-size
+T {Cx, Cy 180 fF cap_cmim: kT/C of 0.16 mV a side. A larger Cx
+settles slower from 20 kohm when det_hold is high.} -40 -330 0 0 0.2 0.2 {}
+T {offset-storage switches: hv PMOS 2u/0.45u
+(x and y sit near 1.6 V), each with a half-size
 dummy that takes back its channel charge} -40 230 0 0 0.2 0.2 {}
-T {M1a, M1b 10u/1u: 10 uA each, gm about 0.17 mS.
+T {M1a, M1b 10u/1u: 25 uA each, gm about 0.27 mS.
 Their offset is stored on Cx, Cy while det_hold is high.} 520 -140 0 0 0.2 0.2 {}
-T {loads 4u/1u diodes with 2.4u/1u cross-coupled:
-gain about 10, and a stiff common mode while held} 460 -560 0 0 0.2 0.2 {}
-T {tails 4u/2u: twice the bias diode, 20 uA} 700 -110 0 0 0.2 0.2 {}
-T {R2a, R2b 40 kohm rhigh: 0.4 V drop, gain about 7.
-Cascodes with their gate at vdd keep the
-latch's kickback off d1, d2 and so off Cx, Cy.} 1120 -600 0 0 0.2 0.2 {}
+T {loads 10u/1u diodes with 7u/1u cross-coupled: gain about 10.
+Their common-mode conductance (0.15 mS) settles x within
+a few ns when det_hold rises.} 460 -580 0 0 0.2 0.2 {}
+T {M1t 10u/2u: 50 uA, five times the bias diode} 700 -110 0 0 0.2 0.2 {}
+T {R2a, R2b 40 kohm rhigh: 0.4 V drop, gain about 3.
+M2t 4u/2u: 20 uA. Co1, Co2 50 fF limit the noise
+bandwidth. Cascodes with their gate at vdd keep the
+latch's kickback off d1, d2 and so off Cx, Cy.} 1120 -640 0 0 0.2 0.2 {}
 T {StrongARM latch, 2u inputs: its offset divides by
-the preamplifier's gain of about 70} 1560 -600 0 0 0.2 0.2 {}
+the preamplifier's gain of about 30} 1560 -600 0 0 0.2 0.2 {}
 T {inverters give both latch outputs the same load
 whatever the SR state, to avoid hysteresis} 2150 -90 0 0 0.2 0.2 {}
 T {Rb 150 kohm rhigh: 10 uA; the load drops track it} 620 330 0 0 0.2 0.2 {}
@@ -199,58 +203,60 @@ C {devices/lab_pin.sym} -40 -560 0 1 {name=l104 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 100 30 0 1 {name=l105 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 760 -170 0 1 {name=l106 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 1300 -170 0 1 {name=l107 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 1800 -150 0 1 {name=l108 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 2220 -350 0 1 {name=l109 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 2220 -130 0 1 {name=l110 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 2400 -260 0 1 {name=l111 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 2500 -260 0 1 {name=l112 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 2640 -260 0 1 {name=l113 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 2740 -260 0 1 {name=l114 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 2880 -300 0 1 {name=l115 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 620 180 0 1 {name=l116 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 800 290 0 1 {name=l117 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 920 290 0 1 {name=l118 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 1140 180 0 1 {name=l119 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 1260 180 0 1 {name=l120 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 1520 270 0 1 {name=l121 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 1740 180 0 1 {name=l122 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 1580 60 0 1 {name=l123 sig_type=std_logic lab=det_enable}
-C {devices/lab_pin.sym} 1480 240 0 1 {name=l124 sig_type=std_logic lab=det_enable}
-C {devices/lab_pin.sym} 620 -300 0 1 {name=l125 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 900 -300 0 1 {name=l126 sig_type=std_logic lab=y}
-C {devices/lab_pin.sym} 300 -50 0 1 {name=l127 sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 960 -420 0 1 {name=l128 sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 1160 -300 0 1 {name=l129 sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 260 -80 0 1 {name=l130 sig_type=std_logic lab=hold_b}
-C {devices/lab_pin.sym} 260 150 0 1 {name=l131 sig_type=std_logic lab=hold_b}
-C {devices/lab_pin.sym} 160 -80 0 1 {name=l132 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 160 150 0 1 {name=l133 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 300 180 0 1 {name=l134 sig_type=std_logic lab=d2}
-C {devices/lab_pin.sym} 560 -420 0 1 {name=l135 sig_type=std_logic lab=d2}
-C {devices/lab_pin.sym} 1440 -300 0 1 {name=l136 sig_type=std_logic lab=d2}
-C {devices/lab_pin.sym} 720 -200 0 1 {name=l137 sig_type=std_logic lab=nbias}
-C {devices/lab_pin.sym} 1260 -200 0 1 {name=l138 sig_type=std_logic lab=nbias}
-C {devices/lab_pin.sym} 1920 -290 0 1 {name=l139 sig_type=std_logic lab=o1}
-C {devices/lab_pin.sym} 1680 -290 0 1 {name=l140 sig_type=std_logic lab=o2}
-C {devices/lab_pin.sym} 1920 -470 0 1 {name=l141 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 1920 -380 0 1 {name=l142 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 1680 -470 0 1 {name=l143 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 1680 -380 0 1 {name=l144 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 1760 -180 0 1 {name=l145 sig_type=std_logic lab=clk_en}
-C {devices/lab_pin.sym} 1620 -470 0 1 {name=l146 sig_type=std_logic lab=clk_en}
-C {devices/lab_pin.sym} 1620 -350 0 1 {name=l147 sig_type=std_logic lab=clk_en}
-C {devices/lab_pin.sym} 1980 -470 0 1 {name=l148 sig_type=std_logic lab=clk_en}
-C {devices/lab_pin.sym} 1980 -350 0 1 {name=l149 sig_type=std_logic lab=clk_en}
-C {devices/lab_pin.sym} 2600 -470 0 1 {name=l150 sig_type=std_logic lab=set}
-C {devices/lab_pin.sym} 2600 -290 0 1 {name=l151 sig_type=std_logic lab=set}
-C {devices/lab_pin.sym} 2360 -470 0 1 {name=l152 sig_type=std_logic lab=reset}
-C {devices/lab_pin.sym} 2360 -290 0 1 {name=l153 sig_type=std_logic lab=reset}
-C {devices/lab_pin.sym} 2600 -380 0 1 {name=l154 sig_type=std_logic lab=sr_q}
-C {devices/lab_pin.sym} 2700 -290 0 1 {name=l155 sig_type=std_logic lab=sr_q}
-C {devices/lab_pin.sym} 2360 -380 0 1 {name=l156 sig_type=std_logic lab=sr_qb}
-C {devices/lab_pin.sym} 2460 -290 0 1 {name=l157 sig_type=std_logic lab=sr_qb}
-C {devices/lab_pin.sym} 760 60 0 1 {name=l158 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 880 260 0 1 {name=l159 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 1240 -365 0 1 {name=l108 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 1360 -365 0 1 {name=l109 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 1800 -150 0 1 {name=l110 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 2220 -350 0 1 {name=l111 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 2220 -130 0 1 {name=l112 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 2400 -260 0 1 {name=l113 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 2500 -260 0 1 {name=l114 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 2640 -260 0 1 {name=l115 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 2740 -260 0 1 {name=l116 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 2880 -300 0 1 {name=l117 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 620 180 0 1 {name=l118 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 800 290 0 1 {name=l119 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 920 290 0 1 {name=l120 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 1140 180 0 1 {name=l121 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 1260 180 0 1 {name=l122 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 1520 270 0 1 {name=l123 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 1740 180 0 1 {name=l124 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 1580 60 0 1 {name=l125 sig_type=std_logic lab=det_enable}
+C {devices/lab_pin.sym} 1480 240 0 1 {name=l126 sig_type=std_logic lab=det_enable}
+C {devices/lab_pin.sym} 620 -300 0 1 {name=l127 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 900 -300 0 1 {name=l128 sig_type=std_logic lab=y}
+C {devices/lab_pin.sym} 300 -50 0 1 {name=l129 sig_type=std_logic lab=d1}
+C {devices/lab_pin.sym} 960 -420 0 1 {name=l130 sig_type=std_logic lab=d1}
+C {devices/lab_pin.sym} 1160 -300 0 1 {name=l131 sig_type=std_logic lab=d1}
+C {devices/lab_pin.sym} 260 -80 0 1 {name=l132 sig_type=std_logic lab=hold_b}
+C {devices/lab_pin.sym} 260 150 0 1 {name=l133 sig_type=std_logic lab=hold_b}
+C {devices/lab_pin.sym} 160 -80 0 1 {name=l134 sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 160 150 0 1 {name=l135 sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 300 180 0 1 {name=l136 sig_type=std_logic lab=d2}
+C {devices/lab_pin.sym} 560 -420 0 1 {name=l137 sig_type=std_logic lab=d2}
+C {devices/lab_pin.sym} 1440 -300 0 1 {name=l138 sig_type=std_logic lab=d2}
+C {devices/lab_pin.sym} 720 -200 0 1 {name=l139 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 1260 -200 0 1 {name=l140 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 1920 -290 0 1 {name=l141 sig_type=std_logic lab=o1}
+C {devices/lab_pin.sym} 1680 -290 0 1 {name=l142 sig_type=std_logic lab=o2}
+C {devices/lab_pin.sym} 1920 -470 0 1 {name=l143 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 1920 -380 0 1 {name=l144 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 1680 -470 0 1 {name=l145 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 1680 -380 0 1 {name=l146 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 1760 -180 0 1 {name=l147 sig_type=std_logic lab=clk_en}
+C {devices/lab_pin.sym} 1620 -470 0 1 {name=l148 sig_type=std_logic lab=clk_en}
+C {devices/lab_pin.sym} 1620 -350 0 1 {name=l149 sig_type=std_logic lab=clk_en}
+C {devices/lab_pin.sym} 1980 -470 0 1 {name=l150 sig_type=std_logic lab=clk_en}
+C {devices/lab_pin.sym} 1980 -350 0 1 {name=l151 sig_type=std_logic lab=clk_en}
+C {devices/lab_pin.sym} 2600 -470 0 1 {name=l152 sig_type=std_logic lab=set}
+C {devices/lab_pin.sym} 2600 -290 0 1 {name=l153 sig_type=std_logic lab=set}
+C {devices/lab_pin.sym} 2360 -470 0 1 {name=l154 sig_type=std_logic lab=reset}
+C {devices/lab_pin.sym} 2360 -290 0 1 {name=l155 sig_type=std_logic lab=reset}
+C {devices/lab_pin.sym} 2600 -380 0 1 {name=l156 sig_type=std_logic lab=sr_q}
+C {devices/lab_pin.sym} 2700 -290 0 1 {name=l157 sig_type=std_logic lab=sr_q}
+C {devices/lab_pin.sym} 2360 -380 0 1 {name=l158 sig_type=std_logic lab=sr_qb}
+C {devices/lab_pin.sym} 2460 -290 0 1 {name=l159 sig_type=std_logic lab=sr_qb}
+C {devices/lab_pin.sym} 760 60 0 1 {name=l160 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 880 260 0 1 {name=l161 sig_type=std_logic lab=en_b}
 N -40 -200 100 -200 {lab=rssi}
 N 100 -140 380 -140 {lab=x}
 N 300 -80 325 -80 {lab=vdd}

@@ -1,10 +1,13 @@
 rssi_compare hold: pedestal and droop at both ends of the rssi range, supply current
-* Disabled with the clock running until 100 ns, then enabled. Each level gets a long first hold,
-* then a two-cycle hold at the level that falls 0.5 ns after a rising clock edge. x - y is read
-* across that fall for the pedestal and 1 us later for the droop, and a 2 mV step of rssi after
-* the droop window gives the coupling from rssi to x - y.
+* Disabled with the clock running until 100 ns, then enabled. Each level is first held 20 mV
+* higher for 80 ns, then the level itself is held for two cycles, as a new best 2 dB lower, and
+* that hold falls 0.5 ns after a rising clock edge. x - y is read across the fall for the pedestal
+* and 1 us later for the droop, and a 2 mV step of rssi after the droop window gives the coupling
+* from rssi to x - y. The step error is the held value less the source's level: the part of the
+* 20 mV step that the two cycles left unsettled through 20 kohm, plus the pedestal.
 Vsupply vdd 0 {vdd}
-Vrssi rssi_source 0 pwl(0 0.5 1255.5n 0.5 1256n 0.502 1300n 0.502 1301n 1.8 2495.5n 1.8 2496n 1.802)
+Vrssi rssi_source 0 pwl(0 0.52 210n 0.52 211n 0.5 1255.5n 0.5 1256n 0.502 1365n 0.502 1366n 1.82
++ 1450n 1.82 1451n 1.8 2495.5n 1.8 2496n 1.802)
 Rrssi rssi_source rssi 20k
 * wiring to the detector's filter
 Cwire rssi 0 10f
@@ -14,7 +17,7 @@ Vclock clock_source 0 pulse(0 {vdd} 4.85n 0.3n 0.3n 4.7n 10n)
 Rclock clock_source det_clk 100
 Vhold hold_source 0 pwl(0 0 120.35n 0 120.65n {vdd} 200.35n {vdd} 200.65n 0
 + 225.35n 0 225.65n {vdd} 245.35n {vdd} 245.65n 0
-+ 1320.35n 0 1320.65n {vdd} 1440.35n {vdd} 1440.65n 0
++ 1360.35n 0 1360.65n {vdd} 1440.35n {vdd} 1440.65n 0
 + 1465.35n 0 1465.65n {vdd} 1485.35n {vdd} 1485.65n 0)
 Rhold hold_source det_hold 100
 Xdut vdd 0 rssi det_enable det_clk det_hold det_lower rssi_compare
@@ -55,10 +58,14 @@ foreach start 0 1240
   let pedestal = -(xy_after - xy_before - coupling * (rssi_after - rssi_fall)) / coupling * 1e3
   let droop = -(xy_late - xy_after - coupling * (rssi_late - rssi_after)) / coupling * 1e3
   if level = 0
+    let step_error = (rssi_fall - 0.5) * 1e3 + pedestal
+    echo "step_error_0v5_mv = $&step_error"
     echo "pedestal_0v5_mv = $&pedestal"
     echo "droop_0v5_mv_per_us = $&droop"
     echo "coupling_0v5 = $&coupling"
   else
+    let step_error = (rssi_fall - 1.8) * 1e3 + pedestal
+    echo "step_error_1v8_mv = $&step_error"
     echo "pedestal_1v8_mv = $&pedestal"
     echo "droop_1v8_mv_per_us = $&droop"
     echo "coupling_1v8 = $&coupling"
