@@ -41,11 +41,12 @@ echo "enabled_power_uw = $&enabled_uw"
 let level = 0
 foreach start 0 1240
   let fall = 245.5e-9 + $start * 1e-9
-  let before = fall - 0.6e-9
+  * read just ahead of the clock edge before the fall, whose latch kick reaches rssi through Cx
+  let before = fall - 0.7e-9
   let after = fall + 8e-9
   let late = after + 1e-6
   let stepped = fall + 1048.5e-9
-  meas tran rssi_fall find v(rssi) at=$&fall
+  meas tran rssi_fall find v(rssi) at=$&before
   meas tran xy_before find xy at=$&before
   meas tran xy_after find xy at=$&after
   meas tran rssi_after find v(rssi) at=$&after

@@ -30,8 +30,9 @@ let xy = v(xdut.x) - v(xdut.y)
 let level = 0
 foreach start 0 1000
   let fall = 195.5e-9 + $start * 1e-9
-  meas tran rssi_fall find v(rssi) at=$&fall
-  let before = fall - 0.6e-9
+  * read just ahead of the clock edge before the fall, whose latch kick reaches rssi through Cx
+  let before = fall - 0.7e-9
+  meas tran rssi_fall find v(rssi) at=$&before
   let after = fall + 8e-9
   meas tran xy_before find xy at=$&before
   meas tran xy_after find xy at=$&after
