@@ -25,13 +25,13 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 180 150 0 0 {name=Mdy l=0.45u w=1u ng=1 m=1 model
 C {devices/lab_pin.sym} 225 150 0 1 {name=l6 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 -420 0 0 {name=M1c l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 685 -420 0 1 {name=l7 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 540 -420 0 1 {name=M1e l=1u w=7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 540 -420 0 1 {name=M1e l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 495 -420 0 0 {name=l8 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 640 -300 0 0 {name=M1a l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 685 -300 0 1 {name=l9 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 880 -420 0 1 {name=M1d l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 835 -420 0 0 {name=l10 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 980 -420 0 0 {name=M1f l=1u w=7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 980 -420 0 0 {name=M1f l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1025 -420 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 880 -300 0 1 {name=M1b l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 835 -300 0 0 {name=l12 sig_type=std_logic lab=gnd}
@@ -39,33 +39,33 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 740 -200 0 0 {name=M1t l=2u w=10u ng=1 m=1 model=
 C {devices/lab_pin.sym} 785 -200 0 1 {name=l13 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 700 -360 0 1 {name=l14 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 820 -360 0 0 {name=l15 sig_type=std_logic lab=d2}
-C {sg13g2_pr/rhigh.sym} 1200 -470 0 0 {name=R2a w=0.5e-6 l=13.5e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 -470 0 0 {name=R2a w=1e-6 l=154e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1180 -380 0 0 {name=M2c l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1225 -380 0 1 {name=l16 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1180 -300 0 0 {name=M2a l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1180 -300 0 0 {name=M2a l=1u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1225 -300 0 1 {name=l17 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rhigh.sym} 1400 -470 0 0 {name=R2b w=0.5e-6 l=13.5e-6 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 -470 0 0 {name=R2b w=1e-6 l=154e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1420 -380 0 1 {name=M2d l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1375 -380 0 0 {name=l18 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1420 -300 0 1 {name=M2b l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1420 -300 0 1 {name=M2b l=1u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1375 -300 0 0 {name=l19 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1280 -200 0 0 {name=M2t l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1325 -200 0 1 {name=l20 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 1240 -425 0 1 {name=l21 sig_type=std_logic lab=o1}
-C {sg13g2_pr/cap_cmim.sym} 1240 -395 0 0 {name=Co1 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1240 -395 0 0 {name=Co1 model=cap_cmim w=4.8e-6 l=4.8e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1360 -425 0 0 {name=l22 sig_type=std_logic lab=o2}
-C {sg13g2_pr/cap_cmim.sym} 1360 -395 0 0 {name=Co2 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1360 -395 0 0 {name=Co2 model=cap_cmim w=4.8e-6 l=4.8e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -470 0 0 {name=Mle l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1745 -470 0 1 {name=l23 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -380 0 0 {name=Mlc l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1745 -380 0 1 {name=l24 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -290 0 0 {name=Mla l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -290 0 0 {name=Mla l=1u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1745 -290 0 1 {name=l25 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -470 0 1 {name=Mlf l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1855 -470 0 0 {name=l26 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1900 -380 0 1 {name=Mld l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1855 -380 0 0 {name=l27 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1900 -290 0 1 {name=Mlb l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 -290 0 1 {name=Mlb l=1u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1855 -290 0 0 {name=l28 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1780 -180 0 0 {name=Mlt l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1825 -180 0 1 {name=l29 sig_type=std_logic lab=gnd}
@@ -157,16 +157,18 @@ T {offset-storage switches: hv PMOS 2u/0.45u
 dummy that takes back its channel charge} -40 230 0 0 0.2 0.2 {}
 T {M1a, M1b 10u/1u: 25 uA each, gm about 0.27 mS.
 Their offset is stored on Cx, Cy while det_hold is high.} 520 -140 0 0 0.2 0.2 {}
-T {loads 10u/1u diodes with 7u/1u cross-coupled: gain about 10.
+T {loads 10u/1u diodes with 8u/1u cross-coupled: gain about 15.
 Their common-mode conductance (0.15 mS) settles x within
 a few ns when det_hold rises.} 460 -580 0 0 0.2 0.2 {}
 T {M1t 10u/2u: 50 uA, five times the bias diode} 700 -110 0 0 0.2 0.2 {}
-T {R2a, R2b 40 kohm rhigh: 0.4 V drop, gain about 3.
-M2t 4u/2u: 20 uA. Co1, Co2 50 fF limit the noise
-bandwidth. Cascodes with their gate at vdd keep the
-latch's kickback off d1, d2 and so off Cx, Cy.} 1120 -640 0 0 0.2 0.2 {}
-T {StrongARM latch, 2u inputs: its offset divides by
-the preamplifier's gain of about 30} 1560 -600 0 0 0.2 0.2 {}
+T {M2a, M2b 20u/1u: 2.2 mV of offset, over the first stage's gain.
+R2a, R2b 40 kohm rppd, 1u x 154u for 0.1% matching:
+0.4 V drop, gain about 3. M2t 4u/2u: 20 uA.
+Co1, Co2 35 fF limit the noise bandwidth. Cascodes with
+their gate at vdd keep the latch's kickback off d1, d2
+and so off Cx, Cy.} 1120 -720 0 0 0.2 0.2 {}
+T {StrongARM latch, 6u/1u inputs (4 mV of offset) divided
+by the preamplifier's gain of about 45} 1560 -600 0 0 0.2 0.2 {}
 T {inverters give both latch outputs the same load
 whatever the SR state, to avoid hysteresis} 2150 -90 0 0 0.2 0.2 {}
 T {Rb 150 kohm rhigh: 10 uA; the load drops track it} 620 330 0 0 0.2 0.2 {}

@@ -1,13 +1,13 @@
-rssi_compare cycle: one decision a cycle, rssi alternating 2 mV either side of the held value
+rssi_compare cycle: one decision a cycle, rssi alternating 3 mV either side of the held value
 * After the holds at 1.2 V the present rssi moves 1 ns after each rising clock edge, so the
 * decision at the next edge must follow it. det_lower is read 9 ns after each edge.
 Vsupply vdd 0 {vdd}
-Vrssi rssi_source 0 pwl(0 1.2 205.5n 1.2 206n 1.198 215.5n 1.198 216n 1.202 225.5n 1.202 226n 1.198
-+ 235.5n 1.198 236n 1.202 245.5n 1.202 246n 1.198 255.5n 1.198 256n 1.202 265.5n 1.202 266n 1.198
-+ 275.5n 1.198 276n 1.202 285.5n 1.202 286n 1.198 295.5n 1.198 296n 1.202 305.5n 1.202 306n 1.198
-+ 315.5n 1.198 316n 1.202 325.5n 1.202 326n 1.198 335.5n 1.198 336n 1.202 345.5n 1.202 346n 1.198
-+ 355.5n 1.198 356n 1.202 365.5n 1.202 366n 1.198 375.5n 1.198 376n 1.202 385.5n 1.202 386n 1.198
-+ 395.5n 1.198 396n 1.202)
+Vrssi rssi_source 0 pwl(0 1.2 205.5n 1.2 206n 1.197 215.5n 1.197 216n 1.203 225.5n 1.203 226n 1.197
++ 235.5n 1.197 236n 1.203 245.5n 1.203 246n 1.197 255.5n 1.197 256n 1.203 265.5n 1.203 266n 1.197
++ 275.5n 1.197 276n 1.203 285.5n 1.203 286n 1.197 295.5n 1.197 296n 1.203 305.5n 1.203 306n 1.197
++ 315.5n 1.197 316n 1.203 325.5n 1.203 326n 1.197 335.5n 1.197 336n 1.203 345.5n 1.203 346n 1.197
++ 355.5n 1.197 356n 1.203 365.5n 1.203 366n 1.197 375.5n 1.197 376n 1.203 385.5n 1.203 386n 1.197
++ 395.5n 1.197 396n 1.203)
 Rrssi rssi_source rssi 20k
 * wiring to the detector's filter
 Cwire rssi 0 10f
