@@ -1119,3 +1119,118 @@ benches would save most of its lone 270 s (not tried).
 | A second `signoff sim` of the trim bench ended at once with SIGNOFF ERROR | two runs of one bench share `build/signoff/mixer.sim.trim` | `--out` with a folder for each run |
 | The shared transient read the phase imbalance 0.1 to 0.18 degrees off the sign-off run | a DC drift on the IF nodes, still running at 25 ns, leaks into a one-period DFT | not kept; the benches stay on two 35 ns transients |
 | The least-squares fit with a trend read a synthetic image 1.4 dB off | 10 mV of LO feedthrough at 24 GHz, not in the fit, leaks into the trend terms | the LO and RF tones joined the fit (leakage under 1e-4); the fit was then not kept |
+
+## RSSI hold and comparator
+
+`rssi_compare` tells the trim search whether the present rssi is below the best one held so far.
+It holds the best value as charge on a series capacitor and stores the preamplifier's offset at
+the same time. Cx (180 fF cap_cmim) runs from rssi to the first stage's gate x, and an equal Cy
+runs from ground to the other gate y. While det_hold is high, PMOS switches tie x to d1 and y to
+d2, the first stage's own drains, so the stage sits in unity feedback and Cx charges to rssi less
+the balance voltage of x, offset included. When det_hold falls the switches open. From then on x
+follows rssi through Cx (a coupling of about 0.7 from rssi to x - y), and x - y is back at its
+stored value exactly when rssi returns to the held one, so the comparison needs no reference
+voltage and no input stage that spans 0.5 to 1.8 V. The two inputs have the same capacitor,
+switch and half-size dummy, so the switches' charge injection is mostly common mode.
+
+| Stage | Devices | Job |
+|---|---|---|
+| Inputs | Cx, Cy 180 fF; PMOS switches 2u/0.45u with 1u dummies | hold the best value and the offset |
+| First stage | NMOS pair 10u/1u at 25 uA a side; PMOS diode loads 10u/1u with cross-coupled 8u/1u | gain about 15, a stiff common mode while held |
+| Second stage | NMOS pair 20u/1u with cascodes (gate at vdd), 40 kohm rppd loads of 1u by 154u, 35 fF on each output | gain about 3, keeps the latch's kickback off x and y, limits the noise bandwidth |
+| Latch | StrongARM, 6u/1u inputs, clocked by det_clk gated with det_enable | decides at each rising edge |
+| Output | two inverters, a NOR SR latch, an inverter | det_lower from about 1.2 ns after the rising edge to the next one |
+| Bias | 150 kohm rhigh into a 2u/2u diode, cut by det_enable | 10 uA, mirrored to 50 uA and 20 uA tails |
+
+det_lower means nothing while det_hold is high, because the inputs are then in feedback. The
+search reads no decision during its hold cycles. While det_hold is high rssi is loaded by Cx
+(180 fF); while held it sees Cx in series with x, about 50 fF.
+
+### Benches
+
+The benches are in `benches/compare/` and run with `make block` or, all four at once, as the
+`compare` command bench (`python3 -m mixer_measure.comparator`). Each drives rssi from 20 kohm
+with 10 fF of wiring, det_clk, det_hold and det_enable from 0.3 ns edges through 100 ohm, and
+loads det_lower with 20 fF. Every hold falls 0.5 ns after a rising clock edge, as it will from
+the search's flip-flops.
+
+| Deck | What it shows |
+|---|---|
+| threshold | holds 1.0 V and 1.5 V, each after a first hold 3 mV higher, then ramps rssi 3 mV either side at 0.15 mV a cycle, up and back; the mean of the two flips is the threshold, and the offset is held value less threshold |
+| hold | the pedestal and 1 us of droop at 0.5 V and 1.8 V, each held as a new best 20 mV (2 dB) below the previous one; supply current disabled with the clock running, and enabled |
+| cycle | 20 cycles with rssi 3 mV above and below the held 1.2 V, changing 1 ns after each edge |
+| noise | `.noise` of the preamplifier from 100 kHz to 10 GHz at the balance point, referred to rssi; the script adds kT/C of Cx and Cy |
+
+The pedestal is held value less rssi at the fall, read from x - y across the fall and divided by
+the coupling. rssi is read 0.7 ns ahead of the fall, just before the clock edge, because that
+edge's latch kick reaches rssi through Cx while det_hold is high (0.8 mV at slow and 1.4 mV at
+fast, for well under a nanosecond) and the held value does not keep it. The step error is the
+held value less the source's level after the 2 dB new best. It is the part of the step that two
+cycles leave unsettled through 20 kohm, plus the pedestal. The budget below does not count it,
+because it scales with the step, which is small near the optimum.
+
+The noise figure is an estimate. Devices are silent in a transient, so it adds the
+preamplifier's output noise over the gain at 1 MHz to kT/C of both input capacitors, taken 10%
+below their typical value and referred to rssi through the coupling. x and y float when held,
+so the noise deck ties each through 1 Tohm to the voltage that it takes while det_hold is high.
+The 20 kohm source is noiseless there, since the detector counts its own output noise.
+
+### Figures
+
+`signoff sim signoff/mixer.toml compare --corner C --samples 0 -j 1` on commit 5870234, schematic.
+The budget share is |offset| + |pedestal| + |droop| over nine readings of 110 ns + 3 x noise,
+over a stand-in slope of 10 mV/dB with no ripple, against the project row of 0.15 dB (1.5 mV).
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Offset (mV) | 0.008 | -0.054 | -0.012 |
+| Pedestal, worst of four levels (mV) | 0.165 | -0.053 | 0.506 |
+| Droop, worst of two levels (mV/us) | -0.010 | -0.027 | 0.006 |
+| Step error after a 2 dB new best held two cycles (mV) | 0.41 | 0.41 | 0.61 |
+| Noise, preamplifier / kT/C / total (mV rms, estimate) | 0.106 / 0.269 / 0.290 | 0.096 / 0.233 / 0.252 | 0.118 / 0.301 / 0.323 |
+| Hysteresis with the ramp's lag (mV) | 0.39 | 0.54 | 0.39 |
+| Wrong decisions of 20 | 0 | 0 | 0 |
+| Clock edge to det_lower (ns) | 1.19 | 1.24 | 1.16 |
+| Power enabled (uW) | 252 | 166 | 389 |
+| Supply current disabled, clock running (uA) | 0.018 | 0.010 | 0.010 |
+| Budget share (dB) | 0.105 | 0.089 | 0.149 |
+| CPU-s: threshold, hold, cycle, noise | 76, 92, 15, 1 | 65, 91, 18, 1 | 73, 93, 19, 1 |
+
+The fast corner meets the 0.15 dB row with 0.01 mV to spare. Its pedestal (0.51 mV) is charge
+injection that the dummies leave on x and y in unequal parts: x sees rssi's 20 kohm behind Cx and
+y sees ground, so the switch's channel charge divides differently on the two sides. It moves with
+the corner (0.17 mV at tt, -0.05 mV at slow). Gating the latch off while det_hold is high, which
+takes the kick out of the hold, left it at 0.52 mV and drew 2 uA when disabled with the clock
+running, so it was not kept. A slower edge on the switches' gates made it 6.6 mV, because the
+dummies then turn on late. Both were prototype runs of the threshold and hold decks at fast on the
+previous sizes.
+
+SAMPLES_PLACEHOLDER
+
+### Failures met
+
+| What was seen | Cause | Fix |
+|---|---|---|
+| rssi dipped 10 mV at each clock edge while held, and the pedestal was 1.6 mV (prototype run at tt) | the latch's kick reached d1 through the second stage's gate-drain capacitance, and so x and rssi | cascodes on the second stage, gate at vdd |
+| det_lower stayed high over a 6 mV ramp | the NAND SR latch loaded the StrongARM output that had to flip with its Miller capacitance | inverters between the latch and a NOR SR latch |
+| a pedestal of 0.5 mV (prototype run at tt) | the transmission gate's channel charge | PMOS switches with half-size dummies |
+| a new best 20 mV below the old one was held 1.4 to 1.8 mV high after two cycles (prototype runs) | x's common mode settled through 16 kohm of load, and rssi through 20 kohm and 250 fF | 25 uA a side in the first stage with wider loads, wider switches, Cx and Cy from 250 to 180 fF (0.76 mV in the prototype, 0.52 mV at tt in the hold bench) |
+| timestep too small at node rssi | rssi had no capacitance of its own | 10 fF of wiring at rssi in every deck |
+| preamplifier gain 0.003 in the noise deck | x and y floated to 2.1 V in the operating point, M1 in triode | 1 Tohm to the held voltages |
+| the noise estimate counted the source | the 20 kohm resistor's own thermal noise | noiseless source resistor |
+| 16 ngspice runs at once from one `signoff sim` | the row with eight samples made it start every sample | `--samples 0` for the corners and `-j 1` for the samples |
+| a pedestal of 0.94 mV at slow | rssi was read during the latch's kick at the fall | rssi read 0.7 ns ahead of the fall |
+| offsets of 0.88, -1.80, 0.08 and -1.25 mV in mismatch samples 1 to 4 (commit 948006d) | the second stage's rhigh loads (about 2% matching) and the latch's 2u inputs, over gains of 10 and 30; the first stage's own offset is stored | rppd loads of 154 um2, a 20u/1u second-stage pair, 6u/1u latch inputs, first-stage gain 15 |
+| sample 2's cycle bench failed its delay measure with ten wrong decisions | its -1.8 mV offset against a 2 mV swing | 3 mV swing, and the offset fix above |
+
+### Open points
+
+The first hold after det_enable rises starts from x wherever it floated (near vdd at power-up),
+and x must slew several hundred millivolts on the first stage's tail current. A two-cycle first
+hold then leaves an error of many millivolts. The search should keep det_hold high from the end
+of its start wait up to the first reading, or hold the first reading for at least 100 ns (the
+benches give every level a first hold of 80 to 130 ns). A later new best that is far below the
+old one leaves 0.5 to 2.3% of the step (the step error less the pedestal, 0.1 to 0.46 mV of
+20 mV) after two cycles through 20 kohm, so a held value is slightly high after a large improvement. The crossings were
+not run, `spice/image_detector_chain.spice` does not exist on this branch, and the comparator's
+parameters are written to `comparator.params` in each run folder for the detector stage's file.
