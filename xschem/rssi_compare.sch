@@ -23,15 +23,15 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 280 150 0 0 {name=Msy l=0.45u w=2u ng=1 m=1 model
 C {devices/lab_pin.sym} 325 150 0 1 {name=l5 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 180 150 0 0 {name=Mdy l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 225 150 0 1 {name=l6 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 -420 0 0 {name=M1c l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 -420 0 0 {name=M1c l=0.6u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 685 -420 0 1 {name=l7 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 540 -420 0 1 {name=M1e l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 540 -420 0 1 {name=M1e l=0.6u w=4.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 495 -420 0 0 {name=l8 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 640 -300 0 0 {name=M1a l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 685 -300 0 1 {name=l9 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 880 -420 0 1 {name=M1d l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 880 -420 0 1 {name=M1d l=0.6u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 835 -420 0 0 {name=l10 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 980 -420 0 0 {name=M1f l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 980 -420 0 0 {name=M1f l=0.6u w=4.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1025 -420 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 880 -300 0 1 {name=M1b l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 835 -300 0 0 {name=l12 sig_type=std_logic lab=gnd}
@@ -42,12 +42,12 @@ C {devices/lab_pin.sym} 820 -360 0 0 {name=l15 sig_type=std_logic lab=d2}
 C {sg13g2_pr/rppd.sym} 1200 -470 0 0 {name=R2a w=1e-6 l=154e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1180 -380 0 0 {name=M2c l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1225 -380 0 1 {name=l16 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1180 -300 0 0 {name=M2a l=1u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1180 -300 0 0 {name=M2a l=1u w=14u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1225 -300 0 1 {name=l17 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rppd.sym} 1400 -470 0 0 {name=R2b w=1e-6 l=154e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1420 -380 0 1 {name=M2d l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1375 -380 0 0 {name=l18 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1420 -300 0 1 {name=M2b l=1u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1420 -300 0 1 {name=M2b l=1u w=14u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1375 -300 0 0 {name=l19 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1280 -200 0 0 {name=M2t l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1325 -200 0 1 {name=l20 sig_type=std_logic lab=gnd}
@@ -157,11 +157,12 @@ T {offset-storage switches: hv PMOS 2u/0.45u
 dummy that takes back its channel charge} -40 230 0 0 0.2 0.2 {}
 T {M1a, M1b 10u/1u: 25 uA each, gm about 0.27 mS.
 Their offset is stored on Cx, Cy while det_hold is high.} 520 -140 0 0 0.2 0.2 {}
-T {loads 10u/1u diodes with 8u/1u cross-coupled: gain about 15.
+T {loads 6u/0.6u diodes with 4.8u/0.6u cross-coupled: gain about 15.
+Short loads keep d1 light, for a 6 ns response when held.
 Their common-mode conductance (0.15 mS) settles x within
 a few ns when det_hold rises.} 460 -580 0 0 0.2 0.2 {}
 T {M1t 10u/2u: 50 uA, five times the bias diode} 700 -110 0 0 0.2 0.2 {}
-T {M2a, M2b 20u/1u: 2.2 mV of offset, over the first stage's gain.
+T {M2a, M2b 14u/1u: 2.6 mV of offset, over the first stage's gain.
 R2a, R2b 40 kohm rppd, 1u x 154u for 0.1% matching:
 0.4 V drop, gain about 3. M2t 4u/2u: 20 uA.
 Co1, Co2 35 fF limit the noise bandwidth. Cascodes with
