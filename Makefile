@@ -80,6 +80,7 @@ bench_env = SIGNOFF_DIR=$(abspath $(1)) SIGNOFF_CORNER=$(CORNER) \
   SIGNOFF_HEADER=$(abspath benches/corners/$(CORNER).spice) \
   SIGNOFF_NETLIST=$(abspath $(1)/cells.spice) \
   SIGNOFF_VDD=$(shell sed -n 's/^\.param vdd=//p' benches/corners/$(CORNER).spice) \
+  SIGNOFF_TEMP=$(shell sed -n 's/^\.temp //p' benches/corners/$(CORNER).spice) \
   LO_PHASE_ERROR=$(LO_PHASE_ERROR)
 TRIM_ENV = $(call bench_env,$(TRIM_DIR))
 

@@ -382,6 +382,8 @@ def print_search(chosen):
 def trim_bench(env):
     from . import detector_stage
 
+    env = {**env, "SIGNOFF_TEMP": os.environ.get("SIGNOFF_TEMP", "")}
+
     # the model's fit and the detector stage's benches side by side
     base = Path(env["SIGNOFF_DIR"])
     with ThreadPoolExecutor(max_workers=2) as pool:

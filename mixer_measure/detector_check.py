@@ -115,7 +115,7 @@ def check(env):
 
 def main():
     try:
-        check(command.environment())
+        check(detector_stage.environment())
     except (command.BenchError, ValueError) as error:
         print(f"detector-check: {error}", file=sys.stderr)
         return 1

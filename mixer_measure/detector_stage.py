@@ -33,7 +33,7 @@ def measure(folder, env):
 
 def write_stage(path, chain, compare, comment):
     lines = [f"# {comment}", "# written by python3 -m mixer_measure.detector_stage",
-             *detector.parameter_lines(chain), *comparator.param_lines(compare)]
+             *detector.parameter_lines(chain), *comparator.parameter_lines(compare)]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -110,17 +110,26 @@ def bench(env):
     """The detector bench: every figure of the chain and the comparator, and their budget."""
     base = Path(env["SIGNOFF_DIR"])
     chain, compare = measure(base, env)
-    for name, value in {**chain, **compare}.items():
+    for name in detector.FIGURES:
+        print_figure(name, chain[name])
+    for name, value in compare.items():
         print_figure(name, value)
+    print_figure("chain_disabled_ua", chain["disabled_ua"] + compare["disabled_current_ua"])
     print_figure("compare_budget_db",
-                 comparator.budget_db(compare, chain["slope_min_mv_per_db"], chain["ripple_mv"]))
+                 comparator.budget_db(compare, chain["min_slope_mv_per_db"], chain["ripple_mv"]))
     write_stage(base / "detector.params", chain, compare,
                 f"detector stage fitted at {os.environ.get('SIGNOFF_CORNER', '?')}")
 
 
+def environment():
+    env = command.environment()
+    env["SIGNOFF_TEMP"] = os.environ.get("SIGNOFF_TEMP", "")
+    return env
+
+
 def main():
     try:
-        bench(command.environment())
+        bench(environment())
     except (command.BenchError, MeasurementError) as error:
         print(f"detector: {error}", file=sys.stderr)
         return 1
