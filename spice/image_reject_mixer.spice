@@ -13,6 +13,4 @@ xmixer vdd gnd rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n iref
 
 xdetector vdd gnd if_p if_n vb_buf det_enable det_clk det_hold det_lower rssi image_detector_chain
 
-* bias line to the detector's tails, about 150 um
-cw_vb_det vb_buf gnd 15f
 .ends image_reject_mixer
