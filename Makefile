@@ -94,6 +94,19 @@ verify-trim: $(VENV)/ready
 	@test -f $(TRIM_DIR)/codes || { echo "no codes for $(CORNER): run make trim CORNER=$(CORNER)"; exit 2; }
 	$(TRIM_ENV) $(PYTHON) -m mixer_measure.command verify
 
+# The search bench's detector stages: the detector's and the comparator's benches at each corner
+# on the schematic, written to tests/cases/detector/
+STAGE_DIR := build/detector_stage/$(CORNER)
+.PHONY: detector-cases detector-case
+detector-cases:
+	for corner in tt slow fast; do $(MAKE) --no-print-directory detector-case CORNER=$$corner || exit 1; done
+
+detector-case: $(NETLISTS) $(VENV)/ready
+	rm -rf $(STAGE_DIR) && mkdir -p $(STAGE_DIR)
+	cat $(NETLISTS) > $(STAGE_DIR)/cells.spice
+	$(call bench_env,$(STAGE_DIR)) $(PYTHON) -m mixer_measure.detector_stage \
+	  tests/cases/detector/$(CORNER).params
+
 # The detector mode's chosen codes and their four neighbours, each a whole-mixer run with the
 # detector chain on transistors, ranked by the comparator against the model. Too long for CI.
 CHECK_DIR := build/detector_check/$(CORNER)$(if $(LO_PHASE_ERROR),_lo$(LO_PHASE_ERROR))

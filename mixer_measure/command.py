@@ -390,7 +390,7 @@ def trim_bench(env):
         model_fit = pool.submit(fit_model, base, env, "trim")
         stage_fit = pool.submit(detector_stage.fit_stage, base / "detector", env)
         params, tones = model_fit.result()
-        stage_params, _ = stage_fit.result()
+        stage_params, stage = stage_fit.result()
     untrimmed = transistor_figures(tones)
     chosen = search(base / "search", params)
     phase_code, gain_code = int(chosen["phase_code"]), int(chosen["gain_code"])
@@ -420,6 +420,8 @@ def trim_bench(env):
     print_figure("trimmed_phase_error_deg", abs(model["imbalance_deg"] - trimmed["imbalance_deg"]))
     print_figure("end_codes", end_codes(phase_code, gain_code))
 
+    for name, value in stage.items():
+        print_figure(name, value)
     print_figure("irr_detector_db", detector_trimmed["rejection_db"])
     print_figure("detector_phase_code", detector_codes[0])
     print_figure("detector_gain_code", detector_codes[1])

@@ -71,7 +71,8 @@ def model_rssi(stage, image_db, tone_dbm=TONE_DBM):
 def check(env):
     base = Path(env["SIGNOFF_DIR"])
     params, _ = command.fit_model(base, env, "detector-check")
-    stage_file, stage = detector_stage.fit_stage(base / "detector", env)
+    stage_file, _ = detector_stage.fit_stage(base / "detector", env)
+    stage = detector_stage.read_stage(stage_file)
     chosen = detector_stage.detector_search(base / "search", params, stage_file)
     centre = int(chosen["phase_code"]), int(chosen["gain_code"])
 
