@@ -653,7 +653,11 @@ TRIM = paragraph(
     "the Q path's summing resistor. The codes are chosen by the trim search, a SystemVerilog state",
     "machine that reads the IF image power and steps the codes by alternating coordinate descent.",
     "In sign-off it runs on the real-number model fitted at the same corner, and the chosen codes",
-    "are then simulated on transistors.")
+    "are then simulated on transistors.",
+    "In production the search runs inside the chip in its detector mode. The tester applies an",
+    "image tone alone at 23.9 GHz and -20 dBm, an on-chip image detector on the IF pins gives an",
+    "rssi that rises with the image's amplitude, and a clocked comparator tells the search whether",
+    "the present reading is lower than the best one held on a capacitor.")
 
 PORTS = [
     ["vdd", "supply", "2.375 to 2.625 V"],
@@ -667,6 +671,14 @@ PORTS = [
     ["phase_code[4:0]", "input", "static CMOS level, 0 V or vdd (mid-scale 16)"],
     ["gain_code[4:0]", "input", "static CMOS level, 0 V or vdd (mid-scale 16)"],
     ["if_p, if_n", "output", "IF at 100 MHz, differential, each pin loaded by 1 pF"],
+    ["det_enable", "input", "CMOS level; high enables the image detector, which draws under 1 uA "
+     "when low"],
+    ["det_clk", "input", "CMOS clock at 100 MHz, the trim search's own; the comparator decides "
+     "on each rising edge"],
+    ["det_hold", "input", "CMOS level from the trim search; high tracks the present rssi onto the "
+     "hold capacitor, low holds it"],
+    ["det_lower", "output", "CMOS level to the trim search, high when the present rssi is below "
+     "the held one; valid from about 1.2 ns after det_clk rises to the next rising edge"],
 ]
 
 SOURCES = paragraph(
