@@ -1136,8 +1136,8 @@ switch and half-size dummy, so the switches' charge injection is mostly common m
 | Stage | Devices | Job |
 |---|---|---|
 | Inputs | Cx, Cy 180 fF; PMOS switches 2u/0.45u with 1u dummies | hold the best value and the offset |
-| First stage | NMOS pair 10u/1u at 25 uA a side; PMOS diode loads 10u/1u with cross-coupled 8u/1u | gain about 15, a stiff common mode while held |
-| Second stage | NMOS pair 20u/1u with cascodes (gate at vdd), 40 kohm rppd loads of 1u by 154u, 35 fF on each output | gain about 3, keeps the latch's kickback off x and y, limits the noise bandwidth |
+| First stage | NMOS pair 10u/1u at 25 uA a side; PMOS diode loads 6u/0.6u with cross-coupled 4.8u/0.6u | gain about 15, a stiff common mode while held |
+| Second stage | NMOS pair 14u/1u with cascodes (gate at vdd), 40 kohm rppd loads of 1u by 154u, 35 fF on each output | gain about 3, keeps the latch's kickback off x and y, limits the noise bandwidth |
 | Latch | StrongARM, 6u/1u inputs, clocked by det_clk gated with det_enable | decides at each rising edge |
 | Output | two inverters, a NOR SR latch, an inverter | det_lower from about 1.2 ns after the rising edge to the next one |
 | Bias | 150 kohm rhigh into a 2u/2u diode, cut by det_enable | 10 uA, mirrored to 50 uA and 20 uA tails |
@@ -1177,35 +1177,66 @@ The 20 kohm source is noiseless there, since the detector counts its own output 
 
 ### Figures
 
-`signoff sim signoff/mixer.toml compare --corner C --samples 0 -j 1` on commit 5870234, schematic.
-The budget share is |offset| + |pedestal| + |droop| over nine readings of 110 ns + 3 x noise,
-over a stand-in slope of 10 mV/dB with no ripple, against the project row of 0.15 dB (1.5 mV).
+Commit f94a959, schematic. The slow and fast columns come from `signoff sim signoff/mixer.toml
+compare --corner C --samples 0 -j 1`, and the tt column from the nominal run of the mismatch run
+below. The budget share is |offset| + |pedestal| + |droop| over nine readings of 110 ns + 3 x
+noise, over a stand-in slope of 10 mV/dB with no ripple, against the project row of 0.15 dB
+(1.5 mV).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Offset (mV) | 0.008 | -0.054 | -0.012 |
-| Pedestal, worst of four levels (mV) | 0.165 | -0.053 | 0.506 |
-| Droop, worst of two levels (mV/us) | -0.010 | -0.027 | 0.006 |
-| Step error after a 2 dB new best held two cycles (mV) | 0.41 | 0.41 | 0.61 |
-| Noise, preamplifier / kT/C / total (mV rms, estimate) | 0.106 / 0.269 / 0.290 | 0.096 / 0.233 / 0.252 | 0.118 / 0.301 / 0.323 |
-| Hysteresis with the ramp's lag (mV) | 0.39 | 0.54 | 0.39 |
+| Offset (mV) | -0.033 | -0.118 | -0.005 |
+| Pedestal, worst of four levels (mV) | 0.192 | -0.070 | 0.573 |
+| Droop, worst of two levels (mV/us) | 0.002 | -0.013 | 0.014 |
+| Step error after a 2 dB new best held two cycles (mV) | 0.47 | 0.47 | 0.71 |
+| Noise, preamplifier / kT/C / total (mV rms, estimate) | 0.127 / 0.269 / 0.298 | 0.113 / 0.233 / 0.259 | 0.143 / 0.300 / 0.332 |
+| Hysteresis with the ramp's lag (mV) | 0.24 | 0.39 | 0.24 |
 | Wrong decisions of 20 | 0 | 0 | 0 |
-| Clock edge to det_lower (ns) | 1.19 | 1.24 | 1.16 |
+| Clock edge to det_lower (ns) | 1.14 | 1.19 | 1.12 |
 | Power enabled (uW) | 252 | 166 | 389 |
-| Supply current disabled, clock running (uA) | 0.018 | 0.010 | 0.010 |
-| Budget share (dB) | 0.105 | 0.089 | 0.149 |
-| CPU-s: threshold, hold, cycle, noise | 76, 92, 15, 1 | 65, 91, 18, 1 | 73, 93, 19, 1 |
+| Supply current disabled, clock running (uA) | 0.018 | 0.015 | 0.010 |
+| Budget share (dB) | 0.112 | 0.098 | 0.159 |
+| CPU-s: threshold, hold, cycle, noise | 65, 85, 15, 2 | 81, 113, 25, 1 | 80, 108, 20, 1 |
 
-The fast corner meets the 0.15 dB row with 0.01 mV to spare. Its pedestal (0.51 mV) is charge
-injection that the dummies leave on x and y in unequal parts: x sees rssi's 20 kohm behind Cx and
-y sees ground, so the switch's channel charge divides differently on the two sides. It moves with
-the corner (0.17 mV at tt, -0.05 mV at slow). Gating the latch off while det_hold is high, which
-takes the kick out of the hold, left it at 0.52 mV and drew 2 uA when disabled with the clock
-running, so it was not kept. A slower edge on the switches' gates made it 6.6 mV, because the
-dummies then turn on late. Both were prototype runs of the threshold and hold decks at fast on the
-previous sizes.
+The fast corner misses the 0.15 dB row by 0.09 mV. Its pedestal (0.57 mV) is charge injection
+that the dummies leave on x and y in unequal parts: x sees rssi's 20 kohm behind Cx and y sees
+ground, so the switch's channel charge divides differently on the two sides. It moves with the
+corner (0.19 mV at tt, -0.07 mV at slow). Gating the latch off while det_hold is high, which takes
+the kick out of the hold, left it at 0.52 mV and drew 2 uA when disabled with the clock running,
+so it was not kept. A slower edge on the switches' gates made it 6.6 mV, because the dummies then
+turn on late. Both were prototype runs of the threshold and hold decks at fast on earlier sizes.
 
-SAMPLES_PLACEHOLDER
+### Mismatch run
+
+`signoff sim signoff/mixer.toml compare --corner tt --samples 8 -j 1` on commit f94a959,
+schematic, one sample at a time with its two decks side by side. The offset is read from each
+sample's own threshold and is the same at 1.0 V and 1.5 V within 0.01 mV.
+
+| Sample | Offset (mV) | Pedestal (mV) | Noise (mV rms, estimate) | Wrong decisions | Budget share (dB) | CPU-s |
+|---|---|---|---|---|---|---|
+| 1 | 0.10 | 0.18 | 0.297 | 0 | 0.118 | 175 |
+| 2 | -0.92 | 0.28 | 0.298 | 0 | 0.210 | 205 |
+| 3 | -0.46 | 0.21 | 0.298 | 0 | 0.157 | 234 |
+| 4 | -0.59 | 0.23 | 0.297 | 0 | 0.172 | 212 |
+| 5 | -0.00 | 0.38 | 0.298 | 0 | 0.128 | 162 |
+| 6 | 0.04 | 0.34 | 0.298 | 0 | 0.127 | 191 |
+| 7 | 0.56 | 0.11 | 0.298 | 0 | 0.157 | 192 |
+| 8 | 0.69 | 0.39 | 0.298 | 0 | 0.197 | 203 |
+
+The offset's spread is 0.56 mV (sigma of the eight), and five samples miss 0.15 dB, the worst by
+0.6 mV. Three times the noise estimate alone takes 0.89 mV of the 1.5 mV, mostly kT/C of Cx and
+Cy. The offset that is left is the first stage's stored offset over its gain of about 15, the
+second stage's over the same gain and the latch's over about 45; the first mismatch runs, before
+the second stage's loads became rppd, gave 0.88, -1.80, 0.08 and -1.25 mV (samples 1 to 4 of
+commit 948006d). Meeting the row over mismatch needs less noise, which larger input capacitors
+give at the cost of a slower hold from 20 kohm, or a second offset-storage loop around the second
+stage and the latch. Neither was tried.
+
+### CPU time
+
+One corner or sample of the `compare` bench costs 160 to 235 CPU-s in four ngspice runs (threshold
+65 to 90, hold 85 to 115, cycle 15 to 25, noise 1 to 2), with other helpers' runs on the machine.
+The three corners and eight samples of a sign-off run add about 2,200 CPU-s.
 
 ### Failures met
 
@@ -1220,8 +1251,9 @@ SAMPLES_PLACEHOLDER
 | the noise estimate counted the source | the 20 kohm resistor's own thermal noise | noiseless source resistor |
 | 16 ngspice runs at once from one `signoff sim` | the row with eight samples made it start every sample | `--samples 0` for the corners and `-j 1` for the samples |
 | a pedestal of 0.94 mV at slow | rssi was read during the latch's kick at the fall | rssi read 0.7 ns ahead of the fall |
-| offsets of 0.88, -1.80, 0.08 and -1.25 mV in mismatch samples 1 to 4 (commit 948006d) | the second stage's rhigh loads (about 2% matching) and the latch's 2u inputs, over gains of 10 and 30; the first stage's own offset is stored | rppd loads of 154 um2, a 20u/1u second-stage pair, 6u/1u latch inputs, first-stage gain 15 |
-| sample 2's cycle bench failed its delay measure with ten wrong decisions | its -1.8 mV offset against a 2 mV swing | 3 mV swing, and the offset fix above |
+| offsets of 0.88, -1.80, 0.08 and -1.25 mV in mismatch samples 1 to 4 (commit 948006d) | the second stage's rhigh loads (about 2% matching) and the latch's 2u inputs, over gains of 10 and 30; the first stage's own offset is stored | rppd loads of 154 um2, a wider second-stage pair, 6u/1u latch inputs, first-stage gain 15 |
+| sample 2's cycle bench failed its delay measure with ten wrong decisions (commit 948006d) | its -1.8 mV offset against a 2 mV swing | 3 mV swing, and the offset fix above |
+| sample 2 failed the cycle bench again at 3 mV with an offset of -0.79 mV (commit 5870234) | the first stage answered in about 8 ns, slowed by the fix above (a 20u second-stage pair and 1u-long loads on d1), so a swing of -3.8 and +2.2 mV about the threshold never crossed it at a sampling instant; a prototype run at tt with the levels shifted by 0.79 mV reproduced it | loads 6u/0.6u and 4.8u/0.6u, second-stage pair 14u/1u; the same prototype run then made no wrong decision |
 
 ### Open points
 
