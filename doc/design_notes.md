@@ -1245,7 +1245,7 @@ The three corners and eight samples of a sign-off run add about 2,200 CPU-s.
 | rssi dipped 10 mV at each clock edge while held, and the pedestal was 1.6 mV (prototype run at tt) | the latch's kick reached d1 through the second stage's gate-drain capacitance, and so x and rssi | cascodes on the second stage, gate at vdd |
 | det_lower stayed high over a 6 mV ramp | the NAND SR latch loaded the StrongARM output that had to flip with its Miller capacitance | inverters between the latch and a NOR SR latch |
 | a pedestal of 0.5 mV (prototype run at tt) | the transmission gate's channel charge | PMOS switches with half-size dummies |
-| a new best 20 mV below the old one was held 1.4 to 1.8 mV high after two cycles (prototype runs) | x's common mode settled through 16 kohm of load, and rssi through 20 kohm and 250 fF | 25 uA a side in the first stage with wider loads, wider switches, Cx and Cy from 250 to 180 fF (0.76 mV in the prototype, 0.52 mV at tt in the hold bench) |
+| a new best 20 mV below the old one was held 1.4 to 1.8 mV high after two cycles (prototype runs) | x's common mode settled through 16 kohm of load, and rssi through 20 kohm and 250 fF | 25 uA a side in the first stage with wider loads, wider switches, Cx and Cy from 250 to 180 fF (0.76 mV in the prototype, 0.47 mV at tt in the hold bench of commit f94a959) |
 | timestep too small at node rssi | rssi had no capacitance of its own | 10 fF of wiring at rssi in every deck |
 | preamplifier gain 0.003 in the noise deck | x and y floated to 2.1 V in the operating point, M1 in triode | 1 Tohm to the held voltages |
 | the noise estimate counted the source | the 20 kohm resistor's own thermal noise | noiseless source resistor |
@@ -1262,7 +1262,7 @@ and x must slew several hundred millivolts on the first stage's tail current. A 
 hold then leaves an error of many millivolts. The search should keep det_hold high from the end
 of its start wait up to the first reading, or hold the first reading for at least 100 ns (the
 benches give every level a first hold of 80 to 130 ns). A later new best that is far below the
-old one leaves 0.5 to 2.3% of the step (the step error less the pedestal, 0.1 to 0.46 mV of
+old one leaves 0.7 to 2.7% of the step (the step error less the pedestal, 0.14 to 0.54 mV of
 20 mV) after two cycles through 20 kohm, so a held value is slightly high after a large improvement. The crossings were
 not run, `spice/image_detector_chain.spice` does not exist on this branch, and the comparator's
 parameters are written to `comparator.params` in each run folder for the detector stage's file.
