@@ -1143,7 +1143,7 @@ switch and half-size dummy, so the switches' charge injection is mostly common m
 | Bias | 150 kohm rhigh into a 2u/2u diode, cut by det_enable | 10 uA, mirrored to 50 uA and 20 uA tails |
 
 det_lower means nothing while det_hold is high, because the inputs are then in feedback. The
-search reads no decision during its hold cycles. While det_hold is high rssi is loaded by Cx
+search must not use a decision from its hold cycles. While det_hold is high rssi is loaded by Cx
 (180 fF); while held it sees Cx in series with x, about 50 fF.
 
 ### Benches
@@ -1164,7 +1164,7 @@ the search's flip-flops.
 The pedestal is held value less rssi at the fall, read from x - y across the fall and divided by
 the coupling. rssi is read 0.7 ns ahead of the fall, just before the clock edge, because that
 edge's latch kick reaches rssi through Cx while det_hold is high (0.8 mV at slow and 1.4 mV at
-fast, for well under a nanosecond) and the held value does not keep it. The step error is the
+fast in the runs of commit dc8f352, for well under a nanosecond) and the held value does not keep it. The step error is the
 held value less the source's level after the 2 dB new best. It is the part of the step that two
 cycles leave unsettled through 20 kohm, plus the pedestal. The budget below does not count it,
 because it scales with the step, which is small near the optimum.
