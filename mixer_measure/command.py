@@ -103,12 +103,12 @@ def lo_error():
     return f"alterparam lo_phase_error={value}\n" if value else ""
 
 
-def tone_control(name, frequency, phase_code, gain_code):
+def tone_control(name, frequency, phase_code, gain_code, stop_ns=STOP_NS):
     return f"""{SAVES}alterparam frf={frequency:.6g}
 {lo_error()}alterparam phase_code={phase_code}
 alterparam gain_code={gain_code}
 reset
-tran 1p {STOP_NS}n 0 1p
+tran 1p {stop_ns}n 0 1p
 rusage tranpoints trantime
 let rf = v(rf_p) - v(rf_n)
 {VECTORS}wrdata {name}.dat rf if arm_i arm_q summing current_i current_q core_i network_i core_q network_q
@@ -217,9 +217,10 @@ def run_parallel(jobs):
         return [future.result() for future in futures]
 
 
-def tone_jobs(base, env, phase_code, gain_code, title, fixture=None):
+def tone_jobs(base, env, phase_code, gain_code, title, fixture=None, stop_ns=STOP_NS):
     return [(base / name, deck(f"{title}: {name} tone, codes {phase_code} {gain_code}", env,
-                               tone_control(name, frequency, phase_code, gain_code), fixture))
+                               tone_control(name, frequency, phase_code, gain_code, stop_ns),
+                               fixture))
             for name, frequency in (("wanted", F_RF), ("image", F_IMAGE))]
 
 
@@ -228,8 +229,8 @@ def ac_job(base, env, title):
                               ac_control(float(env["SIGNOFF_VDD"]))))
 
 
-def read_tones(base):
-    return {name: fit.tone_phasors(base / name / f"{name}.dat", frequency, F_IF, STOP_NS * 1e-9)
+def read_tones(base, stop_ns=STOP_NS):
+    return {name: fit.tone_phasors(base / name / f"{name}.dat", frequency, F_IF, stop_ns * 1e-9)
             for name, frequency in (("wanted", F_RF), ("image", F_IMAGE))}
 
 
@@ -430,6 +431,9 @@ def trim_bench(env):
     print_figure("detector_codes_differ", int(differ))
 
 
+# The shifts between the IF pins' loads at 20 ns matched those at 35 ns within 0.001 dB at tt.
+LOAD_STOP_NS = 20
+
 # the IF pins' load in the detector_load bench: nothing, the detector's input network that every
 # other whole-mixer bench carries, and the whole detector disabled
 DETECTOR_LOADS = {
@@ -450,13 +454,20 @@ Cdet_lower det_lower 0 10f
 
 
 def detector_load_bench(env):
-    """Gain and rejection at mid-scale with each load of the IF pins."""
+    """Gain and rejection at mid-scale with each load of the IF pins.
+
+    The runs stop at LOAD_STOP_NS, where the image's start-up residue is still in the window, so
+    the rejections printed here are no measure of the mixer's own. The residue passes the pins'
+    load exactly as the tone does, which leaves the shifts between the loads as they are.
+    """
     base = Path(env["SIGNOFF_DIR"])
     jobs = []
     for load, fixture in DETECTOR_LOADS.items():
-        jobs += tone_jobs(base / load, env, fit.MID, fit.MID, f"detector_load, {load}", fixture)
+        jobs += tone_jobs(base / load, env, fit.MID, fit.MID, f"detector_load, {load}", fixture,
+                          LOAD_STOP_NS)
     run_parallel(jobs)
-    measured = {load: transistor_figures(read_tones(base / load)) for load in DETECTOR_LOADS}
+    measured = {load: transistor_figures(read_tones(base / load, LOAD_STOP_NS))
+                for load in DETECTOR_LOADS}
 
     for load, values in measured.items():
         print_figure(f"gain_{load}_db", values["gain_db"])

@@ -11,17 +11,22 @@ from .post import print_figure
 from .waveform import phasor, read_wrdata, tone_window
 
 TONE_DBM = detector_stage.TONE_DBM
+NO_RF_DBM = -200
 
 # code pairs around the chosen one: centre first, then its four neighbours
 NEIGHBOURS = ((0, 0), (-1, 0), (1, 0), (0, -1), (0, 1))
 
-# The rssi is read as its mean over the last IF period, which takes out the 200 MHz ripple.
-SETTLE_POLES = 10
+# The chain is enabled in the operating point, so its bias has settled at the start and only the
+# rssi's rise from no signal remains: the IF's own start, then nine of the slower pole's time
+# constants, which leave about 0.05 dB of a 0.4 V rise. The rssi is read as its mean over the last
+# IF period, which takes out the 200 MHz ripple.
+IF_START_NS = 20
+SETTLE_POLES = 9
 
 CHAIN = """\
 .include {root}/benches/mixer_stimulus.spice
 .include {root}/spice/image_detector_chain.spice
-* detector enabled from the start, clocked at 100 MHz, hold low
+* detector enabled in the operating point, clocked at 100 MHz, hold low
 Vdet_enable det_enable_source 0 {{vdd}}
 Rdet_enable det_enable_source det_enable 1k
 Vdet_clk det_clk_source 0 pulse(0 {{vdd}} 2n 200p 200p 4.8n 10n)
@@ -34,9 +39,8 @@ Cdet_lower det_lower 0 10f
 
 
 def stop_ns(stage):
-    """Long enough for the enable response and then the two poles to settle."""
     slowest = max(stage["pole1_ns"], stage["pole2_ns"])
-    return math.ceil((stage["enable_ns"] + SETTLE_POLES * slowest) / 10.0) * 10
+    return math.ceil((IF_START_NS + SETTLE_POLES * slowest) / 10.0) * 10
 
 
 def control(phase_code, gain_code, stop, frequency=command.F_IMAGE, tone_dbm=TONE_DBM):
@@ -84,6 +88,12 @@ def check(env):
              command.deck(f"detector-check: image tone at {TONE_DBM} dBm, codes {phase} {gain}",
                           env, control(phase, gain, stop), fixture))
             for phase, gain in codes]
+    # the floor with the LO running and no RF; devices are silent in transient, so this holds the
+    # LO's and the mixer's deterministic residues only
+    floor_folder = base / "floor"
+    jobs.append((floor_folder, command.deck("detector-check: LO alone, no RF", env,
+                                            control(fit.MID, fit.MID, stop, tone_dbm=NO_RF_DBM),
+                                            fixture)))
     command.run_parallel(jobs)
 
     rows = []
@@ -107,6 +117,12 @@ def check(env):
         print(f"{phase:>4} {gain:>3} {measured['image_mv']:>11.3f} {measured['rssi_v']:>9.4f}"
               f" {amplitude:>12.3f} {rssi:>11.4f} {'-' if not index else str(lower):>6}"
               f" {'-' if not index else str(model_lower):>12}")
+    floor = read_run(floor_folder, stop)
+    amplitudes, rssi = zip(*stage["rssi_points"])
+    print_figure("floor_rssi_v", floor["rssi_v"])
+    print_figure("floor_equivalent_mv", float(np.exp(np.interp(floor["rssi_v"], rssi,
+                                                               np.log(amplitudes)))))
+    print_figure("floor_if_mv", floor["image_mv"])
     print_figure("phase_code", centre[0])
     print_figure("gain_code", centre[1])
     print_figure("neighbours", len(rows) - 1)
