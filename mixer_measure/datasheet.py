@@ -31,6 +31,10 @@ TRIM_FIGURES = ("irr_db", "irr_untrimmed_db", "phase_code", "gain_code", "predic
 MODEL_FIGURES = ("gain_error_db", "amplitude_error_db", "phase_error_deg",
                  "transistor_gain_db", "model_gain_db", "transistor_imbalance_db",
                  "model_imbalance_db", "transistor_imbalance_deg", "model_imbalance_deg")
+DETECTOR_FIGURES = ("irr_detector_db", "detector_phase_code", "detector_gain_code",
+                    "detector_readings", "detector_predicted_irr_db", "detector_codes_differ",
+                    "min_slope_mv_per_db", "ripple_db", "settle_up_ns", "enable_ns", "floor_mv",
+                    "offset_mv", "compare_budget_db")
 TANK_COLUMNS = ("tank_i_p", "tank_i_n")
 TANK_PERIODS = 3
 
@@ -40,7 +44,8 @@ TABLE_HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status
 STATUS = re.compile(r"(met|missed|measured|not measured)(?: on the schematic)?( \(stretch\))?")
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 
-PLOTS = {"band": "mixer_band.png", "lattice": "trim_lattice_tt.png", "tank": "quad_tank_tt.png"}
+PLOTS = {"band": "mixer_band.png", "lattice": "trim_lattice_tt.png", "tank": "quad_tank_tt.png",
+         "detector": "image_detector.png"}
 LAYOUT_PICTURE = ROOT / "doc" / "gilbert_core_layout.png"
 
 
@@ -433,6 +438,7 @@ class TrimPoint:
     figures: dict
     params: Path
     source: str
+    folder: Path
 
 
 def bench_points(run, bench):
@@ -443,8 +449,8 @@ def bench_points(run, bench):
 
 
 def trim_points(run):
-    return [TrimPoint(point, printed(folder, TRIM_FIGURES), folder / "model.params",
-                      source_of(folder))
+    return [TrimPoint(point, printed(folder, TRIM_FIGURES + DETECTOR_FIGURES),
+                      folder / "model.params", source_of(folder), folder)
             for point in bench_points(run, "trim")
             for folder in [run.run_folder("trim", point)]]
 
@@ -492,6 +498,54 @@ def model_table(points):
                    f"{figures['model_imbalance_deg']:+.2f} deg",
                    f"model against {source}"]
                   for point, figures, source in points])
+
+
+def detector_table(points):
+    return table(["Point", "Codes, bench search", "Codes, detector mode", "Readings",
+                  "Rejection at the detector mode's codes (dB)", "Bench search's (dB)",
+                  "Comparison budget (dB)", "Source"],
+                 [[str(trim.point), f"{int(trim.figures['phase_code'])}, {int(trim.figures['gain_code'])}",
+                   f"{int(trim.figures['detector_phase_code'])}, "
+                   f"{int(trim.figures['detector_gain_code'])}",
+                   int(trim.figures["detector_readings"]), f"{trim.figures['irr_detector_db']:.2f}",
+                   f"{trim.figures['irr_db']:.2f}", f"{trim.figures['compare_budget_db']:.3f}",
+                   trim.source]
+                  for trim in points])
+
+
+def read_detector(folder):
+    """The detector's sweep, step and enable runs of one trim run."""
+    chain = Path(folder) / "detector" / "chain"
+    try:
+        return (read_wrdata(chain / "sweep" / "steps.dat", ("amplitude_mv", "rssi_v", "ripple_mv"),
+                            scale="point"),
+                read_wrdata(chain / "step" / "step.dat", ("v(rssi)",)),
+                read_wrdata(chain / "enable" / "enable.dat", ("v(rssi)",)))
+    except MeasurementError as error:
+        raise DatasheetError(f"{folder}: {error}") from None
+
+
+def plot_detector(trims, path):
+    runs = {corner: read_detector(trim.folder) for corner, trim in trims.items()}
+    plt = pyplot()
+    figure, (sweep_axes, step_axes, enable_axes) = plt.subplots(1, 3, figsize=(10.6, 3.6))
+    for corner, trim in trims.items():
+        steps, step, enable = runs[corner]
+        line, = sweep_axes.semilogx(steps["amplitude_mv"], steps["rssi_v"], "o-", markersize=3,
+                                    label=corner)
+        sweep_axes.axvline(trim.figures["floor_mv"], color=line.get_color(), linestyle=":")
+        step_axes.plot(step.time * 1e9, step["v(rssi)"], color=line.get_color(), label=corner)
+        enable_axes.plot(enable.time * 1e9, enable["v(rssi)"], color=line.get_color(),
+                         label=corner)
+    sweep_axes.set_xlabel("image at the IF pins (mV peak differential)")
+    step_axes.set_xlabel("time (ns), 20 dB steps up and down")
+    enable_axes.set_xlabel("time (ns), det_enable rising")
+    for axes in (sweep_axes, step_axes, enable_axes):
+        axes.set_ylabel("rssi (V)")
+        axes.grid(alpha=0.3)
+    sweep_axes.legend(fontsize=7)
+    figure.tight_layout()
+    save(figure, path)
 
 
 # Model sweeps in Icarus
@@ -802,6 +856,7 @@ def build(signoff, core, out, config, core_config, pending_path):
     plot_band(found.sweeps, corners, out / PLOTS["band"])
     plot_lattice(found.sweeps[tt][1], corners[tt], out / PLOTS["lattice"])
     plot_tank(found.tank, out / PLOTS["tank"])
+    plot_detector(corners, out / PLOTS["detector"])
     (out / "datasheet.md").write_text(render(found, out))
     return out / "datasheet.md"
 
@@ -878,6 +933,28 @@ def render(found, out):
             f"{min(measured):.2f} dB at worst and {max(measured):.2f} dB at best, against",
             f"{min(untrimmed):.2f} to {max(untrimmed):.2f} dB untrimmed."))
     lines += [
+        "## Trim through the image detector",
+        "",
+        paragraph(f"The trim bench of `{run.command}` also fits the model's detector stage at",
+                  "each corner and sample from the detector's and the comparator's block benches",
+                  "(rssi against amplitude, ripple, step and enable responses, the floor as an",
+                  "estimate from .noise, offset, pedestal, droop and noise), runs the search's",
+                  "detector mode on the model and that stage, and simulates its codes on",
+                  "transistors where they differ from the bench search's. The image tone is",
+                  f"-20 dBm, where compression is under 0.1 dB."),
+        *detector_table(found.trims),
+        "",
+        paragraph(f"The comparison budget adds the comparator's offset, pedestal, droop over nine",
+                  "readings, the rssi's ripple and three times the comparator's rms noise, over",
+                  "the detector's smallest slope from 1 to 20 mV. The floor and the reading noise",
+                  "are estimates from .noise, because devices are silent in transient."),
+        f"![Image detector at each corner]({PLOTS['detector']})",
+        "",
+        caption(5, "The image detector in the trim bench of",
+                f"`{run.command}` at each corner (schematic, on the real IF buffer and bias).",
+                "Left, the settled rssi against the image's amplitude at the IF pins, with the",
+                "floor estimate dotted. Middle, a 20 dB step of the image up and down. Right, the",
+                "rssi after det_enable rises with an image at the pins."),
         paragraph(f"The model bench of `{run.command}` compares the fitted model with the",
                   "transistors at mid-scale codes. The errors are magnitudes of model minus",
                   "transistors, and the imbalance is the Q path against the I path at the image",

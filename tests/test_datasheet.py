@@ -292,7 +292,25 @@ def test_trim_table_shows_the_model_error_at_the_codes(tmp_path):
     figures = {"irr_db": 45.7, "irr_untrimmed_db": 25.7, "phase_code": 18, "gain_code": 19,
                "predicted_irr_db": 46.0, "gain_db": 10.84, "trimmed_gain_error_db": 0.0123,
                "trimmed_amplitude_error_db": 0.003, "trimmed_phase_error_deg": 0.0081}
-    point = datasheet.TrimPoint(datasheet.Point("slow"), figures, tmp_path, "extracted core")
+    point = datasheet.TrimPoint(datasheet.Point("slow"), figures, tmp_path, "extracted core",
+                                tmp_path)
     assert datasheet.trim_table([point])[2] == (
         "| slow | 18 | 19 | 46.00 | 45.70 | 25.70 | 10.84 | 0.012 dB, 0.003 dB, 0.008 deg "
         "| extracted core |")
+
+
+def test_detector_table_shows_both_searches_codes(tmp_path):
+    figures = {"irr_db": 44.48, "phase_code": 18, "gain_code": 19, "detector_phase_code": 17,
+               "detector_gain_code": 19, "detector_readings": 23, "irr_detector_db": 41.25,
+               "compare_budget_db": 0.0963}
+    point = datasheet.TrimPoint(datasheet.Point("slow"), figures, tmp_path, "extracted core",
+                                tmp_path)
+    assert datasheet.detector_table([point])[2] == (
+        "| slow | 18, 19 | 17, 19 | 23 | 41.25 | 44.48 | 0.096 | extracted core |")
+
+
+def test_detector_plot_needs_the_trim_runs_detector_files(tmp_path):
+    figures = {"floor_mv": 0.43}
+    point = datasheet.TrimPoint(datasheet.Point("tt"), figures, tmp_path, "schematic", tmp_path)
+    with pytest.raises(datasheet.DatasheetError, match="file not found"):
+        datasheet.plot_detector({"tt": point}, tmp_path / "detector.png")
