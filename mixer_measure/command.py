@@ -431,9 +431,6 @@ def trim_bench(env):
     print_figure("detector_codes_differ", int(differ))
 
 
-# The shifts between the IF pins' loads at 20 ns matched those at 35 ns within 0.001 dB at tt.
-LOAD_STOP_NS = 20
-
 # the IF pins' load in the detector_load bench: nothing, the detector's input network that every
 # other whole-mixer bench carries, and the whole detector disabled
 DETECTOR_LOADS = {
@@ -454,20 +451,13 @@ Cdet_lower det_lower 0 10f
 
 
 def detector_load_bench(env):
-    """Gain and rejection at mid-scale with each load of the IF pins.
-
-    The runs stop at LOAD_STOP_NS, where the image's start-up residue is still in the window, so
-    the rejections printed here are no measure of the mixer's own. The residue passes the pins'
-    load exactly as the tone does, which leaves the shifts between the loads as they are.
-    """
+    """Gain and rejection at mid-scale with each load of the IF pins."""
     base = Path(env["SIGNOFF_DIR"])
     jobs = []
     for load, fixture in DETECTOR_LOADS.items():
-        jobs += tone_jobs(base / load, env, fit.MID, fit.MID, f"detector_load, {load}", fixture,
-                          LOAD_STOP_NS)
+        jobs += tone_jobs(base / load, env, fit.MID, fit.MID, f"detector_load, {load}", fixture)
     run_parallel(jobs)
-    measured = {load: transistor_figures(read_tones(base / load, LOAD_STOP_NS))
-                for load in DETECTOR_LOADS}
+    measured = {load: transistor_figures(read_tones(base / load)) for load in DETECTOR_LOADS}
 
     for load, values in measured.items():
         print_figure(f"gain_{load}_db", values["gain_db"])
