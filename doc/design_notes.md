@@ -1296,6 +1296,39 @@ same figures:
 | 21 to 23 detector-mode misses on the +4 dB row | the image at mid-scale lies above the rssi table's 40 mV, where the model's rssi is flat | not fixed here: the detector's range or the tone level |
 | The held value's test was 2 uV off | the expected value left out one clock period of drift at 0.2 mV/us | the expectation counts it |
 
+### With the fitted detector stages
+
+The detector's and the comparator's benches then replaced the starting values (`make
+detector-cases`, schematic, at each corner). Four things changed in the search and its model.
+
+- The waits come from the slow corner's fit: poles of 12.6 and 10 ns and an enable time of 140 ns
+  give `DETECTOR_SETTLE_CYCLES` = 11 (110 ns) and `START_CYCLES` = 15 (150 ns).
+- The comparator's input capacitor starts from wherever it floated while the chain was off, and
+  its bench needed 80 to 130 ns of tracking to hold a first value within its pedestal. So
+  `det_hold` now rises with the first code set after start and stays high through the whole start
+  wait and the first reading, and the bench allows that hold. Later holds are four cycles instead
+  of two, because a new best 20 mV under the old one still left 0.5 mV after two cycles.
+- The detector's input noise moves a single reading by about 1 dB rms at 1 mV and, as one over
+  the amplitude, about 0.35 dB at 2.8 mV. The file quotes `rssi_noise_mv` at 1 mV, and the model
+  now scales each draw by 1 mV over sqrt(A^2 + floor_mv^2). A fixed 21 mV at every level would
+  have made every comparison near the optimum a coin toss.
+- The detector's sweep now runs to 112 mV. Above 40 mV the rssi still rises, at 12.6 mV/dB from
+  40 to 56 mV and 3.5 mV/dB from 80 to 112 mV (slow), so the +4 dB row of the offset grid, whose
+  image at mid-scale is 57 mV, now has a slope to walk down.
+
+| Figure (`tb/run.sh search`, model, fitted stages) | Value |
+|---|---|
+| Detector-mode runs | 152 |
+| Failures, both modes | 0 |
+| Detector-mode misses | 7 |
+| Worst shortfall | 3.46 dB (slow, +4 dB and +10 degrees, clock phase 90 degrees: 34.1 dB against 37.5 dB) |
+| Most readings in detector mode | 56 |
+| CPU time of the whole bench, with the reset test | 59 s |
+
+Five of the seven misses end above 41 dB, where the image at the pins (under 1.3 mV) is within a
+few dB of the floor and one reading's noise is about 1 dB. The other two are the slow and tt +4 dB
+corners of the grid, which lie outside the corners' own spread.
+
 ## Image detector
 
 The detector hangs on the IF pins behind the buffer and turns the image tone's amplitude into a DC
