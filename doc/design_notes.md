@@ -1325,9 +1325,9 @@ detector-cases`, schematic, at each corner). Four things changed in the search a
 | Most readings in detector mode | 56 |
 | CPU time of the whole bench, with the reset test | 59 s |
 
-Five of the seven misses end above 41 dB, where the image at the pins (under 1.3 mV) is within a
-few dB of the floor and one reading's noise is about 1 dB. The other two are the slow and tt +4 dB
-corners of the grid, which lie outside the corners' own spread.
+Six of the seven misses end above 41 dB, where the image at the pins (under 1.3 mV) is within a
+few dB of the floor and one reading's noise is about 1 dB. The seventh is the slow corner's +4 dB,
++10 degree case, a corner of the grid well outside the corners' own spread.
 
 ## Image detector
 
