@@ -7,7 +7,9 @@ the gm current) drive an RC-CR IF quadrature network, a resistive summer and an 
 buffer. Two 5-bit pin codes trim the Q arm's phase and weight. A synthesizable SystemVerilog
 search (`rtl/trim_search.sv`) picks the codes by reading the image power, and a real-number model
 (`model/mixer_model.sv`) fitted on the transistors at each corner stands in for the mixer while it
-searches.
+searches. In production the search runs inside the chip: the tester applies an image tone alone,
+an on-chip image detector on the IF pins turns its amplitude into an rssi, and a clocked
+comparator tells the search whether the present rssi is below the best one held on a capacitor.
 
 ```
  rf_p/rf_n ──► rf_input ──┬──────────► gilbert_core (I) ◄── lo_input (I) ◄── lo_i_p/lo_i_n
@@ -21,7 +23,32 @@ searches.
                               CR arm + phase array ──────────┘
                               ▲ phase_code[4:0]              ▼
  iref ──► bias ──► gm, bleeder, LO and buffer bias        if_buffer ──► if_p/if_n (1 pF each)
+                                                                          │
+               det_enable ──► image_detector (4 limiting stages, rectifiers, two poles) ◄─┘
+                                  │ rssi
+     det_clk, det_hold ──► rssi_compare (hold capacitor, clocked comparator) ──► det_lower
 ```
+
+## Ports
+
+| Pin | Direction | Use |
+|---|---|---|
+| vdd, gnd | supply | 2.375 to 2.625 V, one supply |
+| rf_p, rf_n | input | RF at 24.1 GHz from 50 ohm a side, -35 dBm available (-20 dBm for the compression row and the detector's test tone) |
+| lo_i_p, lo_i_n, lo_q_p, lo_q_n | input | quadrature LO at 24.0 GHz, 0 dBm available from 50 ohm a side; Q lags I by 90 degrees plus the generator's 3 degree and 0.5 dB error |
+| iref | input | 100 uA into the pin |
+| phase_code[4:0], gain_code[4:0] | input | static CMOS levels, mid-scale 16 |
+| if_p, if_n | output | IF at 100 MHz, differential, 1 pF a pin |
+| det_enable | input | CMOS level; high enables the image detector, which draws under 1 uA when low |
+| det_clk | input | 100 MHz CMOS clock, the search's own; the comparator decides on each rising edge |
+| det_hold | input | CMOS level from the search; high tracks the rssi onto the hold capacitor, low holds it |
+| det_lower | output | CMOS level to the search, high when the present rssi is below the held one, valid about 1.2 ns after det_clk rises |
+
+The macro's netlist is `spice/image_reject_mixer.spice`. Its signal path, `mixer` in
+`spice/mixer.spice`, is what the whole-mixer benches simulate, with the detector's input network
+(`detector_input`, its whole load on the pins when disabled) on the IF pins. The `detector_load`
+bench shows at each corner that the whole disabled detector moves gain and rejection no further
+than that network does.
 
 ## Results
 
@@ -102,6 +129,8 @@ the untrimmed image rejection and the I/Q imbalance at mid-scale. A run folder u
 |---|---|
 | `make trim CORNER=tt` | fits the model at the corner (three ngspice runs of the whole mixer on the leaf schematics), runs the search on it in Icarus, and prints the codes and the rejection the model predicts; `LO_PHASE_ERROR=-3` turns the LO's error the other way |
 | `make verify-trim CORNER=tt` | runs those codes on transistors and prints the measured rejection |
+| `make detector-check CORNER=slow` | fits the model and the detector stage, runs the search's detector mode on them, then runs the whole mixer with the detector chain on transistors at the chosen codes and their four neighbours, one run each in parallel, and prints whether the comparator ranks them as the model does; `LO_PHASE_ERROR=-3` as above. Too long for CI |
+| `make detector-cases` | fits the detector stage at each corner on the schematic and writes the search bench's `tests/cases/detector/` |
 | `make layout` | draws the core, then its DRC, LVS, extraction, matching and gain rows (`signoff run signoff/gilbert_core.toml`) |
 | `make signoff` | builds everything, draws the core afresh and runs `signoff run` on each configuration |
 | `make datasheet` | writes `doc/datasheet.md` and its plots from the last sign-off runs |
@@ -141,15 +170,16 @@ same locally).
 |---|---|
 | `xschem/` | leaf cells, one block a schematic |
 | `layout/` | the drawn Gilbert core: Magic script, PCell table, picture script, and the device table of the matching bench |
-| `spice/` | the levels above: tank inductor, mixer path, top `mixer`, and the image detector chain on the IF pins |
+| `spice/` | the levels above: tank inductor, mixer path, the signal path `mixer`, the image detector chain and the macro `image_reject_mixer` |
 | `benches/` | ngspice benches of the whole mixer (`conversion`, `compression`, the mid-scale image pair `trim.sp` for `make sim`, `noise`, and `lo_feedthrough` for a mismatch run outside CI), the core's `core_gain`, the shared fixture and the corner headers (the three sign-off corners and four crossings) |
 | `benches/blocks/` | block benches used while designing (`make block BENCH=... CORNER=...`) |
-| `benches/detector/` | the image detector's block benches on the real IF buffer and bias (rssi sweep and ripple, step, enable, disabled state, noise floor), run together by the `detector` bench |
-| `model/` | the real-number phasor model and a top that prints it at one code pair |
+| `benches/detector/` | the image detector's block benches on the real IF buffer and bias (rssi sweep and ripple, step, enable, disabled state, noise floor), run inside the trim bench |
+| `benches/compare/` | the comparator's block benches (threshold and offset, hold pedestal and droop, one decision a cycle, noise), run inside the trim bench |
+| `model/` | the real-number phasor model, its detector stage, and a top that prints it at one code pair |
 | `rtl/` | the trim search |
 | `tb/` | the search's testbench, reset test and single-search top, with their script |
 | `flow/` | the search through the kit's stock OpenROAD flow |
-| `mixer_measure/` | phasor extraction and figures run after each bench, the noise estimate's device groups, the model's fit, the model, reach and trim benches, the drawn core's matching figures, the datasheet generator |
+| `mixer_measure/` | phasor extraction and figures run after each bench, the noise estimate's device groups, the model's fit, the model, reach, trim and detector_load benches, the detector's and comparator's figures and the detector stage's fit, the detector check, the drawn core's matching figures, the datasheet generator |
 | `tests/` | tests of the measurement code, the fit, the model and the datasheet; the planted faults; fitted parameter files as search cases, and the detector stage's parameters at each corner (`tests/cases/detector/`) |
 | `signoff/` | sign-off configuration, the locked limits, the pending list |
 | `doc/` | datasheet, design review, design notes, pictures |
