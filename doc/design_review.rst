@@ -5,8 +5,9 @@ The plan was reviewed before any design work, by reading it against the specific
 kit's model cards and by hand calculation. A second pass over the plan added two more cases (R1 and
 R2). The first cut was then reviewed against its own simulations (rows 11 to 18), and the plan that
 came out of that review was read once more (rows 19 to 22). The signed-off design was reviewed
-against its netlists, benches, code and layout (rows 23 to 35). Each row gives the failing case, how
-much it matters, what was changed, and the test or run that covers it.
+against its netlists, benches, code and layout (rows 23 to 35), and the plan for the on-chip image
+detector was read before it was built (rows 36 to 40). Each row gives the failing case, how much it
+matters, what was changed, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -292,3 +293,54 @@ much it matters, what was changed, and the test or run that covers it.
      - Now: ``make pictures``; the project rows ``end_codes`` and ``end_codes_mismatch``; the
        project row ``search_reset_clears`` (outputs left after the reset, 0), which read 1 on a
        copy whose phase code was left out of the reset.
+   * - 36
+     - The rectified IF carries a 200 MHz ripple of about two thirds of its mean, and the comparator
+       samples it at a phase set by the residue's angle, which turns from code to code. One 10 ns
+       pole leaves about 0.64 dB a sample, so two equal images compare up to 1.3 dB apart.
+     - detector mode picks wrong codes
+     - Two poles near 10 ns (10.6 and 8.9 ns at tt), leaving 0.04 to 0.07 dB of ripple at the
+       corners. The ripple counts in the comparison budget, the model's detector stage carries it
+       against the residue's angle, and the search bench runs every case at four clock phases.
+     - Now: the trim bench's detector figures at every corner and sample (``ripple_db``, and the
+       project rows ``detector_compare_budget`` and ``detector_compare_budget_mismatch``); the
+       search bench over four clock phases.
+   * - 37
+     - The mixer's own IF noise reaches beyond 1 GHz and would give a 0.45 to 0.9 mV floor in a
+       broadband detector, at the trimmed image level, while no transient shows it.
+     - range claim false on silicon
+     - Each stage is band-limited around the IF (a 130 to 137 MHz noise bandwidth). The floor is
+       estimated with ``.noise`` through that passband and labelled so (0.41 to 0.47 mV). The
+       model's detector stage adds the floor and a seeded noise term a reading, which the
+       estimate put at about 1 dB rms at 1 mV, falling as one over the amplitude.
+     - Now: the floor and reading noise in the trim bench's detector figures; the search bench,
+       whose misses near the floor are listed.
+   * - 38
+     - The first reading follows det_enable and start with no code step, so with det_enable rising
+       at start the held value is up to 10 dB low and the search stops at mid-scale. A reset
+       during a search has the same effect.
+     - detector mode leaves slow and fast untrimmed
+     - A start wait from the later of det_enable and start, and after a reset, sized at slow
+       (150 ns from the enable bench's 140 ns); the hold tracks through the whole start wait,
+       because the comparator's input capacitor starts from wherever it floated.
+     - Now: the search bench, whose runs raise det_enable with start and reset one search with a
+       reading pending; the planted fault ``start_wait_dropped``, caught by ``search_bench``.
+   * - 39
+     - A disabled detector in every whole-mixer bench adds idle HBTs and makes every transient
+       longer, and idle HBTs can stall the simulator at -40 C.
+     - threatens binding runs and the CI aims
+     - The whole-mixer benches carry the detector's input network only. The ``detector_load``
+       bench shows at each corner that the whole disabled chain moves gain and rejection under
+       0.01 dB against that network, and under 0.05 and 0.1 dB against no detector. Its disabled
+       transients ran at every corner without a trickle current, and cost about 1.9 times a plain
+       one.
+     - Now: the ``detector_load`` bench and its four project rows at every corner; ``time`` of the
+       whole ``.ci/run``.
+   * - 40
+     - A loop closed on transistors at tt would test a tenth of the detector's range and need about
+       2.5 us of simulated time and six or more CPU-hours with the LO error of the other sign.
+     - the mode's only transistor proof would prove little
+     - Not planned. The detector check runs the whole mixer with the detector chain on transistors
+       at the detector mode's chosen codes and their four neighbours, independent runs in
+       parallel, and ranks them against the model.
+     - Now: ``make detector-check`` at tt with ``LO_PHASE_ERROR=-3`` and at slow, recorded in the
+       design notes.
