@@ -1469,6 +1469,22 @@ About 90 CPU-s a corner in all. The sweep runs at a 100 ps step limit; an earlie
 50 ps cost 64 CPU-s against 44 CPU-s at 100 ps (tt, `make block`), and the shorter step was not
 compared reading by reading.
 
+### Failures met
+
+| What was seen | Cause | Fix |
+|---|---|---|
+| rssi took 222 ns to settle after det_enable | vbias charged about 4.8 pF of coupling capacitors through 21.6 kohm | a Vbe multiplier for vbias fed through 10 kohm, and interstage couplings cut from 0.49 to 0.25 pF; now 129 ns at tt |
+| The first two-section filter put its poles near 31 and 3 ns | the second section loads the first in an RC ladder | the first pole moved into the mirror's gate line |
+| rssi reached 1.81 V at slow with 40 mV | rest current of the rectifiers on a 7.8 kohm load, with wcs resistors | the load cut to 7.3 kohm |
+| The tap devices saw 1.69 V of Vce at tt and 1.85 V at slow | their collectors sat at vdd | a diode-connected PMOS under vdd takes their current |
+| xschem exited with status 10 and no message | a wire of the new bias column ran through the vt label's pin, shorting vt to ground | the column moved 40 units |
+| The noise deck read the detector's rssi noise as zero | ngspice numbers each .noise's plots after every plot made before it | the spectra are taken from noise2 and noise4, and the deck stops on any error |
+| The floor read 0.51 mV at tt and 0.60 mV at fast | the band reached 230 MHz, a 200 MHz noise bandwidth | output capacitors from 54 to 96 fF and the couplings' resistors from 11.4 to 9.4 kohm, 137 MHz now |
+| The slow corner's outputs were lost after the fast run | each `signoff sim` of a bench clears that bench's folder | each corner run and its outputs copied before the next |
+
+Not run: the crossings that move passives against transistors, the mismatch run, the detector with the comparator (built
+elsewhere), and the whole mixer with the detector on its pins.
+
 ## RSSI hold and comparator
 
 `rssi_compare` tells the trim search whether the present rssi is below the best one held so far.
@@ -1591,19 +1607,6 @@ The three corners and eight samples of a sign-off run add about 2,200 CPU-s.
 
 | What was seen | Cause | Fix |
 |---|---|---|
-| rssi took 222 ns to settle after det_enable | vbias charged about 4.8 pF of coupling capacitors through 21.6 kohm | a Vbe multiplier for vbias fed through 10 kohm, and interstage couplings cut from 0.49 to 0.25 pF; now 129 ns at tt |
-| The first two-section filter put its poles near 31 and 3 ns | the second section loads the first in an RC ladder | the first pole moved into the mirror's gate line |
-| rssi reached 1.81 V at slow with 40 mV | rest current of the rectifiers on a 7.8 kohm load, with wcs resistors | the load cut to 7.3 kohm |
-| The tap devices saw 1.69 V of Vce at tt and 1.85 V at slow | their collectors sat at vdd | a diode-connected PMOS under vdd takes their current |
-| xschem exited with status 10 and no message | a wire of the new bias column ran through the vt label's pin, shorting vt to ground | the column moved 40 units |
-| The noise deck read the detector's rssi noise as zero | ngspice numbers each .noise's plots after every plot made before it | the spectra are taken from noise2 and noise4, and the deck stops on any error |
-| The floor read 0.51 mV at tt and 0.60 mV at fast | the band reached 230 MHz, a 200 MHz noise bandwidth | output capacitors from 54 to 96 fF and the couplings' resistors from 11.4 to 9.4 kohm, 137 MHz now |
-| The slow corner's outputs were lost after the fast run | each `signoff sim` of a bench clears that bench's folder | each corner run and its outputs copied before the next |
-
-Not run: the crossings that move passives against transistors, the mismatch run, the detector with the comparator (built
-elsewhere), and the whole mixer with the detector on its pins.
-
-
 | rssi dipped 10 mV at each clock edge while held, and the pedestal was 1.6 mV (prototype run at tt) | the latch's kick reached d1 through the second stage's gate-drain capacitance, and so x and rssi | cascodes on the second stage, gate at vdd |
 | det_lower stayed high over a 6 mV ramp | the NAND SR latch loaded the StrongARM output that had to flip with its Miller capacitance | inverters between the latch and a NOR SR latch |
 | a pedestal of 0.5 mV (prototype run at tt) | the transmission gate's channel charge | PMOS switches with half-size dummies |
@@ -1620,11 +1623,8 @@ elsewhere), and the whole mixer with the detector on its pins.
 ### Open points
 
 The first hold after det_enable rises starts from x wherever it floated (near vdd at power-up),
-and x must slew several hundred millivolts on the first stage's tail current. A two-cycle first
-hold then leaves an error of many millivolts. The search should keep det_hold high from the end
-of its start wait up to the first reading, or hold the first reading for at least 100 ns (the
-benches give every level a first hold of 80 to 130 ns). A later new best that is far below the
-old one leaves 0.7 to 2.7% of the step (the step error less the pedestal, 0.14 to 0.54 mV of
-20 mV) after two cycles through 20 kohm, so a held value is slightly high after a large improvement. The crossings were
-not run, `spice/image_detector_chain.spice` does not exist on this branch, and the comparator's
-parameters are written to `comparator.params` in each run folder for the detector stage's file.
+and x must slew several hundred millivolts on the first stage's tail current, so a two-cycle
+first hold would leave an error of many millivolts. The benches give every level a first hold of
+80 to 130 ns, and the search now keeps det_hold high through its whole start wait (150 ns). A later
+new best far below the old one leaves 0.7 to 2.7% of the step (0.14 to 0.54 mV of 20 mV) after two
+cycles through 20 kohm, so the search's later holds are four cycles. The crossings were not run.
