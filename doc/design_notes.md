@@ -1628,3 +1628,55 @@ first hold would leave an error of many millivolts. The benches give every level
 80 to 130 ns, and the search now keeps det_hold high through its whole start wait (150 ns). A later
 new best far below the old one leaves 0.7 to 2.7% of the step (0.14 to 0.54 mV of 20 mV) after two
 cycles through 20 kohm, so the search's later holds are four cycles. The crossings were not run.
+
+## Image detector in the mixer
+
+The macro (`spice/image_reject_mixer.spice`) is the signal path `mixer` with the detector chain
+(`spice/image_detector_chain.spice`: `detector_input`, `image_detector` and `rssi_compare`) on its
+IF pins. The chain's tails mirror from the bias block's `vb_buf`, which `mixer` now brings out as a
+port. The whole-mixer benches do not carry the whole chain. The fixture
+(`benches/mixer_fixture.spice`) puts the detector's input network alone on the IF pins, which is
+the chain's whole load there when it is disabled, and `benches/mixer_stimulus.spice` holds the
+sources and the 1 pF loads without it. The input network is instantiated after the mixer, so the
+mixer's own devices keep their order in every netlist.
+
+### Test tone
+
+The tester applies the image tone alone at -20 dBm available. The compression bench gives 0.031,
+0.029 and 0.030 dB at tt, slow and fast for -20 dBm against -35 dBm (`.ci/run` on a47e008,
+extracted core), under the 0.1 dB that lets codes found at -20 dBm hold at -35 dBm. A higher tone
+would lift the image further above the floor but was not run for compression. At -20 dBm a
+35 dB rejection puts about 2.8 mV at the pins, and the floor estimate is 0.41 to 0.47 mV.
+
+### Disabled detector
+
+`detector_load` runs the wanted and the image tone at mid-scale with three loads on the pins:
+none, the input network, and the whole chain with det_enable, det_clk and det_hold held low. At
+tt (`signoff sim signoff/mixer.toml detector_load --corner tt`, schematic):
+
+| Load | Gain (dB) | Rejection at mid-scale (dB) |
+|---|---|---|
+| none | 10.997 | 41.19 |
+| input network | 10.966 | 41.17 |
+| whole chain, disabled | 10.966 | 41.17 |
+
+The whole chain differs from its input network by 0.0004 dB of gain and 0.003 dB of rejection,
+and from no detector by 0.030 and 0.018 dB. The disabled chain's transients cost 408 to 417 CPU-s
+against 216 to 232 CPU-s with the network alone, on a machine running eight other ngspice runs,
+which is why the other benches carry the network only. No trickle current was needed: the
+disabled runs at every corner, -40 C included, ran without a stall.
+
+A try with 20 ns runs in place of 35 ns, to halve the bench's cost, was not kept. The gain shift
+stayed at 0.0004 dB, but the image's start-up residue still lies in the window at 20 ns, and the
+rejection shifts became 0.087 and 0.95 dB (tt).
+
+### Trim through the detector
+
+The trim bench fits the detector stage beside the model at every corner and sample, from the
+detector's and the comparator's block benches on the real IF buffer and bias, so the sample's
+mismatch reaches the detector and the comparator too. It prints their figures, which the
+detector's project rows hold, runs the search's detector mode (`tb/run.sh detector`) on the fitted
+model and stage at one clock phase, and runs the detector mode's codes on transistors where they
+differ from the bench search's. At slow (`signoff sim signoff/mixer.toml trim --corner slow`,
+schematic) both searches chose 18, 19, the detector mode in 23 readings, for 44.48 dB, and the
+comparison budget was 0.096 dB.
