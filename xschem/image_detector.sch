@@ -131,9 +131,6 @@ N 1120 -450 1160 -450 {lab=gnd}
 C {devices/lab_pin.sym} 1160 -450 0 1 {name=l26 lab=gnd}
 N 1300 -450 1340 -450 {lab=gnd}
 C {devices/lab_pin.sym} 1340 -450 0 1 {name=l27 lab=gnd}
-C {devices/lab_pin.sym} 920 -450 0 0 {name=l28 lab=o1_p}
-C {devices/lab_pin.sym} 1080 -450 0 0 {name=l29 lab=o1_n}
-C {devices/lab_pin.sym} 1260 -450 0 0 {name=l30 lab=ct1}
 N 960 -480 960 -760 {lab=rc}
 N 1120 -480 1120 -760 {lab=rc}
 N 1300 -480 1300 -780 {lab=ref_c}
@@ -218,9 +215,6 @@ N 2220 -450 2260 -450 {lab=gnd}
 C {devices/lab_pin.sym} 2260 -450 0 1 {name=l42 lab=gnd}
 N 2400 -450 2440 -450 {lab=gnd}
 C {devices/lab_pin.sym} 2440 -450 0 1 {name=l43 lab=gnd}
-C {devices/lab_pin.sym} 2020 -450 0 0 {name=l44 lab=o2_p}
-C {devices/lab_pin.sym} 2180 -450 0 0 {name=l45 lab=o2_n}
-C {devices/lab_pin.sym} 2360 -450 0 0 {name=l46 lab=ct2}
 N 2060 -480 2060 -760 {lab=rc}
 N 2220 -480 2220 -760 {lab=rc}
 N 2400 -480 2400 -780 {lab=ref_c}
@@ -305,9 +299,6 @@ N 3320 -450 3360 -450 {lab=gnd}
 C {devices/lab_pin.sym} 3360 -450 0 1 {name=l58 lab=gnd}
 N 3500 -450 3540 -450 {lab=gnd}
 C {devices/lab_pin.sym} 3540 -450 0 1 {name=l59 lab=gnd}
-C {devices/lab_pin.sym} 3120 -450 0 0 {name=l60 lab=o3_p}
-C {devices/lab_pin.sym} 3280 -450 0 0 {name=l61 lab=o3_n}
-C {devices/lab_pin.sym} 3460 -450 0 0 {name=l62 lab=ct3}
 N 3160 -480 3160 -760 {lab=rc}
 N 3320 -480 3320 -760 {lab=rc}
 N 3500 -480 3500 -780 {lab=ref_c}
@@ -392,9 +383,6 @@ N 4420 -450 4460 -450 {lab=gnd}
 C {devices/lab_pin.sym} 4460 -450 0 1 {name=l74 lab=gnd}
 N 4600 -450 4640 -450 {lab=gnd}
 C {devices/lab_pin.sym} 4640 -450 0 1 {name=l75 lab=gnd}
-C {devices/lab_pin.sym} 4220 -450 0 0 {name=l76 lab=o4_p}
-C {devices/lab_pin.sym} 4380 -450 0 0 {name=l77 lab=o4_n}
-C {devices/lab_pin.sym} 4560 -450 0 0 {name=l78 lab=ct4}
 N 4260 -480 4260 -760 {lab=rc}
 N 4420 -480 4420 -760 {lab=rc}
 N 4600 -480 4600 -780 {lab=ref_c}
@@ -465,6 +453,69 @@ N 5360 -400 5360 -330 {lab=rssi}
 N 5360 -400 5460 -400 {lab=rssi}
 N 5220 -270 5220 0 {lab=gnd}
 N 5360 -270 5360 0 {lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 920 -550 0 0 {name=Cr1_a model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 920 -580 0 0 {name=l84 lab=o1_p}
+N 920 -520 920 -450 {lab=rb1_a}
+N 920 -450 920 -410 {lab=rb1_a}
+C {sg13g2_pr/rppd.sym} 920 -380 0 0 {name=Rr1_a w=1e-6 l=154e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 920 -350 0 0 {name=l85 lab=ct1}
+C {sg13g2_pr/cap_cmim.sym} 1080 -550 0 0 {name=Cr1_b model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 -580 0 0 {name=l86 lab=o1_n}
+N 1080 -520 1080 -450 {lab=rb1_b}
+N 1080 -450 1080 -410 {lab=rb1_b}
+C {sg13g2_pr/rppd.sym} 1080 -380 0 0 {name=Rr1_b w=1e-6 l=154e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1080 -350 0 0 {name=l87 lab=ct1}
+N 1260 -450 1260 -410 {lab=rb1_ref}
+C {sg13g2_pr/rppd.sym} 1260 -380 0 0 {name=Rr1_ref w=1e-6 l=38.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1260 -350 0 0 {name=l88 lab=ct1}
+C {sg13g2_pr/cap_cmim.sym} 2020 -550 0 0 {name=Cr2_a model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -580 0 0 {name=l89 lab=o2_p}
+N 2020 -520 2020 -450 {lab=rb2_a}
+N 2020 -450 2020 -410 {lab=rb2_a}
+C {sg13g2_pr/rppd.sym} 2020 -380 0 0 {name=Rr2_a w=1e-6 l=154e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2020 -350 0 0 {name=l90 lab=ct2}
+C {sg13g2_pr/cap_cmim.sym} 2180 -550 0 0 {name=Cr2_b model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2180 -580 0 0 {name=l91 lab=o2_n}
+N 2180 -520 2180 -450 {lab=rb2_b}
+N 2180 -450 2180 -410 {lab=rb2_b}
+C {sg13g2_pr/rppd.sym} 2180 -380 0 0 {name=Rr2_b w=1e-6 l=154e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2180 -350 0 0 {name=l92 lab=ct2}
+N 2360 -450 2360 -410 {lab=rb2_ref}
+C {sg13g2_pr/rppd.sym} 2360 -380 0 0 {name=Rr2_ref w=1e-6 l=38.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2360 -350 0 0 {name=l93 lab=ct2}
+C {sg13g2_pr/cap_cmim.sym} 3120 -550 0 0 {name=Cr3_a model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3120 -580 0 0 {name=l94 lab=o3_p}
+N 3120 -520 3120 -450 {lab=rb3_a}
+N 3120 -450 3120 -410 {lab=rb3_a}
+C {sg13g2_pr/rppd.sym} 3120 -380 0 0 {name=Rr3_a w=1e-6 l=154e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 3120 -350 0 0 {name=l95 lab=ct3}
+C {sg13g2_pr/cap_cmim.sym} 3280 -550 0 0 {name=Cr3_b model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3280 -580 0 0 {name=l96 lab=o3_n}
+N 3280 -520 3280 -450 {lab=rb3_b}
+N 3280 -450 3280 -410 {lab=rb3_b}
+C {sg13g2_pr/rppd.sym} 3280 -380 0 0 {name=Rr3_b w=1e-6 l=154e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 3280 -350 0 0 {name=l97 lab=ct3}
+N 3460 -450 3460 -410 {lab=rb3_ref}
+C {sg13g2_pr/rppd.sym} 3460 -380 0 0 {name=Rr3_ref w=1e-6 l=38.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 3460 -350 0 0 {name=l98 lab=ct3}
+C {sg13g2_pr/cap_cmim.sym} 4220 -550 0 0 {name=Cr4_a model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 4220 -580 0 0 {name=l99 lab=o4_p}
+N 4220 -520 4220 -450 {lab=rb4_a}
+N 4220 -450 4220 -410 {lab=rb4_a}
+C {sg13g2_pr/rppd.sym} 4220 -380 0 0 {name=Rr4_a w=1e-6 l=154e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 4220 -350 0 0 {name=l100 lab=ct4}
+C {sg13g2_pr/cap_cmim.sym} 4380 -550 0 0 {name=Cr4_b model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 4380 -580 0 0 {name=l101 lab=o4_n}
+N 4380 -520 4380 -450 {lab=rb4_b}
+N 4380 -450 4380 -410 {lab=rb4_b}
+C {sg13g2_pr/rppd.sym} 4380 -380 0 0 {name=Rr4_b w=1e-6 l=154e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 4380 -350 0 0 {name=l102 lab=ct4}
+N 4560 -450 4560 -410 {lab=rb4_ref}
+C {sg13g2_pr/rppd.sym} 4560 -380 0 0 {name=Rr4_ref w=1e-6 l=38.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 4560 -350 0 0 {name=l103 lab=ct4}
+N 4940 -600 4940 -570 {lab=rc}
+C {sg13g2_pr/cap_cmim.sym} 4940 -540 0 0 {name=Crc model=cap_cmim w=32e-6 l=32e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 4940 -510 0 0 {name=l104 lab=vdd}
 T {Disabled: en_b high pulls the tail line vt and vbias to ground and opens the input bias,
 so only leakage flows from vdd} -1000 -1000 0 0 0.2 0.2 {}
 T {Mpass 4u: about 1 kohm, a few mV
@@ -480,11 +531,15 @@ about 12.5 dB at 100 MHz. 2.9 kohm common load puts the outputs 0.45 V down so t
 Cl 96 fF across the outputs and the 0.25 pF coupling into 9.4 kohm band-limit each stage around 100 MHz.} 400 -1000 0 0 0.2 0.2 {}
 T {Tails: Nx=1 over 1.5 kohm, 0.64 of the buffer's tail unit on vb_buf} 400 -900 0 0 0.2 0.2 {}
 T {Rectifier: the larger of o_p, o_n against the Nx=4 tap device;
-55 uA tail, a third of it in rc at rest, most of it when limiting} 960 -900 0 0 0.2 0.2 {}
+55 uA tail, a third of it in rc at rest, most of it when limiting.
+Cr 0.25 pF into Rr 40 kohm from ct: the stage's DC offset (up to 55 mV over the
+mismatch samples) stays off the bases, because an offset rectifies unevenly into 100 MHz.
+Rr_ref 10 kohm: the same drop as the sides' 40 kohm at four times their base current} 960 -900 0 0 0.2 0.2 {}
 T {Rct 20 kohm: the tap loads each stage by under 15%} 3700 -1000 0 0 0.2 0.2 {}
 T {Md 20u/0.5u takes the tap devices' current about 0.9 V under vdd,
 so they stay under 1.6 V of Vce at 2.625 V and -40 C} 4400 -1100 0 0 0.2 0.2 {}
 T {Mirror 40u/0.5u: Vgs stays near 1 V so the rectifiers keep Vce at -40 C.
 Rg 8.3 kohm with Cg 1 pF is the first pole, R1 7.3 kohm with C1 1.18 pF the second;
-the gate line carries no DC, so the two poles stay apart and rssi's output resistance is R1} 4900 -940 0 0 0.2 0.2 {}
+the gate line carries no DC, so the two poles stay apart and rssi's output resistance is R1.
+Crc 1.5 pF on the mirror's 1/gm is a third pole near 1.7 ns; it takes 200 MHz down 2.4 times} 4900 -940 0 0 0.2 0.2 {}
 T {sg13_hv MOS as, ad, ps and pd are left at 0, so the kit's subcircuit derives them from w and ng} -1000 100 0 0 0.2 0.2 {}
