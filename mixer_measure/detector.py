@@ -37,6 +37,10 @@ ENABLE_STEP_DB = 1.0
 DISABLED_CURRENT = (100e-9, 300e-9)
 DISABLED_TONE = (200e-9, 300e-9)
 SETTLED_WINDOW = 20e-9
+# Settling is judged on rssi's mean over one IF period, centred on each instant, because the
+# ripple is budgeted on its own and would otherwise hold a reading outside a 0.1 dB band.
+MEAN_WINDOW = 1 / F_IF
+MEAN_POINTS_PER_WINDOW = 200
 
 # grid of the two time constants' fit (ns)
 POLE_GRID_NS = np.arange(1.0, 80.0, 1.0)
@@ -123,6 +127,34 @@ def mean_over(time, values, window):
 
 # step and enable
 
+def moving_mean(time, values, start, stop, window=MEAN_WINDOW):
+    """The mean of values over window centred on each instant of an even grid from start to stop.
+
+    The grid ends half a window before stop, so no mean reaches past it.
+    """
+    time = np.asarray(time, float)
+    values = np.asarray(values, float)
+    if time.size != values.size or time.size < 2 or np.any(np.diff(time) <= 0):
+        raise MeasurementError("moving mean: times must ascend, one value each")
+    last = stop - window / 2
+    if start - window / 2 < time[0] or last <= start or stop > time[-1]:
+        raise MeasurementError(
+            f"moving mean: {1e9 * start:.1f} to {1e9 * stop:.1f} ns with a "
+            f"{1e9 * window:.0f} ns window is not covered by the samples")
+    step = window / MEAN_POINTS_PER_WINDOW
+    grid = start + step * np.arange(int((last - start) / step) + 1)
+    integral = np.concatenate(([0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * np.diff(time))))
+    upper = np.interp(grid + window / 2, time, integral)
+    lower = np.interp(grid - window / 2, time, integral)
+    return grid, (upper - lower) / window
+
+
+def mean_settle_time(time, values, start, stop, final, tolerance):
+    """As settle_time, on the mean over one IF period."""
+    grid, mean = moving_mean(time, values, start, stop)
+    return settle_time(grid, mean, start, grid[-1], final, tolerance)
+
+
 def settle_time(time, values, start, stop, final, tolerance):
     """Time after start of the last sample before stop that lies outside final +- tolerance."""
     inside = (time >= start) & (time <= stop)
@@ -168,7 +200,8 @@ def fit_poles(time, values, start, stop):
 
 
 def step_figures(time, rssi):
-    """Settling to 0.1 dB after the 20 dB step up and down, and the fitted time constants."""
+    """The mean's settling to 0.1 dB after the 20 dB step up and down, and the fitted time
+    constants."""
     low = mean_over(time, rssi, (STEP_UP - SETTLED_WINDOW, STEP_UP))
     high = mean_over(time, rssi, (STEP_DOWN - SETTLED_WINDOW, STEP_DOWN))
     end = mean_over(time, rssi, (STEP_END - SETTLED_WINDOW, STEP_END))
@@ -178,8 +211,8 @@ def step_figures(time, rssi):
     tolerance = TOLERANCE_DB * slope * 1e-3
     slow, fast = fit_poles(time, rssi, STEP_UP, STEP_DOWN)
     return {
-        "settle_up_ns": 1e9 * settle_time(time, rssi, STEP_UP, STEP_DOWN, high, tolerance),
-        "settle_down_ns": 1e9 * settle_time(time, rssi, STEP_DOWN, STEP_END, end, tolerance),
+        "settle_up_ns": 1e9 * mean_settle_time(time, rssi, STEP_UP, STEP_DOWN, high, tolerance),
+        "settle_down_ns": 1e9 * mean_settle_time(time, rssi, STEP_DOWN, STEP_END, end, tolerance),
         "step_slope_mv_per_db": slope,
         "pole1_ns": float(1e9 * slow),
         "pole2_ns": float(1e9 * fast),
@@ -196,7 +229,7 @@ def rising_edge(time, values, level):
 
 
 def enable_figures(time, rssi, enable, vdd):
-    """From det_enable's rising edge to rssi within 0.1 dB, and rssi before it."""
+    """From det_enable's rising edge to rssi's mean within 0.1 dB, and rssi before it."""
     edge = rising_edge(time, enable, vdd / 2)
     off = mean_over(time, rssi, ENABLE_OFF)
     final = mean_over(time, rssi, ENABLE_FINAL)
@@ -204,7 +237,7 @@ def enable_figures(time, rssi, enable, vdd):
     if not stepped > final:
         raise MeasurementError(f"enable: rssi {final:.4g} V does not rise with the 1 dB step")
     tolerance = TOLERANCE_DB / ENABLE_STEP_DB * (stepped - final)
-    return {"enable_ns": 1e9 * settle_time(time, rssi, edge, ENABLE_FINAL[1], final, tolerance),
+    return {"enable_ns": 1e9 * mean_settle_time(time, rssi, edge, ENABLE_FINAL[1], final, tolerance),
             "rssi_off_v": off}
 
 

@@ -82,6 +82,22 @@ def two_pole(t, slow, fast):
     return (slow * np.exp(-t / slow) - fast * np.exp(-t / fast)) / (slow - fast)
 
 
+def window_gain(tau, window=10e-9):
+    """An exponential's mean over a centred window, against its value at the centre."""
+    return 2 * tau / window * math.sinh(window / (2 * tau))
+
+
+def two_pole_mean(t, slow, fast):
+    return (slow * window_gain(slow) * np.exp(-t / slow)
+            - fast * window_gain(fast) * np.exp(-t / fast)) / (slow - fast)
+
+
+def ripple(time, millivolts):
+    """100 and 200 MHz ripple, which a 10 ns mean removes exactly."""
+    return 1e-3 * millivolts * (np.cos(2 * math.pi * 100e6 * time + 0.3)
+                                + np.cos(2 * math.pi * 200e6 * time))
+
+
 def step_response(time, low, high, slow, fast):
     rssi = np.full_like(time, low)
     up = (time > detector.STEP_UP) & (time <= detector.STEP_DOWN)
@@ -107,9 +123,45 @@ def test_step_known_poles_and_settling(slow, fast):
     assert figures["pole2_ns"] == pytest.approx(6.0, abs=0.2)
     assert figures["step_slope_mv_per_db"] == pytest.approx(20.0, rel=1e-3)
     # 0.1 dB at 20 mV/dB is 2 mV of the 400 mV step
-    expected = crossing(lambda t: 0.4 * two_pole(t, slow, fast), 2e-3, 0, 200e-9)
+    expected = crossing(lambda t: 0.4 * two_pole_mean(t, slow, fast), 2e-3, 0, 200e-9)
     assert figures["settle_up_ns"] == pytest.approx(1e9 * expected, abs=0.1)
     assert figures["settle_down_ns"] == pytest.approx(1e9 * expected, abs=0.1)
+
+
+def test_step_settling_ignores_ripple():
+    """3 mV of ripple never stays inside the 2 mV band; the mean settles as without it."""
+    time = np.linspace(0, detector.STEP_END, 26001)
+    clean = detector.step_figures(time, step_response(time, 1.0, 1.4, 14e-9, 6e-9))
+    rippled = step_response(time, 1.0, 1.4, 14e-9, 6e-9) + ripple(time, 3.0)
+    figures = detector.step_figures(time, rippled)
+    assert figures["settle_up_ns"] == pytest.approx(clean["settle_up_ns"], abs=0.1)
+    assert figures["settle_down_ns"] == pytest.approx(clean["settle_down_ns"], abs=0.1)
+    with pytest.raises(MeasurementError):
+        detector.settle_time(time, rippled, detector.STEP_UP, detector.STEP_DOWN, 1.4, 2e-3)
+
+
+def test_moving_mean_known():
+    time = np.linspace(0, 100e-9, 10001)
+    values = 2e6 * time + ripple(time, 5.0)
+    grid, mean = detector.moving_mean(time, values, 20e-9, 80e-9)
+    assert grid[0] == pytest.approx(20e-9)
+    assert grid[-1] == pytest.approx(75e-9, abs=0.06e-9)
+    assert np.allclose(mean, 2e6 * grid, atol=1e-6)
+
+
+@pytest.mark.parametrize("start, stop", [(2e-9, 80e-9), (20e-9, 101e-9), (20e-9, 24e-9)])
+def test_moving_mean_outside_the_samples_fails(start, stop):
+    time = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(MeasurementError):
+        detector.moving_mean(time, np.ones_like(time), start, stop)
+
+
+def test_moving_mean_garbled_fails():
+    time = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(MeasurementError):
+        detector.moving_mean(time[::-1], np.ones_like(time), 20e-9, 80e-9)
+    with pytest.raises(MeasurementError):
+        detector.moving_mean(time, np.ones(10), 20e-9, 80e-9)
 
 
 def test_step_unsettled_fails():
@@ -137,8 +189,9 @@ def test_enable_known_time():
     time = np.linspace(0, 500e-9, 50001)
     enable, rssi = enable_run(time, 20e-9)
     figures = detector.enable_figures(time, rssi, enable, 2.5)
-    # band 0.1 of the 25 mV that 1 dB adds, 2.5 mV of 1.2 V
-    assert figures["enable_ns"] == pytest.approx(20 * math.log(1.2 / 2.5e-3), abs=0.05)
+    # band 0.1 of the 25 mV that 1 dB adds, 2.5 mV of 1.2 V, on the 10 ns mean
+    expected = 20 * math.log(1.2 * window_gain(20e-9) / 2.5e-3)
+    assert figures["enable_ns"] == pytest.approx(expected, abs=0.05)
     assert figures["rssi_off_v"] == pytest.approx(0.01, abs=1e-9)
 
 
