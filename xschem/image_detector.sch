@@ -457,61 +457,61 @@ C {sg13g2_pr/cap_cmim.sym} 920 -550 0 0 {name=Cr1_a model=cap_cmim w=13e-6 l=13e
 C {devices/lab_pin.sym} 920 -580 0 0 {name=l84 lab=o1_p}
 N 920 -520 920 -450 {lab=rb1_a}
 N 920 -450 920 -410 {lab=rb1_a}
-C {sg13g2_pr/rppd.sym} 920 -380 0 0 {name=Rr1_a w=1e-6 l=154e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 920 -380 0 0 {name=Rr1_a w=1e-6 l=77e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 920 -350 0 0 {name=l85 lab=ct1}
 C {sg13g2_pr/cap_cmim.sym} 1080 -550 0 0 {name=Cr1_b model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 -580 0 0 {name=l86 lab=o1_n}
 N 1080 -520 1080 -450 {lab=rb1_b}
 N 1080 -450 1080 -410 {lab=rb1_b}
-C {sg13g2_pr/rppd.sym} 1080 -380 0 0 {name=Rr1_b w=1e-6 l=154e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1080 -380 0 0 {name=Rr1_b w=1e-6 l=77e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1080 -350 0 0 {name=l87 lab=ct1}
 N 1260 -450 1260 -410 {lab=rb1_ref}
-C {sg13g2_pr/rppd.sym} 1260 -380 0 0 {name=Rr1_ref w=1e-6 l=38.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1260 -380 0 0 {name=Rr1_ref w=1e-6 l=19.25e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1260 -350 0 0 {name=l88 lab=ct1}
 C {sg13g2_pr/cap_cmim.sym} 2020 -550 0 0 {name=Cr2_a model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -580 0 0 {name=l89 lab=o2_p}
 N 2020 -520 2020 -450 {lab=rb2_a}
 N 2020 -450 2020 -410 {lab=rb2_a}
-C {sg13g2_pr/rppd.sym} 2020 -380 0 0 {name=Rr2_a w=1e-6 l=154e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2020 -380 0 0 {name=Rr2_a w=1e-6 l=77e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2020 -350 0 0 {name=l90 lab=ct2}
 C {sg13g2_pr/cap_cmim.sym} 2180 -550 0 0 {name=Cr2_b model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2180 -580 0 0 {name=l91 lab=o2_n}
 N 2180 -520 2180 -450 {lab=rb2_b}
 N 2180 -450 2180 -410 {lab=rb2_b}
-C {sg13g2_pr/rppd.sym} 2180 -380 0 0 {name=Rr2_b w=1e-6 l=154e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2180 -380 0 0 {name=Rr2_b w=1e-6 l=77e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2180 -350 0 0 {name=l92 lab=ct2}
 N 2360 -450 2360 -410 {lab=rb2_ref}
-C {sg13g2_pr/rppd.sym} 2360 -380 0 0 {name=Rr2_ref w=1e-6 l=38.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2360 -380 0 0 {name=Rr2_ref w=1e-6 l=19.25e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2360 -350 0 0 {name=l93 lab=ct2}
 C {sg13g2_pr/cap_cmim.sym} 3120 -550 0 0 {name=Cr3_a model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3120 -580 0 0 {name=l94 lab=o3_p}
 N 3120 -520 3120 -450 {lab=rb3_a}
 N 3120 -450 3120 -410 {lab=rb3_a}
-C {sg13g2_pr/rppd.sym} 3120 -380 0 0 {name=Rr3_a w=1e-6 l=154e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3120 -380 0 0 {name=Rr3_a w=1e-6 l=77e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 3120 -350 0 0 {name=l95 lab=ct3}
 C {sg13g2_pr/cap_cmim.sym} 3280 -550 0 0 {name=Cr3_b model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3280 -580 0 0 {name=l96 lab=o3_n}
 N 3280 -520 3280 -450 {lab=rb3_b}
 N 3280 -450 3280 -410 {lab=rb3_b}
-C {sg13g2_pr/rppd.sym} 3280 -380 0 0 {name=Rr3_b w=1e-6 l=154e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3280 -380 0 0 {name=Rr3_b w=1e-6 l=77e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 3280 -350 0 0 {name=l97 lab=ct3}
 N 3460 -450 3460 -410 {lab=rb3_ref}
-C {sg13g2_pr/rppd.sym} 3460 -380 0 0 {name=Rr3_ref w=1e-6 l=38.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3460 -380 0 0 {name=Rr3_ref w=1e-6 l=19.25e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 3460 -350 0 0 {name=l98 lab=ct3}
 C {sg13g2_pr/cap_cmim.sym} 4220 -550 0 0 {name=Cr4_a model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 4220 -580 0 0 {name=l99 lab=o4_p}
 N 4220 -520 4220 -450 {lab=rb4_a}
 N 4220 -450 4220 -410 {lab=rb4_a}
-C {sg13g2_pr/rppd.sym} 4220 -380 0 0 {name=Rr4_a w=1e-6 l=154e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 4220 -380 0 0 {name=Rr4_a w=1e-6 l=77e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 4220 -350 0 0 {name=l100 lab=ct4}
 C {sg13g2_pr/cap_cmim.sym} 4380 -550 0 0 {name=Cr4_b model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 4380 -580 0 0 {name=l101 lab=o4_n}
 N 4380 -520 4380 -450 {lab=rb4_b}
 N 4380 -450 4380 -410 {lab=rb4_b}
-C {sg13g2_pr/rppd.sym} 4380 -380 0 0 {name=Rr4_b w=1e-6 l=154e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 4380 -380 0 0 {name=Rr4_b w=1e-6 l=77e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 4380 -350 0 0 {name=l102 lab=ct4}
 N 4560 -450 4560 -410 {lab=rb4_ref}
-C {sg13g2_pr/rppd.sym} 4560 -380 0 0 {name=Rr4_ref w=1e-6 l=38.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 4560 -380 0 0 {name=Rr4_ref w=1e-6 l=19.25e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 4560 -350 0 0 {name=l103 lab=ct4}
 N 4940 -600 4940 -570 {lab=rc}
 C {sg13g2_pr/cap_cmim.sym} 4940 -540 0 0 {name=Crc model=cap_cmim w=32e-6 l=32e-6 m=1 spiceprefix=X}
@@ -532,9 +532,10 @@ Cl 96 fF across the outputs and the 0.25 pF coupling into 9.4 kohm band-limit ea
 T {Tails: Nx=1 over 1.5 kohm, 0.64 of the buffer's tail unit on vb_buf} 400 -900 0 0 0.2 0.2 {}
 T {Rectifier: the larger of o_p, o_n against the Nx=4 tap device;
 55 uA tail, a third of it in rc at rest, most of it when limiting.
-Cr 0.25 pF into Rr 40 kohm from ct: the stage's DC offset (up to 55 mV over the
+Cr 0.25 pF into Rr 20 kohm from ct: the stage's DC offset (up to 55 mV over the
 mismatch samples) stays off the bases, because an offset rectifies unevenly into 100 MHz.
-Rr_ref 10 kohm: the same drop as the sides' 40 kohm at four times their base current} 960 -900 0 0 0.2 0.2 {}
+20 kohm, not 40: the base current's drop then settles fast enough after det_enable.
+Rr_ref 5 kohm: the same drop as the sides' 20 kohm at four times their base current} 960 -900 0 0 0.2 0.2 {}
 T {Rct 20 kohm: the tap loads each stage by under 15%} 3700 -1000 0 0 0.2 0.2 {}
 T {Md 20u/0.5u takes the tap devices' current about 0.9 V under vdd,
 so they stay under 1.6 V of Vce at 2.625 V and -40 C} 4400 -1100 0 0 0.2 0.2 {}
