@@ -530,12 +530,10 @@ T {Stage: 160 uA tail, Nx=1 pair with 0.21 kohm of degeneration per side and 5.7
 about 12.5 dB at 100 MHz. 2.9 kohm common load puts the outputs 0.45 V down so the rectifiers keep Vce.
 Cl 96 fF across the outputs and the 0.25 pF coupling into 9.4 kohm band-limit each stage around 100 MHz.} 400 -1000 0 0 0.2 0.2 {}
 T {Tails: Nx=1 over 1.5 kohm, 0.64 of the buffer's tail unit on vb_buf} 400 -900 0 0 0.2 0.2 {}
-T {Rectifier: the larger of o_p, o_n against the Nx=4 tap device;
-55 uA tail, a third of it in rc at rest, most of it when limiting.
-Cr 0.25 pF into Rr 20 kohm from ct: the stage's DC offset (up to 55 mV over the
-mismatch samples) stays off the bases, because an offset rectifies unevenly into 100 MHz.
-20 kohm, not 40: the base current's drop then settles fast enough after det_enable.
-Rr_ref 5 kohm: the same drop as the sides' 20 kohm at four times their base current} 960 -900 0 0 0.2 0.2 {}
+T {Rectifier: the larger of o_p, o_n against the Nx=4 tap device; 55 uA tail, a third of it in rc at rest.
+Cr 0.25 pF into Rr 20 kohm from ct keeps the stage's DC offset (up to 55 mV over mismatch) off the bases,
+since an offset rectifies unevenly into 100 MHz; 40 kohm settled too slowly after det_enable.
+Rr_ref 5 kohm: the sides' drop at four times their base current} 960 -900 0 0 0.2 0.2 {}
 T {Rct 20 kohm: the tap loads each stage by under 15%} 3700 -1000 0 0 0.2 0.2 {}
 T {Md 20u/0.5u takes the tap devices' current about 0.9 V under vdd,
 so they stay under 1.6 V of Vce at 2.625 V and -40 C} 4400 -1100 0 0 0.2 0.2 {}
