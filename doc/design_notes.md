@@ -1309,12 +1309,17 @@ response is 2.7 dB down at 50 MHz and 2 dB down at 150 MHz (noise bench, tt).
 
 Each stage's outputs drive a full-wave rectifier: two Nx=1 devices with their collectors joined
 share a 55 uA tail with an Nx=4 device on the stage's common-mode tap (two 20 kohm resistors across
-the outputs). At rest a third of the tail flows in the joined collectors, and a limited stage steers
-most of it there. The tap devices' collectors go to a diode-connected 20/0.5 um PMOS, about 0.9 V
+the outputs). The two side devices take the outputs through 0.25 pF of cap_cmim and are biased from
+the tap through 20 kohm each, and the tap device has 5 kohm in its base, so all three bases drop
+the same at rest. The couplings keep the stage's own DC offset off the rectifier, which matters
+over mismatch (see "Ripple over the mismatch samples" below). At rest a third of the tail flows in
+the joined collectors, and a limited stage steers most of it there. The tap devices' collectors go to a diode-connected 20/0.5 um PMOS, about 0.9 V
 under vdd, because at vdd they would see 1.69 V of Vce at tt and 1.85 V at slow. The four
 rectifier currents meet in a 40/0.5 um sg13_hv_pmos mirror. The first pole sits in the mirror's
 gate line (8.3 kohm and 1 pF) and the second at rssi (7.3 kohm of rppd and 1.18 pF to ground). The gate line carries no DC, so the two poles do not load each other, and rssi's
-output resistance is the 7.3 kohm alone. An RC ladder with both sections at rssi would have split
+output resistance is the 7.3 kohm alone. A third, short pole sits at the mirror's input: 1.5 pF from
+rc to vdd on the diode's 1/gm, about 1.7 ns, takes the 200 MHz ripple down about 2.4 times and
+costs a few nanoseconds of settling. An RC ladder with both sections at rssi would have split
 the poles to about 31 and 3 ns.
 
 Every tail mirrors the buffer's tail unit from `vb_buf` (Nx=1 over 1.5 kohm for the stages, over
@@ -1350,8 +1355,14 @@ of `signoff/mixer.toml`, runs the five decks two at a time and writes the model'
 | Deck | What it does |
 |---|---|
 | `sweep.sp` | 15 amplitudes from 0.3 to 40 mV, 100 ns each, in one transient; rssi averaged over the last 20 ns of each, the ripple as half the peak-to-peak there, and the power |
-| `step.sp` | 1.5 mV to 15 mV and back; time to within 0.1 dB and the two time constants fitted to the step up |
-| `enable.sp` | det_enable rising at 100 ns with 4 mV on the pins; time to within 0.1 dB, and rssi before it |
+| `step.sp` | 1.5 mV to 15 mV and back; time for rssi's mean to come within 0.1 dB, and the two time constants fitted to the step up |
+| `enable.sp` | det_enable rising at 100 ns with 4 mV on the pins; time for rssi's mean to come within 0.1 dB, and rssi before it |
+
+Settling is judged on rssi's mean over one IF period (10 ns, centred on each instant), because the
+ripple is budgeted on its own and a ripple wider than the 0.1 dB band would otherwise hold every
+reading outside it. The band is 0.1 dB through the slope that the deck measures across its own
+step. The settle and enable lines that the decks print themselves take ngspice's last crossing of
+the band's lower edge, which misses an overshoot, and are not the bench's figures.
 | `disabled.sp` | supply current with det_enable low, and the pins' swing with the full chain, the input network alone and nothing on three copies of the buffer |
 | `noise.sp` | `.noise` at the last stage's output and at rssi, the band's shape, rssi's output resistance |
 
@@ -1373,36 +1384,45 @@ that into volts. It is quoted at 1 mV, the bottom of the range, where it is larg
 
 ### Figures
 
-`signoff sim signoff/mixer.toml detector --corner C` on commit b22290f (the schematic of both
-detector leaves, the bias and buffer; the extracted core for the common mode):
+`signoff sim signoff/mixer.toml detector --corner tt,slow,fast -j 2` on commit 1a1747b (the schematic of both
+detector leaves, the bias and buffer; the extracted core for the common mode). Settling is that of
+the mean, as described under Benches. The figures before the rectifier's AC coupling (commit
+b22290f, settling of the raw rssi) are in "Ripple over the mismatch samples" below.
 
 | Figure | Aim | tt | slow | fast |
 |---|---|---|---|---|
-| Smallest slope from 1 to 20 mV (mV/dB) | at least 10 | 18.3 | 19.9 | 19.4 |
+| Smallest slope from 1 to 20 mV (mV/dB) | at least 10 | 20.2 | 20.4 | 13.3 |
 | Non-rising steps from 1 to 20 mV | 0 | 0 | 0 | 0 |
-| rssi at 1 mV / 20 mV (V) | 0.5 to 1.8 | 0.890 / 1.471 | 1.046 / 1.617 | 0.742 / 1.328 |
-| rssi at 0.3 mV / 40 mV (V) | | 0.702 / 1.600 | 0.854 / 1.734 | 0.624 / 1.467 |
+| rssi at 1 mV / 20 mV (V) | 0.5 to 1.8 | 0.789 / 1.405 | 0.959 / 1.570 | 0.655 / 1.235 |
+| rssi at 0.3 mV / 40 mV (V) | | 0.649 / 1.548 | 0.754 / 1.699 | 0.606 / 1.394 |
 | rssi output resistance (kohm) | under 20 | 7.12 | 7.73 | 6.50 |
-| Power enabled (mW) | at most 5 | 3.07 | 2.81 | 3.38 |
+| Power enabled (mW) | at most 5 | 3.05 | 2.80 | 3.35 |
 | Supply current disabled (uA) | under 1 | 0.00015 | 0.00012 | 0.00068 |
 | rssi disabled (uV) | | 0.2 | 0.1 | 2.8 |
-| 200 MHz ripple at 4 mV, peak (mV / dB) | about 0.05 dB | 1.20 / 0.052 | 0.94 / 0.042 | 1.53 / 0.066 |
-| 20 dB step, time to 0.1 dB, up / down (ns) | about 75 | 83.7 / 81.4 | 93.7 / 92.1 | 78.1 / 70.7 |
-| Fitted time constants (ns) | near 10 | 10.6, 8.9 | 12.6, 10.0 | 8.3, 8.2 |
-| Enable to 0.1 dB (ns) | | 114 | 140 | 93 |
-| Floor, an estimate from .noise (mV) | | 0.428 | 0.414 | 0.472 |
-| Noise bandwidth referred to 100 MHz (MHz) | | 137 | 130 | 165 |
-| rssi noise at 1 mV, an estimate (mV rms) | | 20.9 | 22.0 | 22.7 |
-| Detector's own rssi noise (mV rms) | | 0.45 | 0.48 | 0.44 |
+| Ripple at 4 mV, peak (mV / dB) | under 1.3 mV | 0.55 / 0.023 | 0.52 / 0.022 | 0.64 / 0.029 |
+| 20 dB step, mean to 0.1 dB, up / down (ns) | about 95 at slow | 79.1 / 80.9 | 90.9 / 93.0 | 68.1 / 71.2 |
+| Fitted time constants (ns) | near 10 | 10.3, 10.0 | 11.7, 11.6 | 9.0, 8.6 |
+| Enable, mean to 0.1 dB (ns) | about 150 at slow | 97 | 122 | 77 |
+| Floor, an estimate from .noise (mV) | | 0.452 | 0.425 | 0.510 |
+| Noise bandwidth referred to 100 MHz (MHz) | | 152 | 137 | 191 |
+| rssi noise at 1 mV, an estimate (mV rms) | | 22.2 | 20.2 | 13.2 |
+| Detector's own rssi noise (mV rms) | | 0.49 | 0.53 | 0.47 |
 | Pins' swing, full disabled chain against its input network (dB) | under 0.01 | 0.0005 | 0.0005 | 0.0005 |
 | Pins' swing, input network against nothing (dB) | under 0.05 | -0.031 | -0.029 | -0.031 |
+| Comparison budget (dB) | at most 0.25 | 0.083 | 0.073 | 0.167 |
 
-Every aim with a limit holds at every corner. The filter's two approximate aims pull apart: the
-ripple falls as the square of the poles' length and the settling grows with it, and this detector's
-rectified ripple is a little larger than the plan assumed. With poles of 12.5 and 10 ns (commit
-647124f) the step took 94 ns at tt and 107 ns at slow for 0.044 and 0.040 dB of ripple; the poles
-were then shortened by about 15%, so the step now settles in 71 to 94 ns and the ripple is 0.042 to
-0.066 dB, largest at fast. Over 0.3 to 40 mV rssi spans 0.62 V (fast) to 1.73 V (slow).
+The rectifiers' bias resistors load each stage's outputs with about 20 kohm at 100 MHz, which costs
+gain, and rssi now reads 50 to 100 mV lower than before over the range at tt. At fast the bottom of
+the range then reaches the knee, and the smallest slope (1.0 to 1.4 mV) fell from 19.4 to
+13.3 mV/dB. That still meets its aim, and it is why the fast corner's budget is the largest.
+
+Every aim with a limit holds at every corner. With two poles alone the filter's two approximate
+aims pulled apart: the ripple falls as the square of the poles' length and the settling grows with
+it. With poles of 12.5 and 10 ns (commit 647124f) the step took 94 ns at tt and 107 ns at slow for
+0.044 and 0.040 dB of ripple, and with poles about 15% shorter (commit b22290f) 71 to 94 ns for
+0.042 to 0.066 dB. The short third pole at the mirror's input breaks that trade, since it removes
+most of the 200 MHz for a few nanoseconds of settling. Over 0.3 to 40 mV rssi now spans 0.61 V
+(fast) to 1.70 V (slow).
 
 At the crossings with the supply at the other end (`signoff sim signoff/mixer.toml detector
 --corner slow --at vdd=2.625`, and fast at 2.375 V, on the schematic of commit 647124f) the
@@ -1421,18 +1441,101 @@ driven from 5 kohm. The
 rejection was not simulated with the detector on the pins. The detector loads the buffer's output,
 which the I and Q paths share, so only the buffer's reverse transfer could carry it back.
 
+### Ripple over the mismatch samples
+
+The kit scales every npn13G2 instance's emitter area by a gaussian of 10% sigma, so each stage has
+a DC offset at its outputs. Over the samples it reached 55 mV, against a swing of 18 mV at the
+first stage's outputs and 68 mV at the second's with 4 mV at the pins (seed 2 of the prototype
+deck below).
+A rectifier that sees an offset conducts unequally on the two half cycles and leaves a 100 MHz
+residue, which the two poles pass about four times more than 200 MHz, and which the comparator
+samples at a phase set by the image's angle. Before the change the bench read a ripple of 1.2 mV
+(0.052 dB) at nominal and 1.2 to 2.7 mV over the eight samples at tt, with samples 2 and 4 above the
+comparison budget's 0.25 dB (0.262 and 0.284 dB). Those samples also read a step settling of
+about 249 ns and an enable of 294 to 299 ns, because a ripple wider than the 0.1 dB band never
+stays inside it. That is why settling is now judged on the mean.
+
+The levers were tried one at a time in a short prototype deck: the fixture with 4 mV at the pins
+from the start, 300 ns, the ripple read as half the peak-to-peak over the last 20 ns and split
+into its 100 and 200 MHz parts. Its netlist holds only the bias block, the buffer and the two
+detector leaves, so its seeds draw differently from the bench's samples, and it gives the common
+mode the tt value at every seed. Every prototype ran at tt unless named.
+
+| Attempt | Ripple at nominal (mV) | Ripple over seeds (mV) | Worst 100 MHz part (mV) | CPU-s |
+|---|---|---|---|---|
+| Before (commit 523901f) | 1.13 | 2.58 and 2.70 (seeds 2, 4) | 2.47 | 34 |
+| Rectifier sides coupled through 0.25 pF, biased from the tap through 40 kohm | 1.28 | 1.27 to 1.45 (seeds 1 to 9) | 0.29 | 96 |
+| The same with 10 kohm in the tap device's base | 0.97; 0.65 at slow, 1.32 at fast | 0.96 to 1.10 (seeds 1 to 9) | 0.31 | 113 |
+| Couplings, sides as two Nx=1 instances, tap device as four, no tap resistor | 0.94 | 0.95 to 1.07 (seeds 2, 3, 5, 7, 9) | 0.18 | 61 |
+| Couplings, 10 kohm tap resistor, 1.5 pF from rc to vdd | 0.40; 0.55 at fast | 0.50 (seed 1) | 0.15 | 82 |
+| As above with 20 and 5 kohm bias resistors (commit 1a1747b) | 0.46; 0.33 at slow, 0.61 at fast | 0.50 to 0.56 (seeds 1, 2, 4, 5, 7) | 0.12 | 75 |
+
+The couplings removed most of the 100 MHz part. What remained was mostly 200 MHz, and it had
+grown (1.25 mV at nominal against 1.11 mV), probably because the side devices' bases now sat
+lower than the tap device's by their base current in 40 kohm, so less of the tail flowed in the
+joined collectors at rest and a limited stage's dip at each crossing was deeper. The tap resistor, a quarter
+of the sides' resistor because the tap device takes four times their base current, restored that
+balance. Parallel instances halved the remaining 100 MHz part, but with the sides doubled they
+also moved the rest split (the fourth row), and they were not kept because the third pole made
+them unneeded. The third pole, 1.5 pF on the mirror diode's 1/gm, took the 200 MHz part down
+2.4 times. A lower corner of the two main poles was not needed.
+
+The first sign-off run of that design (commit afad022, `signoff sim signoff/mixer.toml detector
+--corner tt,slow,fast --samples 0 -j 2`, 266, 267 and 225 CPU-s) read a ripple of 0.48, 0.49 and
+0.58 mV and a step settling of 78, 90 and 68 ns, but the enable took 140, 172 and 115 ns at tt,
+slow and fast (the mean's settling, from the same waveforms), against 114, 140 and 93 ns before
+(raw rssi). rssi overshot its final value by 11 mV at slow
+after det_enable and came back with a time constant of about 25 ns. Prototype enable runs at slow
+found the cause: the original design took 138 ns and the third pole alone 142 ns, but the 40 kohm
+couplings took 160 ns and with the third pole 172 ns. The sides' base current in 40 kohm shifts
+their bias as the stage comes up and as a limited stage moves their share of the tail, and that
+shift settles through the coupling. 20 kohm with 0.5 pF, the same time constant, took 149 ns,
+and 20 kohm with 0.25 pF (5 ns, 0.95 of the swing at 100 MHz) took 122 ns with no overshoot, so the
+tap resistor became 5 kohm.
+
+The same run as the Figures above (commit 1a1747b) went on to the eight fixed-seed mismatch
+samples at tt, and to the first sample at slow before it was stopped:
+
+| Sample | Smallest slope (mV/dB) | Ripple (mV / dB) | Step, mean to 0.1 dB, up / down (ns) | Enable (ns) | Comparator offset / pedestal (mV) | Budget (dB) | CPU-s |
+|---|---|---|---|---|---|---|---|
+| tt nominal | 20.2 | 0.55 / 0.023 | 79.1 / 80.9 | 96.9 | -0.03 / 0.19 | 0.083 | 278 |
+| 1 | 21.2 | 0.56 / 0.023 | 79.1 / 80.7 | 97.1 | 0.10 / 0.18 | 0.082 | 294 |
+| 2 | 20.5 | 0.57 / 0.022 | 79.2 / 81.2 | 95.6 | -0.92 / 0.28 | 0.130 | 297 |
+| 3 | 19.1 | 0.67 / 0.025 | 79.0 / 81.2 | 95.9 | -0.46 / 0.21 | 0.117 | 274 |
+| 4 | 19.8 | 0.58 / 0.023 | 79.3 / 81.2 | 95.8 | -0.59 / 0.23 | 0.116 | 308 |
+| 5 | 20.4 | 0.57 / 0.024 | 79.4 / 81.1 | 98.1 | 0.00 / 0.38 | 0.090 | 311 |
+| 6 | 21.5 | 0.60 / 0.023 | 79.6 / 81.1 | 95.0 | 0.04 / 0.34 | 0.087 | 305 |
+| 7 | 18.5 | 0.61 / 0.023 | 79.0 / 81.2 | 96.7 | 0.56 / 0.11 | 0.118 | 288 |
+| 8 | 20.2 | 0.59 / 0.023 | 79.4 / 81.2 | 97.3 | 0.69 / 0.39 | 0.127 | 300 |
+| slow sample 1 | 20.9 | 0.52 / 0.023 | 90.7 / 92.6 | 121.9 | 0.13 / -0.05 | 0.071 | 339 |
+
+The ripple is 0.55 to 0.67 mV over the samples, under half the 1.3 mV aim, and the worst budget is
+0.130 dB (sample 2), where the comparator's own offset is now the largest term. The samples'
+settling no longer differs from the nominal, and at slow the step's mean settles in 93 ns and the
+enable in 122 ns, inside the 95 and 150 ns aims. The mismatch draws depend on the netlist, so these
+samples are not the same draws as those before the change.
+
+The search's waits come from the slow corner's figures through the rule in "Waits". With the fitted
+time constants of 11.7 and 11.6 ns and the enable's 122 ns, `DETECTOR_SETTLE_CYCLES` becomes 12
+(0.026 dB left at 12 cycles, 0.057 dB at 11) and `START_CYCLES` 14, against 11 and 15 from the
+previous 12.6 ns, 10.0 ns and 140 ns. The mean's measured settling at slow hardly moved (91 and
+93 ns against 94 and 92 ns), but the two-pole fit now also carries the third pole, and the old
+figures met 0.05 dB at 11 cycles with only 0.001 dB to spare.
+
 ### Simulation time
 
-CPU-seconds of each ngspice run of the detector bench, from its `ngspice took` lines, with one other
-ngspice run beside it on an otherwise lightly loaded machine:
+CPU-seconds of each ngspice run of the detector bench, from its `ngspice took` lines, in the run of
+commit 1a1747b. Two benches ran side by side on two cores while the machine carried four to ten
+other ngspice runs, so the wall time is not quoted. The comparator's four decks (threshold, hold,
+cycle and noise) run in the same bench.
 
-| Corner | Common mode | Sweep | Step | Enable | Disabled | Noise | Bench wall time |
-|---|---|---|---|---|---|---|---|
-| tt | 0.7 | 43.7 | 18.6 | 12.2 | 14.5 | 1.4 | 66 s |
-| slow | 1.3 | 44.8 | 18.0 | 13.4 | 16.7 | 1.3 | 69 s |
-| fast | 1.3 | 39.7 | 17.9 | 13.4 | 14.3 | 2.0 | 62 s |
+| Corner | Common mode | Sweep | Step | Enable | Disabled | Noise (both) | Threshold, hold, cycle | Bench |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.6 | 46.3 | 14.8 | 10.1 | 13.0 | 2.4 | 191 | 278 |
+| slow | 0.9 | 49.7 | 17.8 | 13.9 | 14.9 | 2.2 | 198 | 297 |
+| fast | 1.1 | 42.1 | 16.4 | 12.2 | 13.3 | 2.8 | 215 | 302 |
 
-About 90 CPU-s a corner in all. The sweep runs at a 100 ps step limit; an earlier version of it at
+The chain's decks take about 90 CPU-s a corner. The sweep runs at a 100 ps step limit; an earlier version of it at
 50 ps cost 64 CPU-s against 44 CPU-s at 100 ps (tt, `make block`), and the shorter step was not
 compared reading by reading.
 
@@ -1535,9 +1638,14 @@ SAMPLES_PLACEHOLDER
 | The noise deck read the detector's rssi noise as zero | ngspice numbers each .noise's plots after every plot made before it | the spectra are taken from noise2 and noise4, and the deck stops on any error |
 | The floor read 0.51 mV at tt and 0.60 mV at fast | the band reached 230 MHz, a 200 MHz noise bandwidth | output capacitors from 54 to 96 fF and the couplings' resistors from 11.4 to 9.4 kohm, 137 MHz now |
 | The slow corner's outputs were lost after the fast run | each `signoff sim` of a bench clears that bench's folder | each corner run and its outputs copied before the next |
+| A ripple of 2.3 to 2.7 mV at samples 1, 2 and 4, and a budget of 0.262 and 0.284 dB at samples 2 and 4 | stage DC offsets up to 55 mV against 18 to 68 mV of swing at the first two rectifiers | rectifier sides coupled through 0.25 pF and biased from the tap, a tap resistor for balance, a third pole at rc |
+| Step settling of 249 ns and enable of 294 to 299 ns at the same samples | a ripple wider than the 0.1 dB band never stays inside it | settling judged on the mean over one IF period |
+| Enable at slow grew from 140 to 172 ns with the couplings, with an 11 mV overshoot | the sides' base current in 40 kohm shifted their bias and settled through the coupling | 20 kohm bias resistors and a 5 kohm tap resistor, 122 ns |
+| A Fourier sum written as an ngspice control loop ran 10 minutes (377 CPU-s) without finishing | indexed vector arithmetic in ngspice's control language is slow over 3,000 points | the waveform written with wrdata and the sum taken in Python |
 
-Not run: the crossings that move passives against transistors, the mismatch run, the detector with the comparator (built
-elsewhere), and the whole mixer with the detector on its pins.
+Not run: the crossings that move passives against transistors and the whole mixer with the
+detector on its pins. The crossings with the supply at the other end were not rerun after the
+rectifier change.
 
 
 | rssi dipped 10 mV at each clock edge while held, and the pedestal was 1.6 mV (prototype run at tt) | the latch's kick reached d1 through the second stage's gate-drain capacitance, and so x and rssi | cascodes on the second stage, gate at vdd |
