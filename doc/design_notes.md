@@ -1494,7 +1494,7 @@ and 20 kohm with 0.25 pF (5 ns, 0.95 of the swing at 100 MHz) took 122 ns with n
 tap resistor became 5 kohm.
 
 The same run as the Figures above (commit 1a1747b) went on to the eight fixed-seed mismatch
-samples at tt, and to the first sample at slow before it was stopped:
+samples at tt, and to the first three samples at slow before it was stopped:
 
 | Sample | Smallest slope (mV/dB) | Ripple (mV / dB) | Step, mean to 0.1 dB, up / down (ns) | Enable (ns) | Comparator offset / pedestal (mV) | Budget (dB) | CPU-s |
 |---|---|---|---|---|---|---|---|
@@ -1508,11 +1508,13 @@ samples at tt, and to the first sample at slow before it was stopped:
 | 7 | 18.5 | 0.61 / 0.023 | 79.0 / 81.2 | 96.7 | 0.56 / 0.11 | 0.118 | 288 |
 | 8 | 20.2 | 0.59 / 0.023 | 79.4 / 81.2 | 97.3 | 0.69 / 0.39 | 0.127 | 300 |
 | slow sample 1 | 20.9 | 0.52 / 0.023 | 90.7 / 92.6 | 121.9 | 0.13 / -0.05 | 0.071 | 339 |
+| slow sample 2 | 20.7 | 0.58 / 0.023 | 90.7 / 93.5 | 121.4 | -0.82 / 0.03 | 0.108 | 349 |
+| slow sample 3 | 20.5 | 0.64 / 0.025 | 90.8 / 93.9 | 122.0 | -0.44 / -0.10 | 0.096 | 345 |
 
 The ripple is 0.55 to 0.67 mV over the samples, under half the 1.3 mV aim, and the worst budget is
 0.130 dB (sample 2), where the comparator's own offset is now the largest term. The samples'
-settling no longer differs from the nominal, and at slow the step's mean settles in 93 ns and the
-enable in 122 ns, inside the 95 and 150 ns aims. The mismatch draws depend on the netlist, so these
+settling no longer differs from the nominal, and at slow the step's mean settles in at most 94 ns
+and the enable in 122 ns, inside the 95 and 150 ns aims. The samples at fast were not run. The mismatch draws depend on the netlist, so these
 samples are not the same draws as those before the change.
 
 The search's waits come from the slow corner's figures through the rule in "Waits". With the fitted
