@@ -12,9 +12,9 @@ module trim_search #(
 
   // Detector chain at the slow corner, its slowest (detector bench, schematic). The hold is
   // four cycles because a new best 20 mV under the old one still leaves 0.5 mV after two.
-  parameter real DETECTOR_POLE1_NS = 12.6,
-  parameter real DETECTOR_POLE2_NS = 10.0,
-  parameter real DETECTOR_ENABLE_NS = 140.0,
+  parameter real DETECTOR_POLE1_NS = 11.7,
+  parameter real DETECTOR_POLE2_NS = 11.6,
+  parameter real DETECTOR_ENABLE_NS = 122.0,
   parameter int HOLD_CYCLES = 4
 ) (
   input  logic        clk,
