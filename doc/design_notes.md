@@ -1790,3 +1790,49 @@ model and stage at one clock phase, and runs the detector mode's codes on transi
 differ from the bench search's. At slow (`signoff sim signoff/mixer.toml trim --corner slow`,
 schematic) both searches chose 18, 19, the detector mode in 23 readings, for 44.48 dB, and the
 comparison budget was 0.096 dB.
+
+### Detector check
+
+`make detector-check` fits the model and the detector stage at a corner on the schematic, runs the
+search's detector mode on them, and then runs the whole mixer with the detector chain on
+transistors at the chosen codes and their four neighbours, each an independent run in parallel,
+with the image tone at -20 dBm. The chain is enabled in the operating point, so only the rssi's
+rise from no signal has to settle, and each run stops after the IF's 20 ns start and nine of the
+slower pole's time constants. The rssi is read as its mean over the last IF period. Each neighbour
+is then ranked against the centre as the comparator would, with the centre held and the fitted
+offset, once with the transistors' rssi and once with the model's. A sixth run has the LO alone,
+no RF, for the floor that the LO and the mixer's own residues leave (devices are silent in
+transient, so it holds no noise).
+
+Both runs were made on commit 2acb1f8, before the rectifier change of the image detector (its
+AC-coupled rectifiers and third pole), with the detector as it was then.
+
+| Codes | Image at the pins, transistors (mV) | rssi, transistors (V) | Image, model (mV) | rssi, model (V) | Lower than the centre, transistors | Lower, model |
+|---|---|---|---|---|---|---|
+| tt, `LO_PHASE_ERROR=-3`: 7, 18 (centre) | 0.425 | 0.742 | 0.395 | 0.802 | | |
+| 6, 18 | 0.716 | 0.826 | 0.803 | 0.875 | no | no |
+| 8, 18 | 1.353 | 0.935 | 1.287 | 0.939 | no | no |
+| 7, 17 | 2.604 | 1.065 | 2.682 | 1.069 | no | no |
+| 7, 19 | 3.251 | 1.108 | 3.170 | 1.102 | no | no |
+| slow: 18, 19 (centre) | 1.009 | 1.063 | 0.852 | 1.037 | | |
+| 17, 19 | 1.014 | 1.044 | 1.088 | 1.076 | yes | no |
+| 19, 19 | 2.213 | 1.198 | 2.034 | 1.190 | no | no |
+| 18, 18 | 2.033 | 1.181 | 2.139 | 1.199 | no | no |
+| 18, 20 | 2.976 | 1.266 | 2.855 | 1.251 | no | no |
+
+At tt with the LO error of the other sign the comparator ranks all four neighbours as the model
+does, and the detector mode's codes (7, 18) are the model's exhaustive best (52.4 dB predicted).
+At slow three of four agree. The fourth is a near tie on transistors, where the image at 17, 19 is
+0.5% larger than at the centre, and the model puts it 2.1 dB larger. There the transistors' rssi
+is 19 mV lower at 17, 19, about 1 dB, which the 0.5% does not explain, and this session did not
+find the cause. The model's rssi sits 25 to 60 mV above the transistors' near 1 mV because it
+adds the noise floor, which a transient cannot show.
+
+With the LO alone the rssi read 0.633 V at tt and 0.660 V at slow, under the table's 0.3 mV point
+(0.70 and 0.85 V), and the 100 MHz content at the pins was under 1e-8 mV, so the LO and the
+mixer's deterministic residues leave the floor to the noise estimate.
+
+Each chain run took 1,230 to 1,250 CPU-s at tt (120 ns) and 1,710 to 1,770 CPU-s at slow
+(140 ns), and the LO-alone runs 1,106 and 1,555 CPU-s, with the other check and other work on
+the machine. With the fits, one check costs about 8,300 CPU-s at tt and 10,800 CPU-s at slow,
+about 30 and 40 minutes of wall time on 8 cores.
