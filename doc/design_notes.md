@@ -1825,8 +1825,9 @@ does, and the detector mode's codes (7, 18) are the model's exhaustive best (52.
 At slow three of four agree. The fourth is a near tie on transistors, where the image at 17, 19 is
 0.5% larger than at the centre, and the model puts it 2.1 dB larger. There the transistors' rssi
 is 19 mV lower at 17, 19, about 1 dB, which the 0.5% does not explain, and this session did not
-find the cause. The model's rssi sits 25 to 60 mV above the transistors' near 1 mV because it
-adds the noise floor, which a transient cannot show.
+find the cause. At 0.4 to 0.7 mV (tt) the model's rssi sits 49 to 60 mV above the transistors',
+because the model adds the noise floor, which a transient cannot show. From 1 mV up the two agree
+within 33 mV, most of it the model's own error in the image's amplitude.
 
 With the LO alone the rssi read 0.633 V at tt and 0.660 V at slow, under the table's 0.3 mV point
 (0.70 and 0.85 V), and the 100 MHz content at the pins was under 1e-8 mV, so the LO and the
