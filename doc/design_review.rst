@@ -298,9 +298,11 @@ matters, what was changed, and the test or run that covers it.
        samples it at a phase set by the residue's angle, which turns from code to code. One 10 ns
        pole leaves about 0.64 dB a sample, so two equal images compare up to 1.3 dB apart.
      - detector mode picks wrong codes
-     - Two poles near 10 ns (10.6 and 8.9 ns at tt), leaving 0.04 to 0.07 dB of ripple at the
-       corners. The ripple counts in the comparison budget, the model's detector stage carries it
-       against the residue's angle, and the search bench runs every case at four clock phases.
+     - Two poles near 10 ns and a third near 1.7 ns, with the rectifiers AC-coupled so that the
+       stages' offsets under mismatch leave no 100 MHz part, leaving 0.022 to 0.029 dB of ripple
+       at the corners and 0.56 to 0.67 mV over the samples at tt. The ripple counts in the
+       comparison budget, the model's detector stage carries it against the residue's angle, and
+       the search bench runs every case at four clock phases.
      - Now: the trim bench's detector figures at every corner and sample (``ripple_db``, and the
        project rows ``detector_compare_budget`` and ``detector_compare_budget_mismatch``); the
        search bench over four clock phases.
