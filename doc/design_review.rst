@@ -311,7 +311,7 @@ matters, what was changed, and the test or run that covers it.
        broadband detector, at the trimmed image level, while no transient shows it.
      - range claim false on silicon
      - Each stage is band-limited around the IF (a 130 to 137 MHz noise bandwidth). The floor is
-       estimated with ``.noise`` through that passband and labelled so (0.41 to 0.47 mV). The
+       estimated with ``.noise`` through that passband and labelled so (0.42 to 0.51 mV). The
        model's detector stage adds the floor and a seeded noise term a reading, which the
        estimate put at about 1 dB rms at 1 mV, falling as one over the amplitude.
      - Now: the floor and reading noise in the trim bench's detector figures; the search bench,
@@ -322,10 +322,11 @@ matters, what was changed, and the test or run that covers it.
        during a search has the same effect.
      - detector mode leaves slow and fast untrimmed
      - A start wait from the later of det_enable and start, and after a reset, sized at slow
-       (150 ns from the enable bench's 140 ns); the hold tracks through the whole start wait,
+       (140 ns from the enable bench's 122 ns); the hold tracks through the whole start wait,
        because the comparator's input capacitor starts from wherever it floated.
      - Now: the search bench, whose runs raise det_enable with start and reset one search with a
-       reading pending; the planted fault ``start_wait_dropped``, caught by ``search_bench``.
+       reading pending; the planted faults ``start_wait_dropped`` (stopped by the reset test) and
+       ``first_reading_not_accepted`` (2,137 failed checks), both on ``search_bench``.
    * - 39
      - A disabled detector in every whole-mixer bench adds idle HBTs and makes every transient
        longer, and idle HBTs can stall the simulator at -40 C.

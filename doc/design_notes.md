@@ -1302,7 +1302,9 @@ The detector's and the comparator's benches then replaced the starting values (`
 detector-cases`, schematic, at each corner). Four things changed in the search and its model.
 
 - The waits come from the slow corner's fit: poles of 12.6 and 10 ns and an enable time of 140 ns
-  give `DETECTOR_SETTLE_CYCLES` = 11 (110 ns) and `START_CYCLES` = 15 (150 ns).
+  gave `DETECTOR_SETTLE_CYCLES` = 11 (110 ns) and `START_CYCLES` = 15 (150 ns). After the
+  detector's rectifier change the fit gives 11.7 and 11.6 ns and 122 ns, so 12 cycles (120 ns)
+  and 14 cycles (140 ns).
 - The comparator's input capacitor starts from wherever it floated while the chain was off, and
   its bench needed 80 to 130 ns of tracking to hold a first value within its pedestal. So
   `det_hold` now rises with the first code set after start and stays high through the whole start
@@ -1316,18 +1318,27 @@ detector-cases`, schematic, at each corner). Four things changed in the search a
   40 to 56 mV and 3.5 mV/dB from 80 to 112 mV (slow), so the +4 dB row of the offset grid, whose
   image at mid-scale is 57 mV, now has a slope to walk down.
 
-| Figure (`tb/run.sh search`, model, fitted stages) | Value |
-|---|---|
-| Detector-mode runs | 152 |
-| Failures, both modes | 0 |
-| Detector-mode misses | 7 |
-| Worst shortfall | 3.46 dB (slow, +4 dB and +10 degrees, clock phase 90 degrees: 34.1 dB against 37.5 dB) |
-| Most readings in detector mode | 56 |
-| CPU time of the whole bench, with the reset test | 59 s |
+| Figure (`tb/run.sh search`, model, fitted stages) | Before the rectifier change | After |
+|---|---|---|
+| Detector-mode runs | 152 | 152 |
+| Failures, both modes | 0 | 0 |
+| Detector-mode misses | 7 | 5 |
+| Worst shortfall | 3.46 dB | 6.19 dB |
+| Most readings in detector mode | 56 | 62 |
+| CPU time of the whole bench, with the reset test | 59 s | 82 s, with the sign-off running beside it |
 
-Six of the seven misses end above 41 dB, where the image at the pins (under 1.3 mV) is within a
-few dB of the floor and one reading's noise is about 1 dB. The seventh is the slow corner's +4 dB,
-+10 degree case, a corner of the grid well outside the corners' own spread.
+Before the rectifier change six of the seven misses ended above 41 dB, and the seventh was the slow
+corner's +4 dB, +10 degree case (34.1 dB against 37.5 dB). After it every miss ends at 41.4 dB
+or more, where the image at the pins (under 1.3 mV) is within a few dB of the floor and one
+reading's noise is about 1 dB. The worst is sample 7 at clock phase 0, which stopped at 42.8 dB
+against 49.0 dB.
+
+With the waits of the rectifier change (12 cycles a step, 14 from enable) the start wait is only
+two cycles longer than a step's, so the planted fault `start_wait_dropped` no longer makes a
+first reading fall inside the enable time of any case. The reset test, which checks the start
+wait after a reset, still stops the bench on it. A second fault, `first_reading_not_accepted`,
+makes the first reading go through the comparator like every later one. The hold that tracked
+through the start wait then never falls, and the bench counted 2,137 failed checks.
 
 ## Image detector
 
