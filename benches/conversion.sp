@@ -12,7 +12,7 @@ save v(xdut.xi.tank_p) v(xdut.xi.tank_n) v(xdut.xi.xcore.emit_p) v(xdut.xi.xcore
 save v(xdut.xq.tank_p) v(xdut.xq.tank_n) v(xdut.xq.xcore.emit_p) v(xdut.xq.xcore.emit_n)
 save v(xdut.if_i_p) v(xdut.if_i_n) v(xdut.if_q_p) v(xdut.if_q_n)
 save v(xdut.xbias.ref_e) v(xdut.vb_bleed) v(xdut.xbias.mirror_e) v(xdut.vb_gm) v(xdut.xbias.gm_e)
-save v(xdut.vb_buf) v(xdut.xbias.buf_e) v(xdut.xbias.lo_c) v(xdut.xbias.lo_e)
+save v(vb_buf) v(xdut.xbias.buf_e) v(xdut.xbias.lo_c) v(xdut.xbias.lo_e)
 save v(xdut.xbuf.col_p) v(xdut.xbuf.col_n) v(xdut.xbuf.tail_p) v(xdut.xbuf.tail_n)
 
 tran 1p 25n 0 1p
@@ -44,7 +44,7 @@ let vce_xq_quad6 = v(xdut.if_q_n) - v(xdut.xq.tank_n)
 let vce_bias_ref = v(iref) - v(xdut.xbias.ref_e)
 let vce_bias_feed = v(xdut.vb_bleed) - v(xdut.xbias.mirror_e)
 let vce_bias_gm = v(xdut.vb_gm) - v(xdut.xbias.gm_e)
-let vce_bias_buf = v(xdut.vb_buf) - v(xdut.xbias.buf_e)
+let vce_bias_buf = v(vb_buf) - v(xdut.xbias.buf_e)
 let vce_bias_lo = v(xdut.xbias.lo_c) - v(xdut.xbias.lo_e)
 
 * buffer followers and tails

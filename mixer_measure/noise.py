@@ -31,7 +31,10 @@ SOURCE_RESISTORS = ("rrf_p", "rrf_n")
 # groups ahead of the switch and the switch itself; the rest make noise only at the IF
 FRONT_GROUPS = ("source", "termination", "gm", "bleeders", "quad", "tank", "lo_input", "bias",
                 "bench", "core_other")
-GROUPS = FRONT_GROUPS + ("loads", "if_network", "summer", "buffer")
+GROUPS = FRONT_GROUPS + ("loads", "if_network", "summer", "buffer", "detector_input")
+
+# the image detector's input network, which every whole-mixer bench carries on the IF pins
+DETECTOR_INPUT = "xdetector_input"
 
 # the Gilbert core's ports, which every role below is traced from
 RF_PORTS = {"rf_p", "rf_n"}
@@ -240,6 +243,8 @@ def device_group(device, roles):
     if len(parts) == 1:
         return SOURCE if device in SOURCE_RESISTORS else "bench"
     path = parts[1:]
+    if path[0] == DETECTOR_INPUT:
+        return "detector_input"
     if len(path) >= 2 and path[0] == "xdut":
         if path[1] in BLOCKS:
             return BLOCKS[path[1]]

@@ -153,6 +153,7 @@ def test_missing_core_fails():
     ("r.xdut.xi.xtank.r1", "tank"),
     ("n.xdut.xsum.xr0p.nr1", "summer"),
     ("q.xdut.xbuf.xq1.qnpn13g2", "buffer"),
+    ("r.xdetector_input.xrb_p.r1", "detector_input"),
     ("n.xdut.xnet.xra_p.nr1", "if_network"),
     ("r.xdut.xq.xcore.rfloat0", "core_other"),
 ])

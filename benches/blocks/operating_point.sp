@@ -20,7 +20,7 @@ save @n.xdut.xi.xcore.xm1.nsg13_hv_pmos[ids] @n.xdut.xi.xcore.xm2.nsg13_hv_pmos[
 save @n.xdut.xq.xcore.xm2.nsg13_hv_pmos[ids]
 save v(if_n) v(if_p) v(iref) v(xdut.if_i_n)
 save v(xdut.if_i_p) v(xdut.if_q_n) v(xdut.if_q_p) v(xdut.loi_p)
-save v(xdut.rfb_p) v(xdut.vb_bleed) v(xdut.vb_buf) v(xdut.vb_gm)
+save v(xdut.rfb_p) v(xdut.vb_bleed) v(vb_buf) v(xdut.vb_gm)
 save v(xdut.vb_lo) v(xdut.xbias.buf_e) v(xdut.xbias.gm_e) v(xdut.xbias.lo_c)
 save v(xdut.xbias.lo_e) v(xdut.xbias.mirror_e) v(xdut.xbias.ref_e) v(xdut.xbuf.col_n)
 save v(xdut.xbuf.col_p) v(xdut.xbuf.tail_n) v(xdut.xbuf.tail_p) v(xdut.xi.tank_n)
@@ -129,7 +129,7 @@ meas tran vce_bias_gm_v avg vce_bias_gm from=15n to=25n
 meas tran vce_peak_bias_gm_v max vce_bias_gm from=0 to=25n
 let ic_bias_gm_ua = ic_bias_gm*1e6
 echo "ic_bias_gm_ua = $&ic_bias_gm_ua"
-let vce_bias_buf = v(xdut.vb_buf) - v(xdut.xbias.buf_e)
+let vce_bias_buf = v(vb_buf) - v(xdut.xbias.buf_e)
 meas tran ic_bias_buf avg @q.xdut.xbias.xq4.qnpn13g2[ic] from=15n to=25n
 meas tran vce_bias_buf_v avg vce_bias_buf from=15n to=25n
 meas tran vce_peak_bias_buf_v max vce_bias_buf from=0 to=25n
