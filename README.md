@@ -75,15 +75,39 @@ slow (ss, wcs passives and HBT, 2.375 V, -40 C) and fast (ff, bcs, 2.625 V, 85 C
 | Largest npn13G2 Vce over the transient (V) | conversion | below 1.6 (project row) | 1.22 | 1.31 | 1.41 |
 | Double-sideband noise figure, an estimate from .noise over 32 frozen LO phases (dB) | noise | 12, stretch | 15.8 | 15.4 | 16.2 |
 
+The on-chip image detector and the search's detector mode, from the clean-clone `.ci/run` of commit
+813c88d (schematic for the detector and comparator, which the trim bench characterises on the real
+IF buffer and bias; extracted core for the rejections). The test tone is the image alone at
+-20 dBm.
+
+| Figure | Bench | Limit (project rows) | tt | slow | fast |
+|---|---|---|---|---|---|
+| Image rejection at the detector mode's codes (dB) | trim | at least 35 | 47.2 | 44.5 | 55.7 |
+| The same over the eight mismatch samples (dB) | trim | at least 30 | 41.6 to 54.4 | | |
+| Codes of the detector mode (phase, gain) | trim | | 15, 16 | 18, 19 | 10, 14 |
+| Smallest rssi slope from 1 to 20 mV at the IF pins (mV/dB) | trim | at least 10 | 20.2 | 20.4 | 13.3 |
+| Comparison budget: offset, pedestal, droop, ripple and 3 sigma of noise over the slope (dB) | trim | at most 0.25 | 0.083 | 0.073 | 0.167 |
+| The same over the eight mismatch samples (dB) | trim | at most 0.25 | 0.082 to 0.130 | | |
+| Detector power enabled (mW) / chain current disabled (uA) | trim | 5 / 1 | 3.05 / 0.018 | 2.80 / 0.015 | 3.35 / 0.011 |
+| Disabled chain against its input network: gain, rejection (dB) | detector_load | 0.01, 0.01 | 0.0004, 0.0024 | 0.0003, 0.0010 | 0.0004, 0.0002 |
+| Disabled chain against no detector: gain, rejection (dB) | detector_load | 0.05, 0.1 | 0.030, 0.019 | 0.029, 0.002 | 0.031, 0.0003 |
+
+In every corner and sample but one the detector mode chose the bench search's codes; at sample 2
+it chose other codes, for 44.05 dB against 44.16 dB. The floor, the reading noise and the
+comparator's noise are estimates from `.noise`, because devices are silent in transient.
+`make detector-check` ranked the chosen codes' four neighbours as the model did at tt with the LO
+error of the other sign (4 of 4) and 3 of 4 at slow, on commit 2acb1f8, before the detector's
+rectifier change (design notes, Detector check).
+
 | Logic figure | Bench | Limit | Value |
 |---|---|---|---|
-| Failed checks of the search bench over 38 cases (model) | search | 0 | 0 |
+| Failed checks of the search bench over 38 cases, and over 152 detector-mode runs at four clock phases (model) | search | 0 | 0 |
 | Unknown outputs after reset (Icarus) | search | 0 | 0 |
 | Outputs left after a reset during a search with a reading pending (Icarus) | search | 0 (project row) | 0 |
 | Routing violations (stock flow) | flow | 0 | 0 |
 | Slew, capacitance and fanout violators, slow and fast | flow | 0 (project row) | 0 |
-| Setup slack, slow / fast, 5% derate (ns) | flow | at least 0 | 5.78 / 7.09 |
-| Hold slack, slow / fast, 5% derate (ns) | flow | at least 0 | 0.44 / 0.18 |
+| Setup slack, slow / fast, 5% derate (ns) | flow | at least 0 | 5.10 / 6.80 |
+| Hold slack, slow / fast, 5% derate (ns) | flow | at least 0 | 0.31 / 0.13 |
 | Area of the search logic | flow | | 9253 um2, 664 cells |
 
 The LO from the bench carries the specification's fixed 3 degree and 0.5 dB quadrature error.
