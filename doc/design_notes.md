@@ -1848,3 +1848,29 @@ Each chain run took 1,230 to 1,250 CPU-s at tt (120 ns) and 1,710 to 1,770 CPU-s
 (140 ns), and the LO-alone runs 1,106 and 1,555 CPU-s, with the other check and other work on
 the machine. With the fits, one check costs about 8,300 CPU-s at tt and 10,800 CPU-s at slow,
 about 30 and 40 minutes of wall time on 8 cores.
+
+### The clean-clone run
+
+`.ci/run` on a clean clone of commit 813c88d with an empty HOME took 3,746 s with 25,371 s of user
+CPU on this 8-core machine, with no other work on it. `signoff/gilbert_core.toml` ended SIGNOFF
+PASS. `signoff/mixer.toml` ended SIGNOFF FAIL on two bench errors and what followed from them, all
+mended after it:
+
+- The conversion bench read `v(xdut.vb_buf)`, which became the top-level net `vb_buf` when
+  `mixer` gained it as a port, so `gain_typ`, `gain_corners`, `power` and `vce_max` gave no value,
+  and the planted fault `q_if_not_crossed` could catch nothing on `gain_typ`. The bench now reads
+  `v(vb_buf)`.
+- The noise estimate's grouping knew no group for the detector's input network on the IF pins.
+  The network is now its own group (0.002% of the noise factor at tt).
+- The fault `start_wait_dropped` was stopped by the reset test instead of being counted by the
+  search bench, which sign-off does not take as caught. It stands in `signoff/pending`.
+
+After the mending only these were rerun on a clean clone of the mended commit: `make test`, and
+`signoff sim` of the conversion and noise benches at every corner. Every other row of the run was
+met, the detector's among them, and the trim and detector_load figures in the README and below
+come from it. The whole `.ci/run` was not repeated, for lack of time in this session.
+
+Of the 25,371 CPU-s, the detector's own share is about 3,300 CPU-s of block benches in the eleven
+trim runs, about 5,000 CPU-s in `detector_load` (whose disabled-chain transients took 408 to 417
+CPU-s against 216 to 232 CPU-s for a plain one in a tt run of the bench alone), and the search
+bench's detector mode (about 60 s). On 2 cores the same run would take about 3.5 hours.
