@@ -1870,7 +1870,8 @@ After the mending only these were rerun on a clean clone of the mended commit: `
 met, the detector's among them, and the trim and detector_load figures in the README and below
 come from it. The whole `.ci/run` was not repeated, for lack of time in this session.
 
-Of the 25,371 CPU-s, the detector's own share is about 3,300 CPU-s of block benches in the eleven
-trim runs, about 5,000 CPU-s in `detector_load` (whose disabled-chain transients took 408 to 417
-CPU-s against 216 to 232 CPU-s for a plain one in a tt run of the bench alone), and the search
-bench's detector mode (about 60 s). On 2 cores the same run would take about 3.5 hours.
+Of the 25,371 CPU-s, the detector's own share is 3,503 CPU-s of block benches in the eleven trim
+runs (298 to 348 each), 5,654 CPU-s in the eighteen transients of `detector_load` (whose
+disabled-chain runs cost about 1.9 times a plain one), two more tone transients where sample 2's
+detector mode chose other codes, and the search bench's detector mode (about 60 s). On 2 cores
+the same run would take about 3.5 hours.
