@@ -64,7 +64,7 @@ slow (ss, wcs passives and HBT, 2.375 V, -40 C) and fast (ff, bcs, 2.625 V, 85 C
 | Image rejection after trim (dB) | trim | at least 35; 40 at tt, stretch | 47.3 | 44.4 | 55.7 |
 | Codes chosen by the search on the model (phase, gain) | trim | | 15, 16 | 18, 19 | 10, 14 |
 | Image rejection at mid-scale, untrimmed (dB) | trim | 35, stretch | 41.2 | 25.7 | 23.6 |
-| Image rejection after trim, eight mismatch samples (dB) | trim | at least 30 | 41.6 to 54.0 | | |
+| Image rejection after trim, eight mismatch samples (dB) | trim | at least 30 | 41.6 to 54.4 | | |
 | Model against transistors at mid-scale, a closure check: gain, amplitude, phase | model | 1 dB, 0.1 dB, 1 deg | 0.010 dB, 0.005 dB, 0.009 deg | 0.010 dB, 0.003 dB, 0.008 deg | 0.011 dB, 0.007 dB, 0.017 deg |
 | Model against transistors at the chosen codes, the model's test: gain, amplitude, phase | trim | 0.2 dB, 0.05 dB, 0.3 deg (project rows) | 0.010 dB, 0.005 dB, 0.011 deg | 0.010 dB, 0.003 dB, 0.006 deg | 0.011 dB, 0.008 dB, 0.017 deg |
 | The same over the eight mismatch samples, worst of each | trim | 0.2 dB, 0.05 dB, 0.3 deg (project rows) | 0.012 dB, 0.012 dB, 0.086 deg | | |
@@ -118,10 +118,15 @@ the core's rework). The model rows at mid-scale compare the model with the trans
 cores' sources are fitted on, so they are a closure check. The rows at the chosen codes, where the
 trim bench runs new transients, are the model's test.
 
-`.ci/run` on a clean clone of commit a47e008 with an empty HOME ended SIGNOFF PASS for both
-configurations and took 2,206 s with 13,912 s of user CPU on 8 cores, against the plan's goal of
-20 minutes and 7,000 s. The trim bench runs four 35 ns transients at each corner and sample, and
-each costs about 219 CPU-s when eight run side by side. `doc/datasheet.md` holds every row at every
+`.ci/run` on a clean clone of commit 813c88d with an empty HOME took 3,746 s with 25,371 s of user
+CPU on 8 cores with no other work on the machine, against the plan's goal of 20 minutes and
+7,000 s. It ended SIGNOFF FAIL on two bench errors that the detector's changes left (the
+conversion bench read a node that had become a port, and the noise estimate had no group for the
+detector's input network). Both were mended after it and the two benches rerun at every corner,
+but the whole run was not repeated. The figures of the tables above come from that run (the
+conversion and noise figures of the signal path from the earlier run of a47e008, whose circuit
+the detector's input network moves by 0.03 dB). The trim bench runs four 35 ns
+transients and the detector's block benches at each corner and sample. `doc/datasheet.md` holds every row at every
 corner with its source, the trim of each sample and the plots, and `doc/design_notes.md` explains
 how each figure was reached. `signoff/pending` lists what is still short: the two stretch rows
 (untrimmed rejection and noise figure), and three aims of the plan that gate nothing (the corners'
