@@ -1869,6 +1869,10 @@ After the mending only these were rerun on a clean clone of the mended commit: `
 `signoff sim` of the conversion and noise benches at every corner. Every other row of the run was
 met, the detector's among them, and the trim and detector_load figures in the README and below
 come from it. The whole `.ci/run` was not repeated, for lack of time in this session.
+`doc/datasheet.md` and its plots were not regenerated either, because `make datasheet` reads a
+whole sign-off run and this one has no conversion waveform. The datasheet therefore still shows
+the run of a47e008, and its new section on the trim through the detector, its port rows and the
+detector plot have been run only in the generator's unit tests.
 
 Of the 25,371 CPU-s, the detector's own share is 3,503 CPU-s of block benches in the eleven trim
 runs (298 to 348 each), 5,654 CPU-s in the eighteen transients of `detector_load` (whose
