@@ -1865,8 +1865,11 @@ mended after it:
 - The fault `start_wait_dropped` was stopped by the reset test instead of being counted by the
   search bench, which sign-off does not take as caught. It stands in `signoff/pending`.
 
-After the mending only these were rerun on a clean clone of the mended commit: `make test`, and
-`signoff sim` of the conversion and noise benches at every corner. Every other row of the run was
+After the mending only these were rerun, with the core as its schematic: `make test` (265 passed)
+and `signoff sim` of the conversion and noise benches at slow and fast on a clean clone of commit
+31f44ed, and of both at tt in the work tree. The gain was 10.97, 10.82 and 10.97 dB, power at most
+23.97 mW, the largest Vce 1.41 V, and the noise estimate 15.82, 15.43 and 16.15 dB at tt, slow and
+fast. Every other row of the run was
 met, the detector's among them, and the trim and detector_load figures in the README and below
 come from it. The whole `.ci/run` was not repeated, for lack of time in this session.
 `doc/datasheet.md` and its plots were not regenerated either, because `make datasheet` reads a
