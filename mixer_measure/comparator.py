@@ -1,13 +1,10 @@
 """The rssi_compare benches: threshold, hold, one decision a cycle and noise."""
 
 import math
-import os
-import sys
 from pathlib import Path
 
 from . import command
 from .command import BenchError, ROOT
-from .post import print_figure
 
 DECKS = ("threshold", "hold", "cycle", "noise")
 BOLTZMANN = 1.380649e-23
@@ -17,10 +14,6 @@ INPUT_CAPACITANCE = 0.9 * 1.5e-15 * 11 ** 2
 
 # a reading every 110 ns, so nine readings hold the value for about 1 us
 READING_US = 0.11
-
-# stand-ins until the detector's measured slope and ripple are merged in
-STANDIN_SLOPE_MV_PER_DB = 10.0
-STANDIN_RIPPLE_MV = 0.0
 
 NEEDED = {
     "threshold": ("offset_1v0_mv", "offset_1v5_mv", "pedestal_1v0_mv", "pedestal_1v5_mv",
@@ -120,28 +113,3 @@ def parameter_lines(figures):
     """The comparator's lines of the detector stage's parameter file."""
     return [f"{name} {figures[name]:.4g}"
             for name in ("offset_mv", "compare_noise_mv", "pedestal_mv", "droop_mv_per_us")]
-
-
-def main():
-    try:
-        env = command.environment()
-        env["SIGNOFF_TEMP"] = os.environ.get("SIGNOFF_TEMP", "")
-        base = Path(env["SIGNOFF_DIR"])
-        figures = run(base, env)
-    except (BenchError, OSError) as error:
-        print(f"compare: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures.items():
-        print_figure(name, value)
-    print("* budget with a stand-in slope of 10 mV/dB and no ripple, until the detector's are merged")
-    print_figure("budget_standin_db", budget_db(figures, STANDIN_SLOPE_MV_PER_DB, STANDIN_RIPPLE_MV))
-    seed = os.environ.get("SIGNOFF_SEED") or "none"
-    corner = os.environ.get("SIGNOFF_CORNER", "?")
-    (base / "comparator.params").write_text(
-        f"# comparator at {corner}, mismatch seed {seed}\n" + "\n".join(parameter_lines(figures)) + "\n")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -1,16 +1,13 @@
 """The image detector's command bench: its block decks, their figures and the model's detector stage."""
 
 import math
-import os
 import re
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import command
 from .command import BenchError
-from .post import print_figure
 from .waveform import NUMBER, MeasurementError, phasor, read_wrdata, trapezoid, window_samples
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -430,27 +427,3 @@ FIGURES = ("min_slope_mv_per_db", "non_increasing_steps", "power_mw", "disabled_
            "settle_down_ns", "pole1_ns", "pole2_ns", "enable_ns", "rssi_off_v", "floor_mv",
            "band_mhz", "own_rssi_noise_mv", "rssi_noise_mv", "chain_vs_network_db",
            "network_vs_bare_db", "core_cm_v")
-
-
-def main():
-    try:
-        env = command.environment()
-        base = Path(env["SIGNOFF_DIR"])
-        values = run(base, env)
-        corner = os.environ.get("SIGNOFF_CORNER", "?")
-        lines = parameter_lines(values)
-    except (BenchError, MeasurementError) as error:
-        print(f"detector: {error}", file=sys.stderr)
-        return 1
-    for name in FIGURES:
-        print_figure(name, values[name])
-    print("* floor_mv and rssi_noise_mv are estimates from .noise: devices are silent in transient")
-    print(f"* rssi_noise_mv is quoted at {NOISE_REFERENCE_MV:g} mV at the pins")
-    header = (f"# detector stage at {corner}, from the detector bench on the schematic "
-              f"(python3 -m mixer_measure.detector)")
-    (base / "detector.params").write_text("\n".join([header, *lines]) + "\n")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -1392,9 +1392,10 @@ through 5 kohm a side (the summer's output resistance at mid-scale: 8 kohm and t
 parallel with the Q side's 9.8 kohm) from the cores' common mode. The command bench takes that
 common mode from an operating point of the whole mixer at the corner (1.974 V at tt, 1.850 V at
 slow, 2.089 V at fast), so the pins sit at their true DC level. Every amplitude below is the peak
-differential swing measured at the pins. `python3 -m mixer_measure.detector`, the `detector` bench
-of `signoff/mixer.toml`, runs the five decks two at a time and writes the model's detector stage
-(`detector.params`), kept for each corner in `tests/cases/detector/`.
+differential swing measured at the pins. `mixer_measure/detector.py` runs the five decks two at a
+time, and the trim bench (through `mixer_measure/detector_stage.py`) writes the model's detector
+stage (`detector.params`); `make detector-cases` keeps one for each corner in
+`tests/cases/detector/`.
 
 | Deck | What it does |
 |---|---|
@@ -1634,8 +1635,8 @@ search must not use a decision from its hold cycles. While det_hold is high rssi
 
 ### Benches
 
-The benches are in `benches/compare/` and run with `make block` or, all four at once, as the
-`compare` command bench (`python3 -m mixer_measure.comparator`). Each drives rssi from 20 kohm
+The benches are in `benches/compare/` and run with `make block` or, all four at once, inside the
+trim bench through `mixer_measure/comparator.py`. Each drives rssi from 20 kohm
 with 10 fF of wiring, det_clk, det_hold and det_enable from 0.3 ns edges through 100 ohm, and
 loads det_lower with 20 fF. Every hold falls 0.5 ns after a rising clock edge, as it will from
 the search's flip-flops.
