@@ -1,4 +1,4 @@
-noise: double-sideband noise figure of the whole mixer, an estimate from .noise over frozen LO phases
+noise: noise figure of the whole mixer referred to both sidebands at the wanted gain, an estimate from .noise over frozen LO phases
 .include spice/mixer.spice
 .include benches/mixer_fixture.spice
 .options method=gear reltol=1e-4

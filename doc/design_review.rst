@@ -179,10 +179,11 @@ matters, what was changed, and the test or run that covers it.
      - threatens image rows
      - Superseded by row 19: mid-scale now cancels the imbalance measured at tt, the LO's
        3 degrees included. The other sign of the LO error moves the imbalance by about 6 degrees,
-       to +7.7 degrees at tt. At fast it would reach about +13.3 degrees, inside the 15.5 degrees
-       that the phase code turns below mid-scale there.
+       to +7.7 degrees at tt. At fast it would reach about +13.3 degrees, beyond the 10.9 degrees
+       that the phase code turns below mid-scale there on the IF lattice.
      - Now: the trim bench at tt with the other sign, outside CI (61.2 dB trimmed, design notes),
-       the search bench's other-sign case at every corner, and the project row ``phase_reach``.
+       the search bench's other-sign case at every corner (on the model), and the project row
+       ``phase_reach``.
    * - 23
      - The trim bench's 44 transients of 35 ns dominate the sign-off (about 9,300 s of user CPU),
        and the command benches start three ngspice runs each, a load of 16 on 8 cores.
@@ -347,3 +348,9 @@ matters, what was changed, and the test or run that covers it.
        parallel, and ranks them against the model.
      - Now: ``make detector-check`` at tt with ``LO_PHASE_ERROR=-3`` and at slow, recorded in the
        design notes.
+   * - 41
+     - The reach row's arm-current formula, i·V/(V − Vs), overstates the Q arm's turn away from
+       balance, and on the whole mixer the smaller turn fails 10 degrees at slow.
+     - project row only
+     - Documents restated.
+     - Now: the ``if_lattice`` bench.

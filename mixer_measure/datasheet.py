@@ -409,8 +409,9 @@ def noise_note(run):
         "The noise figure is an estimate from .noise, because ngspice has no periodic noise",
         "analysis and its devices are silent in transient. The noise bench averages .noise runs",
         "with the LO frozen at evenly spaced phases of one cycle, and refers the noise at the IF",
-        "pins to a 290 K source in both sidebands at the wanted gain. Stretch rows are printed",
-        "and gate nothing.")]
+        "pins to a 290 K source. The figure of the nf_dsb row is referred to both sidebands at",
+        "the wanted gain, 3.01 dB under the double-sideband figure as defined, because the image",
+        "gain is far below the wanted gain. Stretch rows are printed and gate nothing.")]
 
 
 def rows_table(run, rows=None):
@@ -922,6 +923,9 @@ def render(found, out):
                   "is the model's at the chosen codes, and the untrimmed rejection is the",
                   "transistors' at mid-scale. The model's errors at the chosen codes are its",
                   "real test, because those transistor runs take no part in its fit."),
+        paragraph("The codes hold the rejection only near the temperature at which the search",
+                  "ran. Codes found at 27 C and held at -40 C or 85 C fail 35 dB at tt, slow and",
+                  "fast process, so the search must run again at the operating temperature."),
         *trim_table(found.trims),
         "",
     ]

@@ -107,7 +107,8 @@ def sideband_share(phase, transfer):
 
 
 def noise_parts(front, back, share, gain, source_ohm, temp_c, source="source"):
-    """Each group's part of the double-sideband noise factor, as (front end, IF side).
+    """Each group's part of the noise factor, as (front end, IF side), in both sidebands at the
+    wanted gain.
 
     front maps groups ahead of the IF to their noise at one cell's output near the RF (V^2/Hz,
     averaged over the LO cycle, the source resistors under the key source). back maps groups to

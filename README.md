@@ -10,6 +10,9 @@ search (`rtl/trim_search.sv`) picks the codes by reading the image power, and a 
 searches. In production the search runs inside the chip: the tester applies an image tone alone,
 an on-chip image detector on the IF pins turns its amplitude into an rssi, and a clocked
 comparator tells the search whether the present rssi is below the best one held on a capacitor.
+The codes hold the rejection only near the temperature at which the search ran. Codes found at
+27 C and held at -40 C or 85 C fail 35 dB at tt, slow and fast process, so the search must run
+again at the operating temperature.
 
 ```
  rf_p/rf_n ──► rf_input ──┬──────────► gilbert_core (I) ◄── lo_input (I) ◄── lo_i_p/lo_i_n
@@ -54,7 +57,8 @@ than that network does.
 
 Every figure below comes from `signoff run signoff/mixer.toml` (the whole mixer in ngspice, both
 Gilbert cores as their extracted layout, every other block as its schematic with estimated wire
-loads between blocks), except the logic's, which come from Icarus and the stock OpenROAD flow.
+loads between blocks), except the phase code's turn, which comes from the `if_lattice` block bench
+on the IF chain's schematic, and the logic's, which come from Icarus and the stock OpenROAD flow.
 The bench that printed each figure is named in the second column. Corners are tt (2.5 V, 27 C),
 slow (ss, wcs passives and HBT, 2.375 V, -40 C) and fast (ff, bcs, 2.625 V, 85 C).
 
@@ -69,11 +73,14 @@ slow (ss, wcs passives and HBT, 2.375 V, -40 C) and fast (ff, bcs, 2.625 V, 85 C
 | Model against transistors at the chosen codes, the model's test: gain, amplitude, phase | trim | 0.2 dB, 0.05 dB, 0.3 deg (project rows) | 0.010 dB, 0.005 dB, 0.011 deg | 0.010 dB, 0.003 dB, 0.006 deg | 0.011 dB, 0.008 dB, 0.017 deg |
 | The same over the eight mismatch samples, worst of each | trim | 0.2 dB, 0.05 dB, 0.3 deg (project rows) | 0.012 dB, 0.012 dB, 0.086 deg | | |
 | Chosen codes at 0 or 31 | trim | 0 (project row) | 0 | 0 | 0 |
-| Phase code's smaller turn from mid-scale (deg) | reach | at least 10 (project row) | 13.1 | 11.5 | 14.9 |
+| Phase code's smaller turn from mid-scale, to code 0, IF chain alone (deg) | if_lattice | at least 10 (project row) | 10.8 | 10.3 | 10.9 |
 | Compression at -20 dBm RF (dB) | compression | at most 1 | 0.031 | 0.029 | 0.030 |
 | Power (mW) | conversion | at most 40 at tt | 22.4 | 21.1 | 24.0 |
 | Largest npn13G2 Vce over the transient (V) | conversion | below 1.6 (project row) | 1.22 | 1.31 | 1.41 |
-| Double-sideband noise figure, an estimate from .noise over 32 frozen LO phases (dB) | noise | 12, stretch | 15.8 | 15.4 | 16.2 |
+| Noise figure referred to both sidebands at the wanted gain, 3.01 dB under the double-sideband figure as defined, because the image gain is far below the wanted gain; an estimate from .noise over 32 frozen LO phases (dB) | noise | 12, stretch | 15.8 | 15.4 | 16.2 |
+
+On the whole mixer the Q contribution turns less than the model's reach row reports, and at slow
+the smaller turn fails the 10 degree project row.
 
 The on-chip image detector and the search's detector mode, from the clean-clone `.ci/run` of commit
 813c88d (schematic for the detector and comparator, which the trim bench characterises on the real

@@ -327,9 +327,9 @@ with 11.07 dB at tt and the 23.9 GHz image with -29.3 dB (trim bench), so the cr
 summer select the wanted sideband. With the Q IF uncrossed (the planted fault `q_if_not_crossed`)
 the gain row fails.
 
-The double-sideband noise figure is an estimate from .noise over frozen LO phases (15.4 to
-16.1 dB, noise bench, extracted core). The section Noise estimate over the LO cycle below explains
-how it is made and which blocks make the noise.
+The noise figure referred to both sidebands at the wanted gain is an estimate from .noise over
+frozen LO phases (15.4 to 16.1 dB, noise bench, extracted core). The section Noise estimate over the
+LO cycle below explains how it is made and which blocks make the noise.
 
 One trim-bench transient of 35 ns at a 1 ps maximum step takes 185 to 203 s of analysis time at tt,
 with about 39,000 time points, where the conversion bench's 25 ns take 134 s (ngspice's own counts in
@@ -433,13 +433,16 @@ transient and 0.9985 in the AC runs at rest (trim bench at tt).
 
 The phase code turns the Q arm from mid-scale to codes 0 and 31 by -13.1 and +22.0 degrees at tt,
 -11.3 and +19.3 degrees at slow and -15.5 and +25.8 degrees at fast (model bench of
-`signoff run signoff/mixer.toml`). These turns are larger than the IF lattice's (-10.8 and
-+15.0 degrees at tt, IF chain alone with ideal sources, see Reach of the codes). The two set-ups
-differ in their sources and loads, and no run here separates the causes. The project row `phase_reach` holds the
-smaller turn to at least 10 degrees, which covers the corners' offsets with the LO's error of either
-sign (see the trim section). The planted fault `phase_msb_half_size` draws the largest unit pair at
-half its area, which halves the turn below mid-scale (7.4 degrees at slow on a patched copy), and
-fails that row.
+`signoff run signoff/mixer.toml`). These turns are larger than the IF lattice's (-10.8 and +15.0
+degrees at tt, IF chain alone with ideal sources, see Reach of the codes). The difference is the
+formula. i·V/(V − Vs) is exact only where the summing node carries no image, so away from balance
+the model's turns overstate the Q contribution's turn, which is the IF lattice's. The project row
+`phase_reach` holds the model's smaller turn to at least 10 degrees. With the LO's error of the
+other sign the fast corner would sit about 13.3 degrees from balance at mid-scale (an estimate,
+Design review of the mixer plan, row R2), beyond the lattice's 10.9 degrees below mid-scale there,
+and no transistor run has tried that case. The planted fault `phase_msb_half_size` draws the largest
+unit pair at half its area, which halves the turn below mid-scale (7.4 degrees at slow on a patched
+copy), and fails that row.
 
 ## Trim search
 
@@ -610,11 +613,10 @@ in `signoff/pending`.
 
 ## Noise estimate over the LO cycle
 
-ngspice has no periodic noise analysis and its devices make no noise in a transient, so the
-double-sideband noise figure is an estimate pieced together from .noise runs. The noise bench
-(`benches/noise.sp`, post step `python3 -m mixer_measure.post noise`) freezes the LO at 32 phases
-spread evenly over one cycle, half a step off the zero crossings, and runs three small analyses at
-each phase:
+ngspice has no periodic noise analysis and its devices make no noise in a transient, so the noise
+figure is an estimate pieced together from .noise runs. The noise bench (`benches/noise.sp`, post
+step `python3 -m mixer_measure.post noise`) freezes the LO at 32 phases spread evenly over one
+cycle, half a step off the zero crossings, and runs three small analyses at each phase:
 
 - an AC run from the RF source to the I cell's output (`if_i_p`, `if_i_n`) at 24.1 GHz, which
   shows how the cell switches the signal at that phase;
@@ -650,8 +652,11 @@ sidebands at the measured gain.
 In the image-reject sum the I and Q cells' own noise adds in power while their signal adds in
 amplitude, and the noise of the source and the termination, which the cells share, adds in the
 wanted sideband and cancels in the image. Against the mixer's two sidebands at the wanted gain the
-cell's front factor therefore counts half, so F = front / 2 + IF side. The single-sideband figure
-of the same run, referred to the wanted sideband alone, is 3.01 dB higher.
+cell's front factor therefore counts half, so F = front / 2 + IF side. This figure, which the
+row `nf_dsb` prints, is referred to both sidebands at the wanted gain, 3.01 dB under the
+double-sideband figure as defined, because the image gain is far below the wanted gain. As the
+field counts it, the double-sideband figure refers the output noise to each band at the mixer's
+own gain for that band, so here it equals the single-sideband figure.
 
 `signoff sim signoff/mixer.toml noise --corner tt` (and slow, fast), extracted core:
 
@@ -661,7 +666,7 @@ of the same run, referred to the wanted sideband alone, is 3.01 dB higher.
 | Sideband share of the source | 0.456 | 0.449 | 0.464 |
 | Front factor of the I cell | 18.37 | 15.29 | 21.41 |
 | IF side's factor | 28.59 | 26.81 | 30.29 |
-| Double-sideband noise figure, estimate (dB) | 15.77 | 15.37 | 16.13 |
+| Noise figure referred to both sidebands at the wanted gain, estimate (dB) | 15.77 | 15.37 | 16.13 |
 
 ### Where the noise comes from
 
@@ -981,11 +986,13 @@ sign-off runs, and it was not kept (see the last part of this section).
 
 ### Phase reach from AC runs
 
-The `reach` bench runs only the AC injections of the fit (22 AC points of the whole mixer), fits
-the network as the model bench does, and gives the model the core sources that cancel the image
-at mid-scale exactly: the Q source is the multiple of the I injection that leaves no voltage on
-the summing node. The model's turn of the phase imbalance from mid-scale to phase codes 0 and 31
-is then the network's own. `signoff sim signoff/mixer.toml reach --corner C` (extracted core):
+The `reach` bench runs only the AC injections of the fit (22 AC points of the whole mixer), fits the
+network as the model bench does, and gives the model the core sources that cancel the image at
+mid-scale exactly: the Q source is the multiple of the I injection that leaves no voltage on the
+summing node. The model's turn of the phase imbalance from mid-scale to phase codes 0 and 31 then
+comes from the network alone, but by the arm-current formula, so it overstates the Q contribution's
+turn (see Against the transistors). `signoff sim signoff/mixer.toml reach --corner C` (extracted
+core):
 
 | Corner | Turn to code 0 (deg) | Turn to code 31 (deg) | Reach (deg) | With `phase_msb_half_size` (deg) | Bench CPU |
 |---|---|---|---|---|---|
