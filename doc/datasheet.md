@@ -16,7 +16,10 @@ path's CR arm, so it moves the relative phase, and the gain code switches conduc
 path's summing resistor. The codes are chosen by the trim search, a SystemVerilog state machine that
 reads the IF image power and steps the codes by alternating coordinate descent. In sign-off it runs
 on the real-number model fitted at the same corner, and the chosen codes are then simulated on
-transistors.
+transistors. In production the search runs inside the chip in its detector mode. The tester applies
+an image tone alone at 23.9 GHz and -20 dBm, an on-chip image detector on the IF pins gives an rssi
+that rises with the image's amplitude, and a clocked comparator tells the search whether the present
+reading is lower than the best one held on a capacitor.
 
 ## Ports
 
@@ -31,6 +34,10 @@ transistors.
 | phase_code[4:0] | input | static CMOS level, 0 V or vdd (mid-scale 16) |
 | gain_code[4:0] | input | static CMOS level, 0 V or vdd (mid-scale 16) |
 | if_p, if_n | output | IF at 100 MHz, differential, each pin loaded by 1 pF |
+| det_enable | input | CMOS level; high enables the image detector, which draws under 1 uA when low |
+| det_clk | input | CMOS clock at 100 MHz, the trim search's own; the comparator decides on each rising edge |
+| det_hold | input | CMOS level from the trim search; high tracks the present rssi onto the hold capacitor, low holds it |
+| det_lower | output | CMOS level to the trim search, high when the present rssi is below the held one; valid from about 1.2 ns after det_clk rises to the next rising edge |
 
 The trim pins are phase_code4 to phase_code0 and gain_code4 to gain_code0 in the SPICE netlist. In
 both arrays a bit at vdd takes its unit out.
@@ -50,7 +57,7 @@ gain from the RF pins to the IF pins. Every bench runs at the corners below.
 ## Results
 
 Every figure in this section comes from `signoff run signoff/mixer.toml` (signoff 1.6c), which ended
-SIGNOFF PASS. Codes are at mid-scale except in the rows after trim.
+SIGNOFF OPEN. Codes are at mid-scale except in the rows after trim.
 
 The source column tells what was simulated. An extracted core is both Gilbert cores as their
 extracted layout (Magic) with every other block as its schematic and estimated wire loads between
@@ -60,35 +67,48 @@ configuration, so the source here is read from the cells that each run was given
 
 | Row | Bench | Figure | Limit | tt | slow | fast | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| `gain_typ` | conversion | conversion gain, RF pins to IF output, -35 dBm RF at 24.1 GHz, mid-scale codes, transistors | at least 10 | 11.00 |  |  | dB | extracted core | met |
-| `gain_corners` | conversion | conversion gain at every corner, transistors with the extracted Gilbert core | at least 8 | 11.00 | 10.85 | 11.00 | dB | extracted core | met |
-| `irr_corners` | trim | image rejection at 23.9 GHz after trim, extracted core, codes chosen by the search on the corner's model | at least 35 | 47.26 | 44.43 | 55.66 | dB | extracted core | met |
-| `irr_mismatch` | trim | image rejection after trim, each fixed-seed mismatch sample trimmed on its own fitted model, typical corner | at least 30 | worst 41.60 of 8 samples (41.60 to 54.01) |  |  | dB | extracted core | met |
-| `irr_untrimmed` | trim | untrimmed image rejection at mid-scale codes, printed beside the trimmed bar for comparison | at least 35 | 41.19 | 25.66 | 23.58 | dB | extracted core | missed (stretch) |
-| `irr_typ_stretch` | trim | image rejection after trim at typical | at least 40 | 47.26 |  |  | dB | extracted core | met (stretch) |
-| `compression` | compression | gain compression at -20 dBm RF against -35 dBm RF, transistors | at most 1 | 0.031 | 0.0286 | 0.0297 | dB | extracted core | met |
-| `power` | conversion | supply power with LO and RF applied, averaged over the transient, transistors | at most 40 | 22.44 |  |  | mW | extracted core | met |
-| `model_gain` | model | magnitude of model minus transistor conversion gain, mid-scale codes | at most 1 | 0.01 | 0.0101 | 0.0107 | dB | model against extracted core | met |
-| `model_amplitude` | model | magnitude of model minus transistor I/Q amplitude imbalance, mid-scale codes | at most 0.1 | 0.00457 | 0.00302 | 0.00725 | dB | model against extracted core | met |
-| `model_phase` | model | magnitude of model minus transistor I/Q phase imbalance, mid-scale codes | at most 1 | 0.00854 | 0.00846 | 0.017 | deg | model against extracted core | met |
+| `gain_typ` | conversion | conversion gain, RF pins to IF output, -35 dBm RF at 24.1 GHz, mid-scale codes, transistors | at least 10 | 10.97 |  |  | dB | extracted core | met |
+| `gain_corners` | conversion | conversion gain at every corner, transistors with the extracted Gilbert core | at least 8 | 10.97 | 10.82 | 10.97 | dB | extracted core | met |
+| `irr_corners` | trim | image rejection at 23.9 GHz after trim, extracted core, codes chosen by the search on the corner's model | at least 35 | 47.23 | 44.48 | 55.73 | dB | extracted core | met |
+| `irr_mismatch` | trim | image rejection after trim, each fixed-seed mismatch sample trimmed on its own fitted model, typical corner | at least 30 | worst 41.61 of 8 samples (41.61 to 54.35) |  |  | dB | extracted core | met |
+| `irr_untrimmed` | trim | untrimmed image rejection at mid-scale codes, printed beside the trimmed bar for comparison | at least 35 | 41.17 | 25.66 | 23.58 | dB | extracted core | missed (stretch) |
+| `irr_typ_stretch` | trim | image rejection after trim at typical | at least 40 | 47.23 |  |  | dB | extracted core | met (stretch) |
+| `compression` | compression | gain compression at -20 dBm RF against -35 dBm RF, transistors | at most 1 | 0.031 | 0.0285 | 0.0297 | dB | extracted core | met |
+| `power` | conversion | supply power with LO and RF applied, averaged over the transient, transistors | at most 40 | 22.43 |  |  | mW | extracted core | met |
+| `model_gain` | model | magnitude of model minus transistor conversion gain, mid-scale codes | at most 1 | 0.0104 | 0.0104 | 0.0111 | dB | model against extracted core | met |
+| `model_amplitude` | model | magnitude of model minus transistor I/Q amplitude imbalance, mid-scale codes | at most 0.1 | 0.00453 | 0.00307 | 0.00724 | dB | model against extracted core | met |
+| `model_phase` | model | magnitude of model minus transistor I/Q phase imbalance, mid-scale codes | at most 1 | 0.00843 | 0.00787 | 0.0172 | deg | model against extracted core | met |
 | `nf_dsb` | noise | double-sideband noise figure, an estimate from .noise | at most 12 | 15.82 | 15.43 | 16.15 | dB | extracted core | missed (stretch) |
 | `search_bench` | search | failed checks of the self-checking search bench around the model, Icarus | at most 0 | 0 |  |  |  | model | met |
 | `search_reset` | search | outputs unknown after reset in the Icarus reset test | at most 0 | 0 |  |  |  | model | met |
 | `flow_violations` | flow | routing and DRC violations after the stock flow | at most 0 | 0 |  |  |  | routed search logic | met |
-| `setup_slow` | flow | worst setup slack at the slow corner with a 5% derate, 100 MHz clock | at least 0 | 5.78 |  |  | ns | routed search logic | met |
-| `hold_slow` | flow | worst hold slack at the slow corner with a 5% derate | at least 0 | 0.438 |  |  | ns | routed search logic | met |
-| `setup_fast` | flow | worst setup slack at the fast corner with a 5% derate, 100 MHz clock | at least 0 | 7.09 |  |  | ns | routed search logic | met |
-| `hold_fast` | flow | worst hold slack at the fast corner with a 5% derate | at least 0 | 0.183 |  |  | ns | routed search logic | met |
+| `setup_slow` | flow | worst setup slack at the slow corner with a 5% derate, 100 MHz clock | at least 0 | 5.10 |  |  | ns | routed search logic | met |
+| `hold_slow` | flow | worst hold slack at the slow corner with a 5% derate | at least 0 | 0.305 |  |  | ns | routed search logic | met |
+| `setup_fast` | flow | worst setup slack at the fast corner with a 5% derate, 100 MHz clock | at least 0 | 6.80 |  |  | ns | routed search logic | met |
+| `hold_fast` | flow | worst hold slack at the fast corner with a 5% derate | at least 0 | 0.129 |  |  | ns | routed search logic | met |
 | `vce_max` | conversion | largest collector-emitter voltage of any npn13G2 over the conversion transient, signal swing included | at most 1.6 | 1.22 | 1.31 | 1.41 | V | extracted core | met |
-| `phase_reach` | reach | the phase code's smaller turn of the Q arm from mid-scale to either end, on the model of the network fitted from AC runs | at least 10 | 13.08 | 11.51 | 14.89 | deg | model of the IF network from AC runs (extracted core) | met |
-| `model_gain_trimmed` | trim | magnitude of model minus transistor conversion gain at the chosen codes | at most 0.2 | 0.0101 | 0.00981 | 0.0111 | dB | extracted core | met |
-| `model_gain_trimmed_mismatch` | trim | magnitude of model minus transistor conversion gain at each mismatch sample's chosen codes | at most 0.2 | worst 0.0116 of 8 samples (0.0078 to 0.0116) |  |  | dB | extracted core | met |
-| `model_amplitude_trimmed` | trim | magnitude of model minus transistor I/Q amplitude imbalance at the chosen codes | at most 0.05 | 0.00482 | 0.00263 | 0.00809 | dB | extracted core | met |
-| `model_amplitude_trimmed_mismatch` | trim | magnitude of model minus transistor I/Q amplitude imbalance at each mismatch sample's chosen codes | at most 0.05 | worst 0.0117 of 8 samples (0.00194 to 0.0117) |  |  | dB | extracted core | met |
-| `model_phase_trimmed` | trim | magnitude of model minus transistor I/Q phase imbalance at the chosen codes | at most 0.3 | 0.0107 | 0.00603 | 0.0168 | deg | extracted core | met |
-| `model_phase_trimmed_mismatch` | trim | magnitude of model minus transistor I/Q phase imbalance at each mismatch sample's chosen codes | at most 0.3 | worst 0.0861 of 8 samples (0.00258 to 0.0861) |  |  | deg | extracted core | met |
+| `phase_reach` | reach | the phase code's smaller turn from mid-scale to either end, as the model's I/Q imbalance turn by the arm-current formula, which overstates the Q arm's turn away from balance | at least 10 | 13.08 | 11.51 | 14.89 | deg | model of the IF network from AC runs (extracted core) | met |
+| `model_gain_trimmed` | trim | magnitude of model minus transistor conversion gain at the chosen codes | at most 0.2 | 0.0104 | 0.01 | 0.0115 | dB | extracted core | met |
+| `model_gain_trimmed_mismatch` | trim | magnitude of model minus transistor conversion gain at each mismatch sample's chosen codes | at most 0.2 | worst 0.0121 of 8 samples (0.00834 to 0.0121) |  |  | dB | extracted core | met |
+| `model_amplitude_trimmed` | trim | magnitude of model minus transistor I/Q amplitude imbalance at the chosen codes | at most 0.05 | 0.00488 | 0.00225 | 0.00789 | dB | extracted core | met |
+| `model_amplitude_trimmed_mismatch` | trim | magnitude of model minus transistor I/Q amplitude imbalance at each mismatch sample's chosen codes | at most 0.05 | worst 0.012 of 8 samples (0.00142 to 0.012) |  |  | dB | extracted core | met |
+| `model_phase_trimmed` | trim | magnitude of model minus transistor I/Q phase imbalance at the chosen codes | at most 0.3 | 0.0112 | 0.00699 | 0.0165 | deg | extracted core | met |
+| `model_phase_trimmed_mismatch` | trim | magnitude of model minus transistor I/Q phase imbalance at each mismatch sample's chosen codes | at most 0.3 | worst 0.0842 of 8 samples (0.0051 to 0.0842) |  |  | deg | extracted core | met |
 | `end_codes` | trim | chosen codes at 0 or 31, of the two | at most 0 | 0 | 0 | 0 |  | extracted core | met |
 | `end_codes_mismatch` | trim | chosen codes at 0 or 31, of the two, at each mismatch sample | at most 0 | worst 0 of 8 samples (0 to 0) |  |  |  | extracted core | met |
+| `detector_slope` | trim | smallest rssi slope between neighbouring settled readings from 1 to 20 mV peak differential at 100 MHz at the IF pins | at least 10 | 20.15 | 20.44 | 13.31 | mV/dB | extracted core | met |
+| `detector_monotonic` | trim | steps from 1 to 20 mV at the IF pins whose settled rssi does not rise | at most 0 | 0 | 0 | 0 |  | extracted core | met |
+| `detector_power` | trim | the detector's supply power while enabled, with 40 mV at the IF pins | at most 5 | 3.05 | 2.80 | 3.35 | mW | extracted core | met |
+| `detector_disabled_current` | trim | the detector chain's supply current with det_enable low (detector with 10 mV at the IF pins, comparator with det_clk running), each from a transient | at most 1 | 0.018 | 0.0149 | 0.011 | uA | extracted core | met |
+| `detector_compare_budget` | trim | comparator offset, pedestal, droop over nine readings, rssi ripple and three times the comparator's rms noise, over the detector's smallest slope, in dB of image power | at most 0.25 | 0.083 | 0.0734 | 0.167 | dB | extracted core | met |
+| `detector_compare_budget_mismatch` | trim | the comparison budget at each mismatch sample | at most 0.25 | worst 0.13 of 8 samples (0.0819 to 0.13) |  |  | dB | extracted core | met |
+| `detector_load_gain` | detector_load | gain with the whole detector disabled on the IF pins against its input network alone, mid-scale, transistors | at most 0.01 | 0.000407 | 0.000295 | 0.000402 | dB | extracted core | met |
+| `detector_load_rejection` | detector_load | image rejection with the whole detector disabled against its input network alone, mid-scale, transistors | at most 0.01 | 0.00241 | 0.001 | 0.00019 | dB | extracted core | met |
+| `detector_off_gain` | detector_load | gain with the whole detector disabled against no detector, mid-scale, transistors | at most 0.05 | 0.0302 | 0.0295 | 0.0305 | dB | extracted core | met |
+| `detector_off_rejection` | detector_load | image rejection with the whole detector disabled against no detector, mid-scale, transistors | at most 0.1 | 0.0192 | 0.00191 | 0.000313 | dB | extracted core | met |
+| `compare_every_cycle` | trim | wrong comparator decisions over 20 cycles with rssi 3 mV either side of the held value, changing every cycle | at most 0 | 0 | 0 | 0 |  | extracted core | met |
+| `irr_detector` | trim | image rejection at the codes that the detector-mode search chose, extracted core | at least 35 | 47.23 | 44.48 | 55.73 | dB | extracted core | met |
+| `irr_detector_mismatch` | trim | image rejection at the detector-mode search's codes, each mismatch sample on its own fitted model and detector stage | at least 30 | worst 41.61 of 8 samples (41.61 to 54.35) |  |  | dB | extracted core | met |
 | `search_reset_clears` | search | outputs of a search (codes off mid-scale, done, readings, measure) left after a reset that lands with a reading pending, Icarus | at most 0 | 0 |  |  |  | model | met |
 | `flow_electrical` | flow | slew, capacitance and fanout violators of the routed search at the slow and fast corners together | at most 0 | 0 |  |  |  | routed search logic | met |
 
@@ -109,15 +129,19 @@ These rows hold at fewer corners than the others:
 
 The run also notes:
 
-- bias, rf_input, lo_input, iq_network, summer and 1 more: simulated from the SPICE netlist, with no layout extracted
+- detector_input, bias, rf_input, lo_input, iq_network and 2 more: simulated from the SPICE netlist, with no layout extracted
+- bias, rf_input, lo_input, iq_network, summer and 4 more: simulated from the SPICE netlist, with no layout extracted
+- bias, rf_input, lo_input, iq_network, summer and 2 more: simulated from the SPICE netlist, with no layout extracted
 - end_codes_mismatch is 0 in every sample
 - commands that simulate no corner: search (a logic bench on the model has no process corner), flow (the flow script times its own slow and fast corners from the kit's Liberty)
-- the project's own commands, whose figures are taken as printed: trim, model, search, flow, reach
+- the project's own commands, whose figures are taken as printed: trim, model, search, flow, reach, detector_load
 
 The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis and its
 devices are silent in transient. The noise bench averages .noise runs with the LO frozen at evenly
-spaced phases of one cycle, and refers the noise at the IF pins to a 290 K source in both sidebands
-at the wanted gain. Stretch rows are printed and gate nothing.
+spaced phases of one cycle, and refers the noise at the IF pins to a 290 K source. The figure of the
+nf_dsb row is referred to both sidebands at the wanted gain, 3.01 dB under the double-sideband
+figure as defined, because the image gain is far below the wanted gain. Stretch rows are printed and
+gate nothing.
 
 ## Trim
 
@@ -127,22 +151,61 @@ codes on transistors. The predicted rejection is the model's at the chosen codes
 rejection is the transistors' at mid-scale. The model's errors at the chosen codes are its real
 test, because those transistor runs take no part in its fit.
 
+The codes hold the rejection only near the temperature at which the search ran. Codes found at 27 C
+and held at -40 C or 85 C fail 35 dB at tt, slow and fast process, so the search must run again at
+the operating temperature.
+
 | Point | Phase code | Gain code | Predicted by the model (dB) | Measured after trim (dB) | Untrimmed (dB) | Gain after trim (dB) | Model error at the codes: gain, amplitude, phase | Source |
 |---|---|---|---|---|---|---|---|---|
-| tt | 15 | 16 | 46.66 | 47.26 | 41.19 | 11.02 | 0.010 dB, 0.005 dB, 0.011 deg | extracted core |
-| slow | 18 | 19 | 44.65 | 44.43 | 25.66 | 10.75 | 0.010 dB, 0.003 dB, 0.006 deg | extracted core |
-| fast | 10 | 14 | 58.25 | 55.66 | 23.58 | 11.15 | 0.011 dB, 0.008 dB, 0.017 deg | extracted core |
-| tt sample 1 | 16 | 15 | 55.52 | 53.31 | 35.81 | 11.31 | 0.011 dB, 0.011 dB, 0.003 deg | extracted core |
-| tt sample 2 | 14 | 16 | 44.80 | 44.12 | 37.38 | 11.08 | 0.009 dB, 0.008 dB, 0.019 deg | extracted core |
-| tt sample 3 | 15 | 16 | 48.04 | 48.02 | 40.56 | 11.07 | 0.010 dB, 0.004 dB, 0.048 deg | extracted core |
-| tt sample 4 | 14 | 15 | 43.99 | 44.33 | 37.83 | 11.05 | 0.011 dB, 0.008 dB, 0.028 deg | extracted core |
-| tt sample 5 | 15 | 16 | 53.72 | 54.01 | 46.43 | 10.97 | 0.010 dB, 0.002 dB, 0.030 deg | extracted core |
-| tt sample 6 | 15 | 16 | 41.39 | 41.87 | 39.91 | 11.19 | 0.008 dB, 0.011 dB, 0.047 deg | extracted core |
-| tt sample 7 | 13 | 17 | 42.26 | 41.60 | 33.80 | 11.28 | 0.008 dB, 0.012 dB, 0.086 deg | extracted core |
-| tt sample 8 | 16 | 14 | 47.76 | 48.29 | 34.32 | 10.98 | 0.012 dB, 0.007 dB, 0.015 deg | extracted core |
+| tt | 15 | 16 | 46.65 | 47.23 | 41.17 | 10.98 | 0.010 dB, 0.005 dB, 0.011 deg | extracted core |
+| slow | 18 | 19 | 44.63 | 44.48 | 25.66 | 10.72 | 0.010 dB, 0.002 dB, 0.007 deg | extracted core |
+| fast | 10 | 14 | 58.20 | 55.73 | 23.58 | 11.11 | 0.011 dB, 0.008 dB, 0.016 deg | extracted core |
+| tt sample 1 | 16 | 15 | 55.51 | 53.32 | 35.82 | 11.28 | 0.011 dB, 0.010 dB, 0.005 deg | extracted core |
+| tt sample 2 | 14 | 16 | 44.79 | 44.16 | 37.37 | 11.05 | 0.010 dB, 0.008 dB, 0.017 deg | extracted core |
+| tt sample 3 | 15 | 16 | 48.06 | 48.01 | 40.54 | 11.04 | 0.010 dB, 0.005 dB, 0.048 deg | extracted core |
+| tt sample 4 | 14 | 15 | 43.98 | 44.33 | 37.87 | 11.02 | 0.011 dB, 0.007 dB, 0.026 deg | extracted core |
+| tt sample 5 | 15 | 16 | 53.74 | 54.35 | 46.28 | 10.94 | 0.010 dB, 0.001 dB, 0.032 deg | extracted core |
+| tt sample 6 | 15 | 16 | 41.40 | 41.88 | 39.93 | 11.16 | 0.008 dB, 0.011 dB, 0.048 deg | extracted core |
+| tt sample 7 | 13 | 17 | 42.27 | 41.61 | 33.79 | 11.24 | 0.008 dB, 0.012 dB, 0.084 deg | extracted core |
+| tt sample 8 | 16 | 14 | 47.73 | 48.34 | 34.32 | 10.95 | 0.012 dB, 0.007 dB, 0.016 deg | extracted core |
 
-Over the 8 fixed-seed mismatch samples the rejection after trim is 41.60 dB at worst and 54.01 dB at
-best, against 33.80 to 46.43 dB untrimmed.
+Over the 8 fixed-seed mismatch samples the rejection after trim is 41.61 dB at worst and 54.35 dB at
+best, against 33.79 to 46.28 dB untrimmed.
+
+## Trim through the image detector
+
+The trim bench of `signoff run signoff/mixer.toml` also fits the model's detector stage at each
+corner and sample from the detector's and the comparator's block benches (rssi against amplitude,
+ripple, step and enable responses, the floor as an estimate from .noise, offset, pedestal, droop and
+noise), runs the search's detector mode on the model and that stage, and simulates its codes on
+transistors where they differ from the bench search's. The image tone is -20 dBm, where compression
+is under 0.1 dB.
+
+| Point | Codes, bench search | Codes, detector mode | Readings | Rejection at the detector mode's codes (dB) | Bench search's (dB) | Comparison budget (dB) | Source |
+|---|---|---|---|---|---|---|---|
+| tt | 15, 16 | 15, 16 | 10 | 47.23 | 47.23 | 0.083 | extracted core |
+| slow | 18, 19 | 18, 19 | 25 | 44.48 | 44.48 | 0.073 | extracted core |
+| fast | 10, 14 | 10, 14 | 24 | 55.73 | 55.73 | 0.167 | extracted core |
+| tt sample 1 | 16, 15 | 16, 15 | 15 | 53.32 | 53.32 | 0.082 | extracted core |
+| tt sample 2 | 14, 16 | 14, 15 | 18 | 44.05 | 44.16 | 0.130 | extracted core |
+| tt sample 3 | 15, 16 | 15, 16 | 10 | 48.01 | 48.01 | 0.117 | extracted core |
+| tt sample 4 | 14, 15 | 14, 15 | 18 | 44.33 | 44.33 | 0.116 | extracted core |
+| tt sample 5 | 15, 16 | 15, 16 | 10 | 54.35 | 54.35 | 0.090 | extracted core |
+| tt sample 6 | 15, 16 | 15, 16 | 10 | 41.88 | 41.88 | 0.087 | extracted core |
+| tt sample 7 | 13, 17 | 13, 17 | 14 | 41.61 | 41.61 | 0.118 | extracted core |
+| tt sample 8 | 16, 14 | 16, 14 | 16 | 48.34 | 48.34 | 0.127 | extracted core |
+
+The comparison budget adds the comparator's offset, pedestal, droop over nine readings, the rssi's
+ripple and three times the comparator's rms noise, over the detector's smallest slope from 1 to 20
+mV. The floor and the reading noise are estimates from .noise, because devices are silent in
+transient.
+
+![Image detector at each corner](image_detector.png)
+
+*Figure 5.* The image detector in the trim bench of `signoff run signoff/mixer.toml` at each corner
+(schematic, on the real IF buffer and bias). Left, the settled rssi against the image's amplitude at
+the IF pins, with the floor estimate dotted. Middle, a 20 dB step of the image up and down. Right,
+the rssi after det_enable rises with an image at the pins.
 
 The model bench of `signoff run signoff/mixer.toml` compares the fitted model with the transistors
 at mid-scale codes. The errors are magnitudes of model minus transistors, and the imbalance is the Q
@@ -154,7 +217,7 @@ and transistors alike.
 |---|---|---|---|---|---|---|
 | tt | 0.010 | 0.005 | 0.01 | +0.04 dB, +1.10 deg | +0.05 dB, +1.11 deg | model against extracted core |
 | slow | 0.010 | 0.003 | 0.01 | +0.87 dB, -2.96 deg | +0.87 dB, -2.97 deg | model against extracted core |
-| fast | 0.011 | 0.007 | 0.02 | -0.98 dB, +6.70 deg | -0.97 dB, +6.71 deg | model against extracted core |
+| fast | 0.011 | 0.007 | 0.02 | -0.98 dB, +6.69 deg | -0.97 dB, +6.71 deg | model against extracted core |
 
 ## Plots
 
@@ -171,7 +234,7 @@ core). A sweep this long is too slow for sign-off on transistors, so it comes fr
 
 *Figure 2.* Image rejection of the model fitted at tt by the trim bench of `signoff run
 signoff/mixer.toml`, over all 1024 code pairs at 100 MHz (model). The search chose phase code 15 and
-gain code 16 (cross), where the model gives 46.66 dB. The best pair on the lattice gives 46.66 dB,
+gain code 16 (cross), where the model gives 46.65 dB. The best pair on the lattice gives 46.65 dB,
 and mid-scale (square) gives 41.02 dB.
 
 ![Tank nodes of the I core at tt](quad_tank_tt.png)
@@ -209,7 +272,7 @@ is 4146 um2.
 
 The core's run notes these limits of its checks:
 
-- this configuration includes no locked *.limits.toml, so its limits are its own
+- there is no ../shared/lock, so nothing was compared
 - density rules run only on cells with density = true
 - antenna rules are not run
 - wire resistance is extracted only where parasitics = "rc"
@@ -235,21 +298,25 @@ in signoff/pending, and no release is cut while one does.
 
 | Row | Status | What the run printed | Why it is open |
 |---|---|---|---|
-| `irr_untrimmed` | missed (stretch) | 23.5754 dB (at least 35) at fast; 3 values from 23.575 to 41.192, 2 outside | stretch row: untrimmed rejection 40.4 dB at tt but 25.7 dB at slow and 23.5 dB at fast against 35 dB (trim bench, extracted core); mid-scale is centred at tt and the imbalance moves by about 4 and 6 degrees at the other corners, which the trim takes out (45.7 to 57.3 dB trimmed) |
-| `nf_dsb` | missed (stretch) | 16.1546 dB (at most 12) at fast; 3 values from 15.434 to 16.155, 3 outside | stretch row: double-sideband noise figure 15.8 dB at tt, 15.4 dB at slow, 16.1 dB at fast (noise bench, an estimate from .noise averaged over 32 frozen LO phases, extracted core) against 12 dB; at tt the summer's resistors make 35% of the noise factor and the switching quad 31%, mostly its low-frequency noise reaching the IF through the tank inductor, then the gm pair with its degeneration 16%, the buffer 8% and the quadrature network 4%; the termination, the bleeders, the core loads and the tank's loss make about 1% each |
+| `irr_untrimmed` | missed (stretch) | 23.5753 dB (at least 35) at fast; 3 values from 23.575 to 41.17, 2 outside | stretch row: untrimmed rejection 41.2 dB at tt but 25.7 dB at slow and 23.6 dB at fast against 35 dB (trim bench of the clean-clone run of 813c88d, extracted core); mid-scale is centred at tt and the imbalance moves by about 4 and 6 degrees at the other corners, which the trim takes out (44.4 to 55.7 dB trimmed) |
+| `nf_dsb` | missed (stretch) | 16.1545 dB (at most 12) at fast; 3 values from 15.434 to 16.154, 3 outside | stretch row: noise figure 15.8 dB at tt, 15.4 dB at slow, 16.2 dB at fast, referred to both sidebands at the wanted gain, 3.01 dB under the double-sideband figure as defined, because the image gain is far below the wanted gain (noise bench after the run of 813c88d, signoff sim with the core's schematic, and the same on the extracted core in the run of a47e008; an estimate from .noise averaged over 32 frozen LO phases) against 12 dB; at tt the summer's resistors make 35% of the noise factor and the switching quad 31%, mostly its low-frequency noise reaching the IF through the tank inductor, then the gm pair with its degeneration 16%, the buffer 8% and the quadrature network 4%; the termination, the bleeders, the core loads and the tank's loss make about 1% each |
 
 These checks of the run had nothing to judge or did not pass.
 
 | Check | Status | Reason |
 |---|---|---|
+| lock | n/a | there is no ../shared/lock, so nothing was compared. |
 | logic, liberty, arcs, reference | n/a | no Liberty is given, and [[spec]] rows judge the model: an RF macro judged by ngspice benches and a real-number SystemVerilog model, which Liberty cannot describe. |
 | rebuilt | n/a | no [[rebuilt]] view is listed. |
 | goals | n/a | no [[goal]] has a bound. |
+| faults | open | start_wait_dropped: no item of spec:search_bench went from pass to fail (error search_bench: 1 of 1 runs gave no value: at tt, the command of bench search exited with 1: FATAL: tb/reset_tb.sv:206: detector mode: first reading 13 cycles after the start that followed a reset, under 14; see /tmp/ci/main/build/signoff/mixer/faults/start_wait_dropped/run/spec/search/tt/command.log); see build/signoff/mixer/faults/start_wait_dropped. |
 
 signoff/pending also lists these open parts and figures.
 
 | Item | Reason |
 |---|---|
-| corner_centring | the plan aims for the corners within about 2 degrees of mid-scale; with mid-scale centred at tt they sit 4.1 degrees (slow) and 5.6 degrees (fast) away (trim bench, extracted core), a spread the first-cut network showed too and that comes mostly with the cores; the search trims both to 45.7 and 57.3 dB |
+| corner_centring | the plan aims for the corners within about 2 degrees of mid-scale; with mid-scale centred at tt they sit 4.1 degrees (slow) and 5.6 degrees (fast) away (model bench, transistor imbalance, extracted core), a spread the first-cut network showed too; about 90% of the network's own part of it at slow comes from the rhigh gain units (if_imbalance, schematic); the search trims both to 44.4 and 55.7 dB |
 | bias_current | the bias takes 0.99 mA with iref against the plan's 0.6 mA (rf_conversion, schematic); power is still 22.4 mW against 40 mW (conversion bench, extracted core) |
-| signoff_cost | the plan's goal is 7,000 s of user CPU and 20 minutes for the whole .ci/run on 8 cores; the trim bench keeps its four 35 ns transients a case, because one transient carrying both tones moved the phase imbalance by 0.1 to 0.18 degrees against the sign-off runs (design notes, Sign-off cost); estimated 8,700 s and 24 minutes from the benches' CPU-seconds, whole run not yet timed |
+| signoff_cost | the plan's goal is 7,000 s of user CPU and 20 minutes for the whole .ci/run on 8 cores; the clean-clone run of 813c88d took 3,746 s and 25,371 s of user CPU on this 8-core machine with no other work on it (it ended SIGNOFF FAIL on the two bench errors mended after it), against 13,912 s and 2,206 s for a47e008 on a loaded machine; the detector added its block benches to every trim run (about 300 CPU-s a corner or sample), the detector_load bench (six 35 ns transients a corner, the disabled chain's at 1.9 times the cost of a plain one) and the detector mode's search; on 2 cores the run would take about 3.5 hours, over CI's 2-hour limit (design notes, Image detector in the mixer); a later clean-clone run of 82c6e63 on an 8-core machine with no other work on it took 1,293 s and 8,877 s of user CPU |
+| detector_settling | the plan aims for a 20 dB step of the image settled within about 75 ns with about 0.05 dB of 200 MHz ripple; after the rectifier change the ripple is 0.022 to 0.029 dB at the corners and 0.56 to 0.67 mV over the eight samples at tt, but the step's mean settles in 79 and 81 ns at tt, 91 and 93 ns at slow and 68 and 71 ns at fast, up and down (detector bench of commit 1a1747b, schematic), because a shorter pole trades settling for ripple as the square; the search's waits are sized from the slow corner's fit, so only their length suffers |
+| mixer:faults:start_wait_dropped | with the fitted waits (12 cycles a code step, 14 from det_enable) the code step's own wait covers the enable time at every corner, so the search bench's cases count no failure; the reset test, which checks the start wait after a reset, stops the bench instead (exit 1, FATAL at tb/reset_tb.sv), and an error is not a caught fault; first_reading_not_accepted guards the detector mode's first reading (2,137 failed checks) |
