@@ -126,14 +126,17 @@ cores' sources are fitted on, so they are a closure check. The rows at the chose
 trim bench runs new transients, are the model's test.
 
 `.ci/run` on a clean clone of commit 813c88d with an empty HOME took 3,746 s with 25,371 s of user
-CPU on 8 cores with no other work on the machine, against the plan's goal of 20 minutes and
-7,000 s. It ended SIGNOFF FAIL on two bench errors that the detector's changes left (the
-conversion bench read a node that had become a port, and the noise estimate had no group for the
-detector's input network). Both were mended after it and the two benches rerun at every corner,
-but the whole run was not repeated. The figures of the tables above come from that run (the
-conversion and noise figures of the signal path from the earlier run of a47e008, whose circuit
-the detector's input network moves by 0.03 dB). The trim bench runs four 35 ns
-transients and the detector's block benches at each corner and sample. `doc/datasheet.md` holds every row at every
+CPU on 8 cores with no other work on the machine, against the plan's goal of 20 minutes and 7,000 s.
+It ended SIGNOFF FAIL on two bench errors that the detector's changes left (the conversion bench
+read a node that had become a port, and the noise estimate had no group for the detector's input
+network). Both were mended after it and the two benches rerun at every corner. The figures of the
+tables above come from that run (the conversion and noise figures of the signal path from the
+earlier run of a47e008, whose circuit the detector's input network moves by 0.03 dB). The trim bench
+runs four 35 ns transients and the detector's block benches at each corner and sample. A later
+`.ci/run` on a clean clone of commit 82c6e63, with both benches mended, took 1,293 s with 8,877 s of
+user CPU on an 8-core machine with no other work on it. It ended SIGNOFF PASS for the drawn core and
+SIGNOFF OPEN for the mixer, whose 41 spec items all passed (the two stretch rows missed, as listed)
+with only the listed fault open. `doc/datasheet.md` comes from that run and holds every row at every
 corner with its source, the trim of each sample and the plots, and `doc/design_notes.md` explains
 how each figure was reached. `signoff/pending` lists what is still short: the two stretch rows
 (untrimmed rejection and noise figure), and three aims of the plan that gate nothing (the corners'

@@ -1877,13 +1877,15 @@ After the mending only these were rerun, with the core as its schematic: `make t
 and `signoff sim` of the conversion and noise benches at slow and fast on a clean clone of commit
 31f44ed, and of both at tt in the work tree. The gain was 10.97, 10.82 and 10.97 dB, power at most
 23.97 mW, the largest Vce 1.41 V, and the noise estimate 15.82, 15.43 and 16.15 dB at tt, slow and
-fast. Every other row of the run was
-met, the detector's among them, and the trim and detector_load figures in the README and below
-come from it. The whole `.ci/run` was not repeated, for lack of time in this session.
-`doc/datasheet.md` and its plots were not regenerated either, because `make datasheet` reads a
-whole sign-off run and this one has no conversion waveform. The datasheet therefore still shows
-the run of a47e008, and its new section on the trim through the detector, its port rows and the
-detector plot have been run only in the generator's unit tests.
+fast. Every other row of the run was met, the detector's among them, and the trim and
+detector_load figures in the README and below come from it.
+
+A later `.ci/run` on a clean clone of commit 82c6e63, with both benches mended, took 1,293 s with
+8,877 s of user CPU on an 8-core machine with no other work on it. `signoff/gilbert_core.toml` ended
+SIGNOFF PASS and `signoff/mixer.toml` SIGNOFF OPEN. Its 41 spec items all passed, the two stretch
+rows missed as listed, and only the fault `start_wait_dropped` stayed open. The gain was 10.97,
+10.82 and 10.97 dB at tt, slow and fast (extracted core), and the rejection after trim 47.23, 44.48
+and 55.73 dB. `doc/datasheet.md` and its plots were made from that run by `make datasheet`.
 
 Of the 25,371 CPU-s, the detector's own share is 3,503 CPU-s of block benches in the eleven trim
 runs (298 to 348 each), 5,654 CPU-s in the eighteen transients of `detector_load` (whose
