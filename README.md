@@ -55,23 +55,24 @@ than that network does.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/mixer.toml` (the whole mixer in ngspice, both
-Gilbert cores as their extracted layout, every other block as its schematic with estimated wire
-loads between blocks), except the phase code's turn, which comes from the `if_lattice` block bench
-on the IF chain's schematic, and the logic's, which come from Icarus and the stock OpenROAD flow.
-The bench that printed each figure is named in the second column. Corners are tt (2.5 V, 27 C),
-slow (ss, wcs passives and HBT, 2.375 V, -40 C) and fast (ff, bcs, 2.625 V, 85 C).
+Every figure below comes from `signoff run signoff/mixer.toml` in the clean-clone `.ci/run` of
+commit 82c6e63 (the whole mixer in ngspice, both Gilbert cores as their extracted layout, every
+other block as its schematic with estimated wire loads between blocks), except the phase code's
+turn, which comes from the `if_lattice` block bench on the IF chain's schematic (`make block` on
+commit 8fdef56), and the logic's, which come from Icarus and the stock OpenROAD flow in the same
+sign-off run. The bench that printed each figure is named in the second column. Corners are tt
+(2.5 V, 27 C), slow (ss, wcs passives and HBT, 2.375 V, -40 C) and fast (ff, bcs, 2.625 V, 85 C).
 
 | Figure | Bench | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| Conversion gain at mid-scale codes (dB) | conversion | at least 10 at tt, 8 at every corner | 11.00 | 10.85 | 11.00 |
-| Image rejection after trim (dB) | trim | at least 35; 40 at tt, stretch | 47.3 | 44.4 | 55.7 |
+| Conversion gain at mid-scale codes (dB) | conversion | at least 10 at tt, 8 at every corner | 10.97 | 10.82 | 10.97 |
+| Image rejection after trim (dB) | trim | at least 35; 40 at tt, stretch | 47.2 | 44.5 | 55.7 |
 | Codes chosen by the search on the model (phase, gain) | trim | | 15, 16 | 18, 19 | 10, 14 |
 | Image rejection at mid-scale, untrimmed (dB) | trim | 35, stretch | 41.2 | 25.7 | 23.6 |
 | Image rejection after trim, eight mismatch samples (dB) | trim | at least 30 | 41.6 to 54.4 | | |
-| Model against transistors at mid-scale, a closure check: gain, amplitude, phase | model | 1 dB, 0.1 dB, 1 deg | 0.010 dB, 0.005 dB, 0.009 deg | 0.010 dB, 0.003 dB, 0.008 deg | 0.011 dB, 0.007 dB, 0.017 deg |
-| Model against transistors at the chosen codes, the model's test: gain, amplitude, phase | trim | 0.2 dB, 0.05 dB, 0.3 deg (project rows) | 0.010 dB, 0.005 dB, 0.011 deg | 0.010 dB, 0.003 dB, 0.006 deg | 0.011 dB, 0.008 dB, 0.017 deg |
-| The same over the eight mismatch samples, worst of each | trim | 0.2 dB, 0.05 dB, 0.3 deg (project rows) | 0.012 dB, 0.012 dB, 0.086 deg | | |
+| Model against transistors at mid-scale, a closure check: gain, amplitude, phase | model | 1 dB, 0.1 dB, 1 deg | 0.010 dB, 0.005 dB, 0.008 deg | 0.010 dB, 0.003 dB, 0.008 deg | 0.011 dB, 0.007 dB, 0.017 deg |
+| Model against transistors at the chosen codes, the model's test: gain, amplitude, phase | trim | 0.2 dB, 0.05 dB, 0.3 deg (project rows) | 0.010 dB, 0.005 dB, 0.011 deg | 0.010 dB, 0.002 dB, 0.007 deg | 0.011 dB, 0.008 dB, 0.016 deg |
+| The same over the eight mismatch samples, worst of each | trim | 0.2 dB, 0.05 dB, 0.3 deg (project rows) | 0.012 dB, 0.012 dB, 0.084 deg | | |
 | Chosen codes at 0 or 31 | trim | 0 (project row) | 0 | 0 | 0 |
 | Phase code's smaller turn from mid-scale, to code 0, IF chain alone (deg) | if_lattice | at least 10 (project row) | 10.8 | 10.3 | 10.9 |
 | Compression at -20 dBm RF (dB) | compression | at most 1 | 0.031 | 0.029 | 0.030 |
@@ -82,10 +83,9 @@ slow (ss, wcs passives and HBT, 2.375 V, -40 C) and fast (ff, bcs, 2.625 V, 85 C
 On the whole mixer the Q contribution turns less than the model's reach row reports, and at slow
 the smaller turn fails the 10 degree project row.
 
-The on-chip image detector and the search's detector mode, from the clean-clone `.ci/run` of commit
-813c88d (schematic for the detector and comparator, which the trim bench characterises on the real
-IF buffer and bias; extracted core for the rejections). The test tone is the image alone at
--20 dBm.
+The on-chip image detector and the search's detector mode, from the same run (schematic for the
+detector and comparator, which the trim bench characterises on the real IF buffer and bias;
+extracted core for the rejections). The test tone is the image alone at -20 dBm.
 
 | Figure | Bench | Limit (project rows) | tt | slow | fast |
 |---|---|---|---|---|---|
@@ -115,7 +115,7 @@ rectifier change (design notes, Detector check).
 | Slew, capacitance and fanout violators, slow and fast | flow | 0 (project row) | 0 |
 | Setup slack, slow / fast, 5% derate (ns) | flow | at least 0 | 5.10 / 6.80 |
 | Hold slack, slow / fast, 5% derate (ns) | flow | at least 0 | 0.31 / 0.13 |
-| Area of the search logic | flow | | 9253 um2, 664 cells |
+| Area of the search logic | flow | | 10346 um2, 708 cells |
 
 The LO from the bench carries the specification's fixed 3 degree and 0.5 dB quadrature error.
 Mid-scale is centred on the imbalance measured at tt with that error, and the search takes out
@@ -125,29 +125,24 @@ the core's rework). The model rows at mid-scale compare the model with the trans
 cores' sources are fitted on, so they are a closure check. The rows at the chosen codes, where the
 trim bench runs new transients, are the model's test.
 
-`.ci/run` on a clean clone of commit 813c88d with an empty HOME took 3,746 s with 25,371 s of user
+`.ci/run` on a clean clone of commit 82c6e63 with an empty HOME took 1,293 s with 8,877 s of user
 CPU on 8 cores with no other work on the machine, against the plan's goal of 20 minutes and 7,000 s.
-It ended SIGNOFF FAIL on two bench errors that the detector's changes left (the conversion bench
-read a node that had become a port, and the noise estimate had no group for the detector's input
-network). Both were mended after it and the two benches rerun at every corner. The figures of the
-tables above come from that run (the conversion and noise figures of the signal path from the
-earlier run of a47e008, whose circuit the detector's input network moves by 0.03 dB). The trim bench
-runs four 35 ns transients and the detector's block benches at each corner and sample. A later
-`.ci/run` on a clean clone of commit 82c6e63, with both benches mended, took 1,293 s with 8,877 s of
-user CPU on an 8-core machine with no other work on it. It ended SIGNOFF PASS for the drawn core and
-SIGNOFF OPEN for the mixer, whose 41 spec items all passed (the two stretch rows missed, as listed)
-with only the listed fault open. `doc/datasheet.md` comes from that run and holds every row at every
-corner with its source, the trim of each sample and the plots, and `doc/design_notes.md` explains
-how each figure was reached. `signoff/pending` lists what is still short: the two stretch rows
-(untrimmed rejection and noise figure), and three aims of the plan that gate nothing (the corners'
-distance from mid-scale, the bias current, and the sign-off's cost).
+It ended SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the mixer, whose 41 spec items all
+passed (the two stretch rows missed, as listed) with only the listed fault open. The trim bench runs
+four 35 ns transients and the detector's block benches at each corner and sample. `doc/datasheet.md`
+comes from that run and holds every row at every corner with its source, the trim of each sample and
+the plots, and `doc/design_notes.md` explains how each figure was reached. `signoff/pending` lists
+what is still short: the two stretch rows (untrimmed rejection and noise figure), four aims of the
+plan that gate nothing (the corners' distance from mid-scale, the bias current, the sign-off's cost
+and the detector's settling), and the planted fault that the reset test stops instead of the search
+bench counting it.
 
-The drawn core (`make layout`, `signoff run signoff/gilbert_core.toml`) is 63.2 by 65.6 um, clean
-in the kit's DRC deck and matched in LVS. Alone with its 1.9 nH tank and a fixed IF load it
-converts with 11.27 dB at tt, 11.16 dB at slow and 11.28 dB at fast (core_gain bench, extracted).
-Every via array on a DC path of the core has at least 9 cuts, and its `matching` bench measures
-the layout: the two sides' gm centroids and the quad's diagonals coincide, the mirrored loads,
-degeneration, isolation resistors and bleeders are exact mirror images (0 um against a 0.1 um
+The drawn core (`make layout`, `signoff run signoff/gilbert_core.toml`) is 63.2 by 65.6 um, clean in
+the kit's DRC deck and matched in LVS. Alone with its 1.9 nH tank and a fixed IF load it converts
+with 11.27 dB at tt, 11.16 dB at slow and 11.28 dB at fast (core_gain bench of the run of 82c6e63,
+extracted). Every via array on a DC path of the core has at least 9 cuts, and its `matching` bench
+measures the layout: the two sides' gm centroids and the quad's diagonals coincide, the mirrored
+loads, degeneration, isolation resistors and bleeders are exact mirror images (0 um against a 0.1 um
 project row), and every differential pair's wiring capacitance is within 1.1% (extracted).
 
 ## Set-up

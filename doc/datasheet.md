@@ -298,8 +298,8 @@ in signoff/pending, and no release is cut while one does.
 
 | Row | Status | What the run printed | Why it is open |
 |---|---|---|---|
-| `irr_untrimmed` | missed (stretch) | 23.5753 dB (at least 35) at fast; 3 values from 23.575 to 41.17, 2 outside | stretch row: untrimmed rejection 41.2 dB at tt but 25.7 dB at slow and 23.6 dB at fast against 35 dB (trim bench of the clean-clone run of 813c88d, extracted core); mid-scale is centred at tt and the imbalance moves by about 4 and 6 degrees at the other corners, which the trim takes out (44.4 to 55.7 dB trimmed) |
-| `nf_dsb` | missed (stretch) | 16.1545 dB (at most 12) at fast; 3 values from 15.434 to 16.154, 3 outside | stretch row: noise figure 15.8 dB at tt, 15.4 dB at slow, 16.2 dB at fast, referred to both sidebands at the wanted gain, 3.01 dB under the double-sideband figure as defined, because the image gain is far below the wanted gain (noise bench after the run of 813c88d, signoff sim with the core's schematic, and the same on the extracted core in the run of a47e008; an estimate from .noise averaged over 32 frozen LO phases) against 12 dB; at tt the summer's resistors make 35% of the noise factor and the switching quad 31%, mostly its low-frequency noise reaching the IF through the tank inductor, then the gm pair with its degeneration 16%, the buffer 8% and the quadrature network 4%; the termination, the bleeders, the core loads and the tank's loss make about 1% each |
+| `irr_untrimmed` | missed (stretch) | 23.5753 dB (at least 35) at fast; 3 values from 23.575 to 41.17, 2 outside | stretch row: untrimmed rejection 41.2 dB at tt but 25.7 dB at slow and 23.6 dB at fast against 35 dB (trim bench of the clean-clone run of 82c6e63, extracted core); mid-scale is centred at tt and the imbalance moves by about 4 and 6 degrees at the other corners, which the trim takes out (44.5 to 55.7 dB trimmed) |
+| `nf_dsb` | missed (stretch) | 16.1545 dB (at most 12) at fast; 3 values from 15.434 to 16.154, 3 outside | stretch row: noise figure 15.8 dB at tt, 15.4 dB at slow, 16.2 dB at fast, referred to both sidebands at the wanted gain, 3.01 dB under the double-sideband figure as defined, because the image gain is far below the wanted gain (noise bench of the clean-clone run of 82c6e63, extracted core, an estimate from .noise averaged over 32 frozen LO phases) against 12 dB; at tt the summer's resistors make 35% of the noise factor and the switching quad 31%, mostly its low-frequency noise reaching the IF through the tank inductor, then the gm pair with its degeneration 15%, the buffer 8% and the quadrature network 4%; the termination, the source, the bleeders, the core loads and the tank's loss make about 1% each |
 
 These checks of the run had nothing to judge or did not pass.
 
@@ -315,8 +315,8 @@ signoff/pending also lists these open parts and figures.
 
 | Item | Reason |
 |---|---|
-| corner_centring | the plan aims for the corners within about 2 degrees of mid-scale; with mid-scale centred at tt they sit 4.1 degrees (slow) and 5.6 degrees (fast) away (model bench, transistor imbalance, extracted core), a spread the first-cut network showed too; about 90% of the network's own part of it at slow comes from the rhigh gain units (if_imbalance, schematic); the search trims both to 44.4 and 55.7 dB |
-| bias_current | the bias takes 0.99 mA with iref against the plan's 0.6 mA (rf_conversion, schematic); power is still 22.4 mW against 40 mW (conversion bench, extracted core) |
-| signoff_cost | the plan's goal is 7,000 s of user CPU and 20 minutes for the whole .ci/run on 8 cores; the clean-clone run of 813c88d took 3,746 s and 25,371 s of user CPU on this 8-core machine with no other work on it (it ended SIGNOFF FAIL on the two bench errors mended after it), against 13,912 s and 2,206 s for a47e008 on a loaded machine; the detector added its block benches to every trim run (about 300 CPU-s a corner or sample), the detector_load bench (six 35 ns transients a corner, the disabled chain's at 1.9 times the cost of a plain one) and the detector mode's search; on 2 cores the run would take about 3.5 hours, over CI's 2-hour limit (design notes, Image detector in the mixer); a later clean-clone run of 82c6e63 on an 8-core machine with no other work on it took 1,293 s and 8,877 s of user CPU |
-| detector_settling | the plan aims for a 20 dB step of the image settled within about 75 ns with about 0.05 dB of 200 MHz ripple; after the rectifier change the ripple is 0.022 to 0.029 dB at the corners and 0.56 to 0.67 mV over the eight samples at tt, but the step's mean settles in 79 and 81 ns at tt, 91 and 93 ns at slow and 68 and 71 ns at fast, up and down (detector bench of commit 1a1747b, schematic), because a shorter pole trades settling for ripple as the square; the search's waits are sized from the slow corner's fit, so only their length suffers |
-| mixer:faults:start_wait_dropped | with the fitted waits (12 cycles a code step, 14 from det_enable) the code step's own wait covers the enable time at every corner, so the search bench's cases count no failure; the reset test, which checks the start wait after a reset, stops the bench instead (exit 1, FATAL at tb/reset_tb.sv), and an error is not a caught fault; first_reading_not_accepted guards the detector mode's first reading (2,137 failed checks) |
+| corner_centring | the plan aims for the corners within about 2 degrees of mid-scale; with mid-scale centred at tt they sit 4.1 degrees (slow) and 5.6 degrees (fast) away (model bench of the clean-clone run of 82c6e63, transistor imbalance, extracted core), a spread the first-cut network showed too; about 90% of the network's own part of it at slow comes from the rhigh gain units (if_imbalance, schematic); the search trims both to 44.5 and 55.7 dB |
+| bias_current | the bias takes 0.99 mA with iref against the plan's 0.6 mA (rf_conversion, schematic); power is still 22.4 mW against 40 mW (conversion bench of the clean-clone run of 82c6e63, extracted core) |
+| signoff_cost | the plan's goal is 7,000 s of user CPU and 20 minutes for the whole .ci/run on 8 cores; the clean-clone run of 82c6e63 took 1,293 s and 8,877 s of user CPU on 8 cores with no other work on the machine; an earlier clean-clone run of 813c88d on an idle 8-core machine took 3,746 s and 25,371 s, and no run here explains the difference; the detector added its block benches to every trim run, the detector_load bench (six 35 ns transients a corner) and the detector mode's search; on 2 cores the run of 82c6e63 would need at least 74 minutes, which was not run |
+| detector_settling | the plan aims for a 20 dB step of the image settled within about 75 ns with about 0.05 dB of 200 MHz ripple; the ripple is 0.022 to 0.029 dB at the corners and 0.56 to 0.67 mV over the eight samples at tt, but the step's mean settles in 79 and 81 ns at tt, 91 and 93 ns at slow and 68 and 71 ns at fast, up and down (the trim bench's detector benches in the clean-clone run of 82c6e63, schematic detector), because a shorter pole trades settling for ripple as the square; the search's waits are sized from the slow corner's fit, so only their length suffers |
+| mixer:faults:start_wait_dropped | with the fitted waits (12 cycles a code step, 14 from det_enable) the code step's own wait covers the enable time at every corner, so the search bench's cases count no failure; the reset test, which checks the start wait after a reset, stops the bench instead (exit 1, FATAL at tb/reset_tb.sv), and an error is not a caught fault; first_reading_not_accepted guards the detector mode's first reading (2,137 failed checks in the clean-clone run of 82c6e63) |

@@ -238,11 +238,12 @@ The worst best-code rejection over a box of imbalances shows how much is left in
 | Measured imbalance (trim bench, extracted core) | +0.05 dB, +1.2 deg | +0.88 dB, -2.8 deg | -0.98 dB, +6.8 deg |
 | Best code pair (phase, gain) and its rejection | 15, 16: 41.9 dB | 20, 18: 47.7 dB | 7, 15: 46.9 dB |
 
-These rejections come from the imbalance alone, on the IF chain's steps, with no model error. They
-leave out the small difference between the wanted and image conversion gains, which is why the
-lattice gives 39.2 dB at tt for mid-scale where the trim bench measured 40.4 dB. The best code at tt
-gains little, because mid-scale already sits within one phase step of the best point. No corner
-needs a code at 0 or 31.
+The phase and gain rows were run again with `make block` on commit 8fdef56 and gave the same
+figures, in 78, 78 and 187 CPU-s at tt, slow and fast. These rejections come from the imbalance
+alone, on the IF chain's steps, with no model error. They leave out the small difference between the
+wanted and image conversion gains, which is why the lattice gives 39.2 dB at tt for mid-scale where
+the trim bench measured 40.4 dB. The best code at tt gains little, because mid-scale already sits
+within one phase step of the best point. No corner needs a code at 0 or 31.
 
 ### Mismatch
 
@@ -1878,17 +1879,19 @@ and `signoff sim` of the conversion and noise benches at slow and fast on a clea
 31f44ed, and of both at tt in the work tree. The gain was 10.97, 10.82 and 10.97 dB, power at most
 23.97 mW, the largest Vce 1.41 V, and the noise estimate 15.82, 15.43 and 16.15 dB at tt, slow and
 fast. Every other row of the run was met, the detector's among them, and the trim and
-detector_load figures in the README and below come from it.
-
-A later `.ci/run` on a clean clone of commit 82c6e63, with both benches mended, took 1,293 s with
-8,877 s of user CPU on an 8-core machine with no other work on it. `signoff/gilbert_core.toml` ended
-SIGNOFF PASS and `signoff/mixer.toml` SIGNOFF OPEN. Its 41 spec items all passed, the two stretch
-rows missed as listed, and only the fault `start_wait_dropped` stayed open. The gain was 10.97,
-10.82 and 10.97 dB at tt, slow and fast (extracted core), and the rejection after trim 47.23, 44.48
-and 55.73 dB. `doc/datasheet.md` and its plots were made from that run by `make datasheet`.
+detector_load figures below come from it. The README quotes the later run below.
 
 Of the 25,371 CPU-s, the detector's own share is 3,503 CPU-s of block benches in the eleven trim
 runs (298 to 348 each), 5,654 CPU-s in the eighteen transients of `detector_load` (whose
 disabled-chain runs cost about 1.9 times a plain one), two more tone transients where sample 2's
 detector mode chose other codes, and the search bench's detector mode (about 60 s). On 2 cores
 the same run would take about 3.5 hours.
+
+A later `.ci/run` on a clean clone of commit 82c6e63, with both benches mended, took 1,293 s with
+8,877 s of user CPU on an 8-core machine with no other work on it. `signoff/gilbert_core.toml` ended
+SIGNOFF PASS and `signoff/mixer.toml` SIGNOFF OPEN. Its 41 spec items all passed, the two stretch
+rows missed as listed, and only the fault `start_wait_dropped` stayed open. The gain was 10.97,
+10.82 and 10.97 dB at tt, slow and fast (extracted core), and the rejection after trim 47.23, 44.48
+and 55.73 dB. `doc/datasheet.md` and its plots were made from that run by `make datasheet`. It took
+a third of the user CPU of the run of 813c88d on the same number of idle cores, and no run here
+explains the difference.
