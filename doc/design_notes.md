@@ -432,17 +432,16 @@ inside the rows (1 dB, 0.1 dB, 1 degree) and the plan's own aim (0.05 dB, 0.3 de
 0.01 dB of gain is the buffer: it passes 0.9997 of the summing node's wanted tone in the
 transient and 0.9985 in the AC runs at rest (trim bench at tt).
 
-The phase code turns the Q arm from mid-scale to codes 0 and 31 by -13.1 and +22.0 degrees at tt,
--11.3 and +19.3 degrees at slow and -15.5 and +25.8 degrees at fast (model bench of
-`signoff run signoff/mixer.toml`). These turns are larger than the IF lattice's (-10.8 and +15.0
+By the model, the phase code turns the Q arm from mid-scale to codes 0 and 31 by -13.1 and +22.0
+degrees at tt, -11.5 and +19.7 degrees at slow and -14.9 and +24.7 degrees at fast (reach bench of
+the clean-clone run of 82c6e63). These turns are larger than the IF lattice's (-10.8 and +15.0
 degrees at tt, IF chain alone with ideal sources, see Reach of the codes). The difference is the
 formula. i·V/(V − Vs) is exact only where the summing node carries no image, so away from balance
 the model's turns overstate the Q contribution's turn, which is the IF lattice's. The project row
 `phase_reach` holds the model's smaller turn to at least 10 degrees. With the LO's error of the
-other sign the fast corner would sit about 13.3 degrees from balance at mid-scale (an estimate,
-Design review of the mixer plan, row R2), beyond the lattice's 10.9 degrees below mid-scale there,
-and no transistor run has tried that case. The planted fault `phase_msb_half_size` draws the largest
-unit pair at half its area, which halves the turn below mid-scale (7.4 degrees at slow on a patched
+other sign the fast corner lies beyond the lattice's turn (see Trim on transistors), and no
+transistor run has tried that case. The planted fault `phase_msb_half_size` draws the largest unit
+pair at half its area, which halves the turn below mid-scale (7.4 degrees at slow on a patched
 copy), and fails that row.
 
 ## Trim search
@@ -567,9 +566,9 @@ With the LO's 3 degree error of the other sign (`LO_PHASE_ERROR=-3 signoff sim s
 trim --corner tt --samples 0`, extracted core, outside CI) the imbalance at mid-scale moves from
 +0.05 dB and +1.22 degrees to +0.33 dB and +7.74 degrees, and the untrimmed rejection to
 24.2 dB. The search chose 7, 18 in 23 readings, the model predicted 60.96 dB and the transistors
-gave 61.22 dB. At fast the same shift would put the imbalance near +13.3 degrees, inside the
-15.5 degrees that the phase code turns below mid-scale there (model bench), and the search bench
-runs that case on the model.
+gave 61.22 dB. At fast the same shift would put the imbalance near +13.3 degrees, beyond the
+10.9 degrees that the phase code turns below mid-scale there on the IF lattice. The search bench
+runs that case on the model, whose turn is larger (see Against the transistors).
 
 ## Design failures
 
